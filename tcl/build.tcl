@@ -1,0 +1,15 @@
+source [file join [file dirname [info script]] wastile wastile.tcl]
+drc off
+
+set status 0
+if {[catch {
+    if {[info exists ::env(WASTILE_LEAVES)]} {
+        wastile::leaves $::env(WASTILE_LEAVES)
+    } else {
+        wastile::array {*}$::env(WASTILE_ARRAY)
+    }
+} message]} {
+    puts stderr "wastile: $message"
+    set status 1
+}
+quit $status -noprompt

@@ -1,0 +1,302 @@
+# order.tcl -- switching order of the unit current sources in a Wastile array.
+#
+# Pure Tcl 8.6: no Magic commands, so it loads in a plain tclsh with `source`.
+#
+# Coordinates: row 0 is the bottom row, col 0 the left column. A map is a list
+# of {index row col} triples; index is the position of the tile in the
+# thermometer sequence (index 0 switches first).
+#
+# Procedures
+#   wastile::validate_array rows cols order variant kit
+#   wastile::order_map      rows cols order            -> {{index row col} ...}
+#   wastile::write_map      path triples
+#   wastile::read_map       path                       -> {{index row col} ...}
+#   wastile::switch_route   rows                       -> {{row down|up pair} ...}
+#
+# Errors are raised with `error`; the message names the bad value and the
+# limit, and the error code is {WASTILE <what>}.
+
+namespace eval wastile {
+    namespace export validate_array order_map write_map read_map switch_route
+
+    variable min_size 2
+    variable max_size 16
+    variable orders   {centroid raster}
+    variable variants {unit unit_cascode}
+    variable kits     {sky130}
+}
+
+# ---------------------------------------------------------------- validation
+
+# Show a value inside a message; an empty value would otherwise vanish.
+proc wastile::_shown {value} {
+    if {$value eq ""} {
+        return {""}
+    }
+    return $value
+}
+
+# Check a row or column count and return it as a plain decimal integer.
+# Accepts an optional sign and decimal digits only (no spaces, no hex, and a
+# leading zero does not mean octal: "08" is 8).
+proc wastile::_count {name value} {
+    variable min_size
+    variable max_size
+    set shown [_shown $value]
+    if {![regexp {^([+-]?)0*([0-9]+)$} $value -> sign digits]} {
+        error "$name $shown is not an integer; use $min_size to $max_size" \
+            {} [list WASTILE $name]
+    }
+    if {[string length $digits] > 3} {
+        error "$name $shown is outside $min_size to $max_size" {} [list WASTILE $name]
+    }
+    scan $digits %d n
+    if {$sign eq "-"} {
+        set n [expr {-$n}]
+    }
+    if {$n < $min_size || $n > $max_size} {
+        error "$name $shown is outside $min_size to $max_size" {} [list WASTILE $name]
+    }
+    return $n
+}
+
+proc wastile::_order {order} {
+    variable orders
+    if {$order ni $orders} {
+        error "order [_shown $order] is unknown; use [join $orders { or }]" \
+            {} {WASTILE order}
+    }
+    return $order
+}
+
+proc wastile::validate_array {rows cols order variant kit} {
+    variable variants
+    variable kits
+    _count rows $rows
+    _count cols $cols
+    _order $order
+    if {$variant ni $variants} {
+        error "variant [_shown $variant] is unknown; use [join $variants { or }]" \
+            {} {WASTILE variant}
+    }
+    if {$kit ni $kits} {
+        error "kit [_shown $kit] is not supported; only [join $kits {, }]" \
+            {} {WASTILE kit}
+    }
+    return
+}
+
+# ------------------------------------------------------------- switching order
+
+# order_map rows cols order
+#
+# raster:   index = row*cols + col, filling row by row from row 0.
+#
+# centroid: tiles 2k and 2k+1 form a pair (r, c), (R-1-r, C-1-c) that is point
+#   symmetric about the array centre; the lower-left tile of the pair (smaller
+#   row, then smaller col, i.e. smaller raster index) comes first. When R*C is
+#   odd the centre tile ((R-1)/2, (C-1)/2) is the last index.
+#
+#   Point symmetry cancels any linear gradient exactly at every even count, so
+#   the worst linear-gradient INL of a centroid order is the largest single
+#   tile deviation, reached at the odd count that opens the outermost pair; no
+#   order of the pairs can change that. The order of the pairs is therefore
+#   chosen for the next terms of the gradient, which pairs do not cancel:
+#   u^2, v^2 and u*v, with u = 2c-(C-1), v = 2r-(R-1) the tile position from
+#   the centre in half pitches (u^2 + v^2 is a radial bowl, u*v a saddle).
+#
+#   The pairs are ordered greedily. Start from an empty set; at each step take
+#   the remaining pair that makes the running sums of (u^2 - mean u^2),
+#   (v^2 - mean v^2) and u*v over the switched tiles smallest in squared
+#   Euclidean norm. Ties go to the pair whose first tile is nearer the centre
+#   (smaller u^2 + v^2), then to the smaller raster index of the first tile.
+#   All arithmetic is on integers (the means are scaled out by R*C), so the
+#   order is exact and the same on every machine.
+proc wastile::order_map {rows cols order} {
+    set R [_count rows $rows]
+    set C [_count cols $cols]
+    set order [_order $order]
+    set map {}
+    if {$order eq "raster"} {
+        set i 0
+        for {set r 0} {$r < $R} {incr r} {
+            for {set c 0} {$c < $C} {incr c} {
+                lappend map [list $i $r $c]
+                incr i
+            }
+        }
+        return $map
+    }
+
+    set N [expr {$R * $C}]
+    # Sums over the whole array of u^2 and v^2 (the sum of u*v is zero).
+    set suu 0
+    set svv 0
+    for {set r 0} {$r < $R} {incr r} {
+        for {set c 0} {$c < $C} {incr c} {
+            incr suu [expr {(2*$c - ($C-1)) ** 2}]
+            incr svv [expr {(2*$r - ($R-1)) ** 2}]
+        }
+    }
+    # The first tile of each pair is one of the first floor(N/2) tiles in
+    # raster order; its partner has raster index N-1-i.
+    set pairs {}
+    for {set i 0} {$i < $N / 2} {incr i} {
+        set r [expr {$i / $C}]
+        set c [expr {$i % $C}]
+        set u [expr {2*$c - ($C-1)}]
+        set v [expr {2*$r - ($R-1)}]
+        # Contribution of the pair to the running sums, times N.
+        lappend pairs [list [expr {$u*$u + $v*$v}] $i $r $c \
+            [expr {2*$N*$u*$u - 2*$suu}] \
+            [expr {2*$N*$v*$v - 2*$svv}] \
+            [expr {2*$N*$u*$v}]]
+    }
+    # Tie-break order: nearer the centre first, then raster index.
+    set pairs [lsort -integer -index 0 [lsort -integer -index 1 $pairs]]
+
+    set A 0
+    set B 0
+    set X 0
+    set index 0
+    while {[llength $pairs]} {
+        set best 0
+        set bestcost {}
+        set k 0
+        foreach p $pairs {
+            lassign $p - - - - a b x
+            set cost [expr {($A+$a)**2 + ($B+$b)**2 + ($X+$x)**2}]
+            if {$bestcost eq {} || $cost < $bestcost} {
+                set bestcost $cost
+                set best $k
+            }
+            incr k
+        }
+        lassign [lindex $pairs $best] - - r c a b x
+        set pairs [lreplace $pairs $best $best]
+        incr A $a
+        incr B $b
+        incr X $x
+        lappend map [list $index $r $c]
+        lappend map [list [expr {$index + 1}] [expr {$R-1-$r}] [expr {$C-1-$c}]]
+        incr index 2
+    }
+    if {$N % 2} {
+        lappend map [list $index [expr {($R-1)/2}] [expr {($C-1)/2}]]
+    }
+    return $map
+}
+
+# ------------------------------------------------------------------ map files
+
+# A non-negative decimal integer as a plain number ("007" is 7, not octal).
+proc wastile::_decimal {text} {
+    set digits [string trimleft $text 0]
+    if {$digits eq ""} {
+        return 0
+    }
+    return [expr {$digits + 0}]
+}
+
+# write_map path triples: "# index row col", then one "i r c" line per triple,
+# in the order given. Each triple must be three non-negative integers.
+proc wastile::write_map {path triples} {
+    set lines [list "# index row col"]
+    set n 0
+    foreach t $triples {
+        incr n
+        if {[catch {llength $t} len] || $len != 3
+                || ![regexp {^[0-9]+ [0-9]+ [0-9]+$} [join $t { }]]} {
+            error "write_map: entry $n '$t' is not three non-negative integers\
+                (index row col)" {} {WASTILE map}
+        }
+        lappend lines [join [lmap v $t {_decimal $v}] { }]
+    }
+    set tmp "$path.tmp[pid]"
+    set f [open $tmp w]
+    fconfigure $f -translation lf -encoding utf-8
+    if {[catch {puts $f [join $lines \n]} msg opts]} {
+        close $f
+        file delete -- $tmp
+        return -options $opts $msg
+    }
+    close $f
+    file rename -force -- $tmp $path
+    return
+}
+
+# read_map path: the triples of a map file, sorted by index. Blank lines and
+# lines starting with '#' are skipped. Throws on a missing file, a line that
+# is not three non-negative integers, a repeated index, a repeated tile, no
+# tiles at all, or indices that do not run 0..N-1 without a gap.
+proc wastile::read_map {path} {
+    if {![file isfile $path]} {
+        error "map file $path does not exist" {} {WASTILE map}
+    }
+    set f [open $path r]
+    fconfigure $f -encoding utf-8
+    set text [read $f]
+    close $f
+
+    set triples {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set line [string trimright $line \r]
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^([0-9]+)[ \t]+([0-9]+)[ \t]+([0-9]+)$} $trimmed -> i r c]} {
+            error "map $path line $lineno is garbled: '$line'; expected\
+                'index row col' as three non-negative integers" {} {WASTILE map}
+        }
+        set i [_decimal $i]
+        set r [_decimal $r]
+        set c [_decimal $c]
+        if {[info exists seen($i)]} {
+            error "map $path line $lineno repeats index $i (first on line\
+                $seen($i))" {} {WASTILE map}
+        }
+        if {[info exists tile($r,$c)]} {
+            error "map $path line $lineno repeats tile row $r col $c (first on\
+                line $tile($r,$c))" {} {WASTILE map}
+        }
+        set seen($i) $lineno
+        set tile($r,$c) $lineno
+        lappend triples [list $i $r $c]
+    }
+    set n [llength $triples]
+    if {$n == 0} {
+        error "map $path holds no tiles" {} {WASTILE map}
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        if {![info exists seen($i)]} {
+            error "map $path has no index $i; indices must run 0 to\
+                [expr {$n - 1}] without a gap" {} {WASTILE map}
+        }
+    }
+    return [lsort -integer -index 0 $triples]
+}
+
+# ------------------------------------------------------------- switch routing
+
+# switch_route rows -> {{row direction pair} ...} for rows 0..R-1.
+#
+# Each column has 16 switch tracks: track pair k is SWP on track 2k and SWN on
+# track 2k+1. A row r with 2*r < R (the lower ceil(R/2) rows; for odd R the
+# middle row goes down) routes DOWN to the bottom edge on pair k = r; every
+# other row routes UP to the top edge on pair k = R-1-r. Pairs are distinct
+# within each direction and at most ceil(R/2)-1 <= 7 for R <= 16.
+proc wastile::switch_route {rows} {
+    set R [_count rows $rows]
+    set routes {}
+    for {set r 0} {$r < $R} {incr r} {
+        if {2 * $r < $R} {
+            lappend routes [list $r down $r]
+        } else {
+            lappend routes [list $r up [expr {$R - 1 - $r}]]
+        }
+    }
+    return $routes
+}

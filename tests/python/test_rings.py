@@ -1,0 +1,539 @@
+import random
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from wastile import rings
+
+SCRIPT = Path(__file__).resolve().parents[2] / "python" / "wastile" / "rings.py"
+
+# tile pitch in dbu of 1 nm: 10 x 12 um
+PX, PY = 10000, 12000
+WIDTH = 1000
+CLEARANCE = 1000
+BOUNDARY = (235, 4)
+TAP = (65, 44)
+
+
+# BUILDER
+
+class Array:
+    def __init__(self, folder, rows, cols, name=None):
+        self.rows, self.cols = rows, cols
+        self.name = name or f"array_{rows}x{cols}"
+        self.path = folder / f"{self.name}.gds"
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(self.name)
+        self.cells = {}
+
+    def cell(self, name, width=PX, height=PY, empty=False):
+        if name not in self.cells:
+            cell = self.layout.create_cell(name)
+            if not empty:
+                cell.shapes(self.layout.layer(*BOUNDARY)).insert(db.Box(0, 0, width, height))
+                # off centre, so a mirrored tile moves its tap
+                cell.shapes(self.layout.layer(*TAP)).insert(db.Box(1000, 1000, 2000, 3000))
+            self.cells[name] = cell
+        return self.cells[name]
+
+    def positions(self):
+        for row in range(-1, self.rows + 1):
+            for col in range(-1, self.cols + 1):
+                yield row, col, 0 <= row < self.rows and 0 <= col < self.cols
+
+    def place(self, name, row, col, shift=(0, 0), mirror=False):
+        x, y = col * PX + shift[0], row * PY + shift[1]
+        trans = db.Trans(db.Trans.M90, x + PX, y) if mirror else db.Trans(x, y)
+        self.top.insert(db.CellInstArray(self.cell(name).cell_index(), trans))
+        return self
+
+    def tiles(self, skip=(), swap=None, shift=None, reverse=False, mirror=False,
+              active="wastile_unit", dummy="wastile_unit_dummy"):
+        swap = swap or {}
+        shift = shift or {}
+        places = list(self.positions())
+        if reverse:
+            places.reverse()
+        for row, col, is_active in places:
+            if (row, col) in skip:
+                continue
+            name = swap.get((row, col), active if is_active else dummy)
+            self.place(name, row, col, shift=shift.get((row, col), (0, 0)), mirror=mirror)
+        return self
+
+    @property
+    def tile_box(self):
+        return db.Box(-PX, -PY, (self.cols + 1) * PX, (self.rows + 1) * PY)
+
+    def ring_edges(self, widths=(WIDTH,) * 4, clearance=CLEARANCE):
+        left, bottom, right, top = widths
+        inner = self.tile_box.enlarged(clearance, clearance)
+        outer = db.Box(inner.left - left, inner.bottom - bottom, inner.right + right, inner.top + top)
+        return inner, outer
+
+    def ring(self, cuts=(), widths=(WIDTH,) * 4, clearance=CLEARANCE, cell=None, layer=TAP):
+        inner, outer = self.ring_edges(widths, clearance)
+        region = db.Region(outer) - db.Region(inner)
+        for cut in cuts:
+            region -= db.Region(cut)
+        (cell or self.top).shapes(self.layout.layer(*layer)).insert(region)
+        return self
+
+    def boxes(self, boxes, layer=TAP, cell=None):
+        shapes = (cell or self.top).shapes(self.layout.layer(*layer))
+        for box in boxes:
+            shapes.insert(box)
+        return self
+
+    def write(self):
+        self.layout.write(str(self.path))
+        return self.path
+
+
+def clean(folder, rows=4, cols=4, name=None):
+    return Array(folder, rows, cols, name).tiles().ring()
+
+
+def failures(path):
+    return rings.check(path)[1]
+
+
+def run(*paths):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, paths)],
+                          capture_output=True, text=True, timeout=120)
+
+
+GAP = re.compile(r"guard ring broken at \((\S+), (\S+)\)-\((\S+), (\S+)\) um$")
+
+
+def gap_boxes(messages):
+    boxes = []
+    for message in messages:
+        match = GAP.search(message)
+        assert match, message
+        boxes.append(tuple(float(value) for value in match.groups()))
+    return boxes
+
+
+def um(box):
+    return tuple(value / 1000 for value in (box.left, box.bottom, box.right, box.top))
+
+
+def inside(small, large):
+    return (small[0] >= large[0] and small[1] >= large[1]
+            and small[2] <= large[2] and small[3] <= large[3] and small[0] < small[2] and small[1] < small[3])
+
+
+# CLEAN ARRAYS
+
+@pytest.mark.parametrize("rows, cols", [(4, 4), (2, 3), (3, 2), (1, 1)])
+def test_clean_array_passes(tmp_path, rows, cols):
+    path = clean(tmp_path, rows, cols).write()
+    assert rings.check(path) == (f"array_{rows}x{cols}", [], rows * cols)
+
+
+def test_clean_array_prints_ok_line(tmp_path):
+    result = run(clean(tmp_path).write())
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout == "ok   array_4x4: 16 active tiles, guard ring closed\n"
+
+
+def test_cascode_cells_pass(tmp_path):
+    array = Array(tmp_path, 3, 3).tiles(active="wastile_unit_cascode", dummy="wastile_unit_cascode_dummy")
+    assert rings.check(array.ring().write())[1:] == ([], 9)
+
+
+def test_mirrored_tiles_placed_by_bbox(tmp_path):
+    assert failures(Array(tmp_path, 4, 4).tiles(mirror=True).ring().write()) == []
+
+
+def test_mirrored_tiles_missing_dummy_named_by_bbox(tmp_path):
+    path = Array(tmp_path, 4, 4).tiles(mirror=True, skip={(-1, -1)}).ring().write()
+    assert failures(path) == ["dummy missing at ring position (-5, -6 um)"]
+
+
+def test_array_reference_is_expanded(tmp_path):
+    array = Array(tmp_path, 4, 4)
+    unit = array.cell("wastile_unit")
+    array.top.insert(db.CellInstArray(unit.cell_index(), db.Trans(0, 0), db.Vector(PX, 0), db.Vector(0, PY), 4, 4))
+    for row, col, is_active in array.positions():
+        if not is_active:
+            array.place("wastile_unit_dummy", row, col)
+    assert rings.check(array.ring().write())[1:] == ([], 16)
+
+
+def test_tiles_inside_a_plain_subcell_count(tmp_path):
+    array = Array(tmp_path, 2, 2)
+    block = array.layout.create_cell("block")
+    for row, col, is_active in array.positions():
+        name = "wastile_unit" if is_active else "wastile_unit_dummy"
+        block.insert(db.CellInstArray(array.cell(name).cell_index(), db.Trans(col * PX, row * PY)))
+    array.top.insert(db.CellInstArray(block.cell_index(), db.Trans(0, 0)))
+    assert rings.check(array.ring().write())[1:] == ([], 4)
+
+
+def test_dummy_inside_active_area_passes(tmp_path):
+    path = Array(tmp_path, 4, 4).tiles(swap={(1, 2): "wastile_unit_dummy"}).ring().write()
+    assert rings.check(path)[1:] == ([], 15)
+
+
+# GUARD RING SHAPES
+
+def test_ring_of_four_sides_touching_along_edges_passes(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges()
+    array.boxes([
+        db.Box(outer.left, outer.bottom, inner.left, outer.top),
+        db.Box(inner.right, outer.bottom, outer.right, outer.top),
+        db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+        db.Box(inner.left, inner.top, inner.right, outer.top),
+    ])
+    assert failures(array.write()) == []
+
+
+def test_ring_of_four_overlapping_sides_passes(tmp_path):
+    array = Array(tmp_path, 2, 3).tiles()
+    inner, outer = array.ring_edges()
+    array.boxes([
+        db.Box(outer.left, outer.bottom, inner.left, outer.top),
+        db.Box(inner.right, outer.bottom, outer.right, outer.top),
+        db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        db.Box(outer.left, inner.top, outer.right, outer.top),
+    ])
+    assert failures(array.write()) == []
+
+
+def test_ring_sides_touching_only_at_corner_points_fail(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges()
+    array.boxes([
+        db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        db.Box(inner.right, inner.bottom, outer.right, inner.top),
+        db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+        db.Box(inner.left, inner.top, inner.right, outer.top),
+    ])
+    assert failures(array.write()) == [
+        "guard ring broken at (-12, -14)-(-11, -13) um",
+        "guard ring broken at (-12, 61)-(-11, 62) um",
+        "guard ring broken at (51, -14)-(52, -13) um",
+        "guard ring broken at (51, 61)-(52, 62) um",
+    ]
+
+
+def test_ring_of_pinwheel_sides_passes(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges()
+    array.boxes([
+        db.Box(outer.left, outer.bottom, inner.left, inner.top),
+        db.Box(outer.left, inner.top, inner.right, outer.top),
+        db.Box(inner.right, inner.bottom, outer.right, outer.top),
+        db.Box(inner.left, outer.bottom, outer.right, inner.bottom),
+    ])
+    assert failures(array.write()) == []
+
+
+def test_ring_in_ring_subcell_passes(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    guard = array.layout.create_cell("wastile_ring_guard")
+    array.ring(cell=guard)
+    array.top.insert(db.CellInstArray(guard.cell_index(), db.Trans(0, 0)))
+    assert failures(array.write()) == []
+
+
+def test_ring_split_between_top_and_subcell_passes(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges()
+    sides = array.layout.create_cell("wastile_ring_sides")
+    # drawn at the origin of the subcell, placed at the ring's left edge
+    array.boxes([db.Box(0, 0, inner.left - outer.left, outer.height()),
+                 db.Box(inner.right - outer.left, 0, outer.width(), outer.height())], cell=sides)
+    array.top.insert(db.CellInstArray(sides.cell_index(), db.Trans(outer.left, outer.bottom)))
+    array.boxes([db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+                 db.Box(inner.left, inner.top, inner.right, outer.top)])
+    assert failures(array.write()) == []
+
+
+def test_ring_abutting_the_dummies_passes(tmp_path):
+    assert failures(Array(tmp_path, 4, 4).tiles().ring(clearance=0).write()) == []
+
+
+def test_ring_narrowed_to_one_dbu_passes(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges()
+    assert failures(array.ring(cuts=[db.Box(outer.left, 20000, inner.left - 1, 21000)]).write()) == []
+
+
+# GUARD RING GAPS
+
+GAPS_4X4 = {
+    "left": (db.Box(-12000, 20000, -11000, 21000), "(-12, 20)-(-11, 21) um"),
+    "right": (db.Box(51000, 30000, 52000, 31500), "(51, 30)-(52, 31.5) um"),
+    "bottom": (db.Box(7000, -14000, 9000, -13000), "(7, -14)-(9, -13) um"),
+    "top": (db.Box(33000, 61000, 33500, 62000), "(33, 61)-(33.5, 62) um"),
+    "corner": (db.Box(51000, -14000, 52000, -13000), "(51, -14)-(52, -13) um"),
+    "one dbu": (db.Box(-12000, 20000, -11000, 20001), "(-12, 20)-(-11, 20.001) um"),
+}
+
+
+@pytest.mark.parametrize("side", GAPS_4X4)
+def test_ring_gap_named(tmp_path, side):
+    cut, place = GAPS_4X4[side]
+    path = Array(tmp_path, 4, 4).tiles().ring(cuts=[cut]).write()
+    assert failures(path) == [f"guard ring broken at {place}"]
+
+
+def test_ring_with_two_gaps_names_both(tmp_path):
+    cuts = [GAPS_4X4["left"][0], GAPS_4X4["top"][0]]
+    path = Array(tmp_path, 4, 4).tiles().ring(cuts=cuts).write()
+    assert failures(path) == [f"guard ring broken at {GAPS_4X4['left'][1]}",
+                              f"guard ring broken at {GAPS_4X4['top'][1]}"]
+
+
+@pytest.mark.parametrize("widths", [(1000, 1000, 2000, 1000), (2000, 1000, 1000, 1000)])
+def test_ring_of_unequal_widths_gaps_named(tmp_path, widths):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges(widths)
+    cuts = [db.Box(outer.left, 20000, inner.left, 21000), db.Box(inner.right, 30000, outer.right, 31000)]
+    reported = gap_boxes(failures(array.ring(cuts=cuts, widths=widths).write()))
+    assert reported == [um(cut) for cut in cuts]
+
+
+@pytest.mark.parametrize("widths", [(1000, 1000, 2000, 1000), (2000, 1000, 1000, 1000)])
+def test_ring_side_missing_named(tmp_path, widths):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges(widths)
+    cut = db.Box(outer.left, inner.bottom, inner.left, inner.top)
+    reported = gap_boxes(failures(array.ring(cuts=[cut], widths=widths).write()))
+    assert reported and all(inside(box, um(cut)) for box in reported), reported
+    assert reported[0][1] == um(cut)[1] and reported[0][3] == um(cut)[3]
+
+
+def test_ring_on_one_side_only_fails(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges()
+    array.boxes([db.Box(outer.left, outer.bottom, inner.left, outer.top)])
+    assert failures(array.write()) == ["guard ring broken: no ring right of the tiles (x > 50 um)"]
+
+
+def test_ring_around_half_the_array_fails(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    array.boxes([db.Region(db.Box(-12000, -14000, 25000, 62000)) - db.Region(db.Box(-11000, -13000, 24000, 61000))])
+    assert failures(array.write()) == ["guard ring broken: no ring right of the tiles (x > 50 um)"]
+
+
+def test_stray_dummy_outside_the_ring_fails(tmp_path):
+    path = Array(tmp_path, 4, 4).tiles().ring().place("wastile_unit_dummy", 0, 8).write()
+    assert failures(path) == ["guard ring broken: no ring right of the tiles (x > 90 um)"]
+
+
+def test_ring_corners_only_fails(tmp_path):
+    array = Array(tmp_path, 2, 2).tiles()
+    inner, outer = array.ring_edges()
+    array.boxes([db.Box(outer.left, outer.bottom, inner.left, inner.bottom),
+                 db.Box(inner.right, inner.top, outer.right, outer.top)])
+    messages = failures(array.write())
+    assert messages and all(m.startswith("guard ring broken at ") for m in messages), messages
+
+
+def test_no_ring_fails(tmp_path):
+    assert failures(Array(tmp_path, 4, 4).tiles().write()) == ["guard ring missing"]
+
+
+def test_ring_on_diffusion_instead_of_tap_fails(tmp_path):
+    path = Array(tmp_path, 4, 4).tiles().ring(layer=(65, 20)).write()
+    assert failures(path) == ["guard ring missing"]
+
+
+def test_ring_drawn_over_the_dummies_counts_as_missing(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    array.boxes([db.Region(db.Box(-9000, -11000, 49000, 59000)) - db.Region(db.Box(-1000, -1000, 41000, 49000))])
+    assert failures(array.write()) == ["guard ring missing"]
+
+
+# DUMMY RING AND NEIGHBOURS
+
+@pytest.mark.parametrize("corner, centre", [
+    ((-1, -1), "(-5, -6 um)"), ((-1, 4), "(45, -6 um)"), ((4, -1), "(-5, 54 um)"), ((4, 4), "(45, 54 um)"),
+])
+def test_missing_corner_dummy_fails(tmp_path, corner, centre):
+    path = Array(tmp_path, 4, 4).tiles(skip={corner}).ring().write()
+    assert failures(path) == [f"dummy missing at ring position {centre}"]
+
+
+@pytest.mark.parametrize("place, expected", [
+    ((-1, 2), ["active tile at row 0 col 2 (25, 6 um) has no neighbour on the bottom",
+               "dummy missing at ring position (25, -6 um)"]),
+    ((3, -1), ["active tile at row 3 col 0 (5, 42 um) has no neighbour on the left",
+               "dummy missing at ring position (-5, 42 um)"]),
+    ((1, 4), ["active tile at row 1 col 3 (35, 18 um) has no neighbour on the right",
+              "dummy missing at ring position (45, 18 um)"]),
+    ((4, 0), ["active tile at row 3 col 0 (5, 42 um) has no neighbour on the top",
+              "dummy missing at ring position (5, 54 um)"]),
+])
+def test_missing_edge_dummy_fails(tmp_path, place, expected):
+    path = Array(tmp_path, 4, 4).tiles(skip={place}).ring().write()
+    assert failures(path) == expected
+
+
+def test_dummy_ring_removed_fails(tmp_path):
+    array = Array(tmp_path, 4, 4)
+    for row, col, is_active in array.positions():
+        if is_active:
+            array.place("wastile_unit", row, col)
+    # the ring keeps its place around where the dummies were
+    messages = failures(array.ring().write())
+    assert len([m for m in messages if m.startswith("dummy missing at ring position")]) == 20
+    assert len([m for m in messages if "has no neighbour" in m]) == 16
+    assert "active tile at row 0 col 0 (5, 6 um) has no neighbour on the left" in messages
+    assert "active tile at row 3 col 3 (35, 42 um) has no neighbour on the top" in messages
+
+
+def test_dummy_row_shifted_one_dbu_fails(tmp_path):
+    path = Array(tmp_path, 4, 4).tiles(shift={(1, 4): (1, 0)}).ring().write()
+    assert failures(path) == ["active tile at row 1 col 3 (35, 18 um) has no neighbour on the right",
+                              "dummy missing at ring position (45, 18 um)"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_missing_active_tile_names_rows_and_columns(tmp_path, reverse):
+    path = Array(tmp_path, 2, 4).tiles(skip={(0, 3)}, reverse=reverse).ring().write()
+    assert failures(path) == ["active tile at row 0 col 2 (25, 6 um) has no neighbour on the right",
+                              "active tile at row 1 col 3 (35, 18 um) has no neighbour on the bottom"]
+
+
+def test_hole_in_active_area_fails(tmp_path):
+    path = Array(tmp_path, 4, 4).tiles(skip={(1, 2)}).ring().write()
+    assert failures(path) == ["active tile at row 0 col 2 (25, 6 um) has no neighbour on the top",
+                              "active tile at row 1 col 1 (15, 18 um) has no neighbour on the right",
+                              "active tile at row 1 col 3 (35, 18 um) has no neighbour on the left",
+                              "active tile at row 2 col 2 (25, 30 um) has no neighbour on the bottom"]
+
+
+# TILE SIZES AND OVERLAPS
+
+@pytest.mark.parametrize("first", [True, False])
+def test_tile_of_other_size_fails(tmp_path, first):
+    array = Array(tmp_path, 4, 4)
+    array.cell("wastile_unit_cascode_dummy", height=PY - 1)
+    if first:
+        array.place("wastile_unit_cascode_dummy", -1, -1)
+    array.tiles(skip={(-1, -1)})
+    if not first:
+        array.place("wastile_unit_cascode_dummy", -1, -1)
+    assert failures(array.ring().write()) == [
+        "tile wastile_unit_cascode_dummy at (-5, -6.0005 um) is 10 x 11.999 um, not the pitch 10 x 12 um"]
+
+
+def test_tile_overlap_fails(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles().place("wastile_unit_dummy", 0, 0, shift=(500, 0))
+    assert failures(array.ring().write()) == ["tiles overlap at (0.5, 0)-(10, 12) um",
+                                              "tiles overlap at (10, 0)-(10.5, 12) um"]
+
+
+def test_duplicate_tile_fails(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles().place("wastile_unit", 2, 2)
+    assert failures(array.ring().write()) == ["tiles overlap at (20, 24)-(30, 36) um"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_active_tile_one_dbu_into_neighbour_fails(tmp_path, reverse):
+    path = Array(tmp_path, 4, 4).tiles(shift={(0, 0): (-1, 0)}, reverse=reverse).ring().write()
+    assert failures(path) == [
+        "tiles overlap at (-0.001, 0)-(0, 12) um",
+        "active tile at (4.999, 6 um) is off the pitch grid",
+        "active tile at row 0 col 0 (4.999, 6 um) has no neighbour on the left",
+        "active tile at row 0 col 0 (4.999, 6 um) has no neighbour on the right",
+        "active tile at row 0 col 0 (4.999, 6 um) has no neighbour on the top",
+        "active tile at row 0 col 0 (4.999, 6 um) has no neighbour on the bottom",
+        "active tile at row 0 col 1 (15, 6 um) has no neighbour on the left",
+        "active tile at row 1 col 0 (5, 18 um) has no neighbour on the bottom",
+    ]
+
+
+def test_empty_tile_cell_fails(tmp_path):
+    array = Array(tmp_path, 2, 2)
+    array.cell("wastile_unit_dummy", empty=True)
+    assert failures(array.tiles().ring().write()) == ["tile cell wastile_unit_dummy is empty"]
+
+
+# MISSING CONTENT
+
+def test_only_dummies_fails(tmp_path):
+    path = Array(tmp_path, 2, 2).tiles(active="wastile_unit_dummy").ring().write()
+    assert failures(path) == ["no active tiles"]
+
+
+def test_no_tiles_fails(tmp_path):
+    assert failures(Array(tmp_path, 2, 2).ring().write()) == ["no active tiles"]
+
+
+def test_top_cell_named_otherwise_fails(tmp_path):
+    array = clean(tmp_path)
+    array.path = tmp_path / "array_8x8.gds"
+    assert failures(array.write()) == ["no cell named array_8x8"]
+
+
+# COMMAND LINE
+
+def unreadable(tmp_path, kind):
+    path = tmp_path / "array_4x4.gds"
+    if kind == "missing":
+        return path
+    if kind == "directory":
+        path.mkdir()
+        return path
+    if kind == "empty":
+        path.write_bytes(b"")
+        return path
+    if kind == "random":
+        path.write_bytes(random.Random(1).randbytes(4096))
+        return path
+    if kind == "random after header":
+        path.write_bytes(b"\x00\x06\x00\x02" + random.Random(2).randbytes(4096))
+        return path
+    if kind == "cif text":
+        path.write_text("DS 1;\n9 array_4x4;\nL TAP;\nB 10 10 5 5;\nDF;\nC 1;\nE\n")
+        return path
+    data = clean(tmp_path, name="whole").write().read_bytes()
+    cut = {"truncated half": len(data) // 2, "truncated end": len(data) - 4}[kind]
+    path.write_bytes(data[:cut])
+    return path
+
+
+@pytest.mark.parametrize("kind", ["missing", "directory", "empty", "random", "random after header",
+                                  "cif text", "truncated half", "truncated end"])
+def test_unreadable_file_fails(tmp_path, kind):
+    result = run(unreadable(tmp_path, kind))
+    assert result.returncode == 1, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("FAIL array_4x4: cannot read GDS: "), result.stdout
+
+
+@pytest.mark.parametrize("good_first", [True, False])
+def test_one_good_one_bad_array(tmp_path, good_first):
+    good = clean(tmp_path).write()
+    bad = Array(tmp_path, 2, 3, "array_bad").tiles(skip={(-1, -1)}).ring().write()
+    paths = [good, bad] if good_first else [bad, good]
+    result = run(*paths)
+    ok_line = "ok   array_4x4: 16 active tiles, guard ring closed"
+    fail_line = "FAIL array_bad: dummy missing at ring position (-5, -6 um)"
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == ([ok_line, fail_line] if good_first else [fail_line, ok_line])
+
+
+def test_two_good_arrays_pass(tmp_path):
+    result = run(clean(tmp_path).write(), clean(tmp_path, 2, 3).write())
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == ["ok   array_4x4: 16 active tiles, guard ring closed",
+                                          "ok   array_2x3: 6 active tiles, guard ring closed"]
+
+
+def test_no_arguments_is_a_usage_error():
+    result = run()
+    assert result.returncode == 2
+    assert result.stdout == ""
