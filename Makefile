@@ -6,7 +6,7 @@ ARRAYS = $(foreach r,$(SIZES),$(foreach c,$(SIZES),array_$(r)x$(c))) array_4x4 a
 GDS = $(ARRAYS:%=build/gds/%.gds)
 SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 
-.PHONY: all test check-rings signoff clean
+.PHONY: all test check-rings check-order review signoff clean
 
 all: $(GDS)
 
@@ -29,6 +29,15 @@ test:
 
 check-rings: $(GDS)
 	$(PYTHON_EXE) python/wastile/rings.py $(GDS)
+
+check-order: $(GDS)
+	$(PYTHON_EXE) python/wastile/switch_order.py $(foreach a,$(ARRAYS),build/gds/$(a).gds build/map/$(a).map)
+
+# cases of the design review that run on their own decks
+review:
+	@mkdir -p build/review
+	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' benches/review/iref_polarity.sp > build/review/iref_polarity.sp
+	ngspice -b build/review/iref_polarity.sp 2>&1 | grep ' = '
 
 signoff: $(GDS)
 	signoff run signoff/array.toml

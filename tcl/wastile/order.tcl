@@ -1,21 +1,3 @@
-# order.tcl -- switching order of the unit current sources in a Wastile array.
-#
-# Pure Tcl 8.6: no Magic commands, so it loads in a plain tclsh with `source`.
-#
-# Coordinates: row 0 is the bottom row, col 0 the left column. A map is a list
-# of {index row col} triples; index is the position of the tile in the
-# thermometer sequence (index 0 switches first).
-#
-# Procedures
-#   wastile::validate_array rows cols order variant kit
-#   wastile::order_map      rows cols order            -> {{index row col} ...}
-#   wastile::write_map      path triples
-#   wastile::read_map       path                       -> {{index row col} ...}
-#   wastile::switch_route   rows                       -> {{row down|up pair} ...}
-#
-# Errors are raised with `error`; the message names the bad value and the
-# limit, and the error code is {WASTILE <what>}.
-
 namespace eval wastile {
     namespace export validate_array order_map write_map read_map switch_route
 
@@ -26,7 +8,7 @@ namespace eval wastile {
     variable kits     {sky130}
 }
 
-# ---------------------------------------------------------------- validation
+# VALIDATION
 
 # Show a value inside a message; an empty value would otherwise vanish.
 proc wastile::_shown {value} {
@@ -86,32 +68,13 @@ proc wastile::validate_array {rows cols order variant kit} {
     return
 }
 
-# ------------------------------------------------------------- switching order
+# SWITCHING ORDER
 
-# order_map rows cols order
-#
-# raster:   index = row*cols + col, filling row by row from row 0.
-#
-# centroid: tiles 2k and 2k+1 form a pair (r, c), (R-1-r, C-1-c) that is point
-#   symmetric about the array centre; the lower-left tile of the pair (smaller
-#   row, then smaller col, i.e. smaller raster index) comes first. When R*C is
-#   odd the centre tile ((R-1)/2, (C-1)/2) is the last index.
-#
-#   Point symmetry cancels any linear gradient exactly at every even count, so
-#   the worst linear-gradient INL of a centroid order is the largest single
-#   tile deviation, reached at the odd count that opens the outermost pair; no
-#   order of the pairs can change that. The order of the pairs is therefore
-#   chosen for the next terms of the gradient, which pairs do not cancel:
-#   u^2, v^2 and u*v, with u = 2c-(C-1), v = 2r-(R-1) the tile position from
-#   the centre in half pitches (u^2 + v^2 is a radial bowl, u*v a saddle).
-#
-#   The pairs are ordered greedily. Start from an empty set; at each step take
-#   the remaining pair that makes the running sums of (u^2 - mean u^2),
-#   (v^2 - mean v^2) and u*v over the switched tiles smallest in squared
-#   Euclidean norm. Ties go to the pair whose first tile is nearer the centre
-#   (smaller u^2 + v^2), then to the smaller raster index of the first tile.
-#   All arithmetic is on integers (the means are scaled out by R*C), so the
-#   order is exact and the same on every machine.
+# Point symmetry cancels a linear gradient at every even count, whatever the
+# order of the pairs, so the pairs are ordered for the next terms: a bowl
+# (u^2 + v^2) and a saddle (u*v). Each step takes the pair that keeps their
+# running sums smallest; ties go nearer the centre, then to the lower raster
+# index. Integer arithmetic keeps the order the same on every machine.
 proc wastile::order_map {rows cols order} {
     set R [_count rows $rows]
     set C [_count cols $cols]
@@ -187,7 +150,7 @@ proc wastile::order_map {rows cols order} {
     return $map
 }
 
-# ------------------------------------------------------------------ map files
+# MAP FILES
 
 # A non-negative decimal integer as a plain number ("007" is 7, not octal).
 proc wastile::_decimal {text} {
@@ -198,8 +161,6 @@ proc wastile::_decimal {text} {
     return [expr {$digits + 0}]
 }
 
-# write_map path triples: "# index row col", then one "i r c" line per triple,
-# in the order given. Each triple must be three non-negative integers.
 proc wastile::write_map {path triples} {
     set lines [list "# index row col"]
     set n 0
@@ -225,10 +186,6 @@ proc wastile::write_map {path triples} {
     return
 }
 
-# read_map path: the triples of a map file, sorted by index. Blank lines and
-# lines starting with '#' are skipped. Throws on a missing file, a line that
-# is not three non-negative integers, a repeated index, a repeated tile, no
-# tiles at all, or indices that do not run 0..N-1 without a gap.
 proc wastile::read_map {path} {
     if {![file isfile $path]} {
         error "map file $path does not exist" {} {WASTILE map}
@@ -279,15 +236,11 @@ proc wastile::read_map {path} {
     return [lsort -integer -index 0 $triples]
 }
 
-# ------------------------------------------------------------- switch routing
+# SWITCH ROUTING
 
-# switch_route rows -> {{row direction pair} ...} for rows 0..R-1.
-#
-# Each column has 16 switch tracks: track pair k is SWP on track 2k and SWN on
-# track 2k+1. A row r with 2*r < R (the lower ceil(R/2) rows; for odd R the
-# middle row goes down) routes DOWN to the bottom edge on pair k = r; every
-# other row routes UP to the top edge on pair k = R-1-r. Pairs are distinct
-# within each direction and at most ceil(R/2)-1 <= 7 for R <= 16.
+# Each column holds 16 switch tracks, SWP on track 2k and SWN on 2k+1. The
+# lower rows (2r < R) leave at the bottom on pair r, the others at the top on
+# pair R-1-r, so no pair number exceeds 7.
 proc wastile::switch_route {rows} {
     set R [_count rows $rows]
     set routes {}

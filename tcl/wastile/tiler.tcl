@@ -65,12 +65,12 @@ proc wastile::array {args} {
     variable pin_reach
     set options [parse_options $args]
     dict with options {}
-    set rows ${-rows}
-    set cols ${-cols}
     set name ${-name}
     set variant ${-variant}
     set build ${-build}
-    validate_array $rows $cols ${-order} $variant ${-kit}
+    validate_array ${-rows} ${-cols} ${-order} $variant ${-kit}
+    set rows [_count rows ${-rows}]
+    set cols [_count cols ${-cols}]
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "name $name is not a cell name (letters, digits and underscores)"
     }
@@ -86,6 +86,11 @@ proc wastile::array {args} {
     }
     draw_tile $active $variant 0
     draw_tile $dummy $variant 1
+    foreach cell [list $active $dummy] {
+        if {![file exists $build/mag/$cell.mag]} {
+            save_cell $cell $build/mag
+        }
+    }
 
     load $name -silent
     select top cell

@@ -1,12 +1,3 @@
-# order.test -- tests of tcl/wastile/order.tcl (switching order, map files,
-# switch routing). Run with: tclsh tests/tcl/all.tcl
-#
-# Row 0 is the bottom row, col 0 the left column.
-#
-# switch_route convention under test: row r routes DOWN on pair r when
-# 2*r < R (the lower ceil(R/2) rows, so the middle row of an odd R goes
-# down), and UP on pair R-1-r otherwise.
-
 package require Tcl 8.6
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -16,7 +7,7 @@ set repo [file dirname [file dirname $here]]
 set cases [file join $repo tests cases]
 source [file join $repo tcl wastile order.tcl]
 
-# ------------------------------------------------------------------ helpers
+# HELPERS
 
 # Every size from 2x2 to 16x16 (225 sizes).
 set sizes {}
@@ -75,7 +66,7 @@ proc errors_of {map expression} {
     return $errors
 }
 
-# ------------------------------------------------------------ coverage
+# COVERAGE
 
 test order-1.1 {every index and every tile appears exactly once, all sizes, both orders} -body {
     set bad {}
@@ -121,7 +112,7 @@ test order-1.3 {counts are read as decimal: 08 is 8, not octal} -body {
     expr {[wastile::order_map 08 09 centroid] eq [map_of 8 9 centroid]}
 } -result 1
 
-# ------------------------------------------------------------ centroid order
+# CENTROID ORDER
 
 test order-2.1 {centroid: tiles 2k and 2k+1 are point symmetric, lower-left first, all sizes} -body {
     set bad {}
@@ -213,7 +204,7 @@ test order-2.5 {centroid 2x2, 3x3 and 4x4 in full} -body {
     list [map_of 2 2 centroid] [map_of 3 3 centroid] [map_of 4 4 centroid]
 } -result {{{0 0 0} {1 1 1} {2 0 1} {3 1 0}} {{0 0 1} {1 2 1} {2 1 0} {3 1 2} {4 0 0} {5 2 2} {6 0 2} {7 2 0} {8 1 1}} {{0 1 1} {1 2 2} {2 0 3} {3 3 0} {4 0 0} {5 3 3} {6 1 2} {7 2 1} {8 0 1} {9 3 2} {10 1 3} {11 2 0} {12 0 2} {13 3 1} {14 1 0} {15 2 3}}}
 
-# ------------------------------------------------------------ raster order
+# RASTER ORDER
 
 test order-3.1 {raster fills row by row from row 0, all sizes} -body {
     set bad {}
@@ -232,7 +223,7 @@ test order-3.2 {raster 2x3 in full} -body {
     map_of 2 3 raster
 } -result {{0 0 0} {1 0 1} {2 0 2} {3 1 0} {4 1 1} {5 1 2}}
 
-# ------------------------------------------------------------ refusals
+# REFUSALS
 
 test order-4.1 {rows 0, 1 and 17 are refused, naming the value and the limit} -body {
     list [message_of {wastile::validate_array 0 4 centroid unit sky130}] \
@@ -300,7 +291,7 @@ test order-4.10 {refusals carry a WASTILE error code} -body {
     dict get $opts -errorcode
 } -result {WASTILE kit}
 
-# ------------------------------------------------------------ map files
+# MAP FILES
 
 test order-5.1 {write_map then read_map gives the map back, all sizes and both orders} -setup {
     set f [file tempfile path wastile_order.map]
@@ -378,7 +369,7 @@ test order-5.10 {read_map skips blank and comment lines and reads 08 as 8} -setu
     file delete -- $path
 } -result {{0 1 9} {1 0 8}}
 
-# ------------------------------------------------------------ switch routing
+# SWITCH ROUTING
 
 test order-6.1 {switch_route: lower half down on pair r, upper half up on pair R-1-r, R = 2..16} -body {
     set bad {}
@@ -434,7 +425,7 @@ test order-6.4 {switch_route refuses 1 and 17 rows} -body {
     list [message_of {wastile::switch_route 1}] [message_of {wastile::switch_route 17}]
 } -result {{rows 1 is outside 2 to 16} {rows 17 is outside 2 to 16}}
 
-# ------------------------------------------------------------ gradients
+# GRADIENTS
 
 test order-7.1 {16x16 linear gradient: centroid worst endpoint INL at most half of raster's} -body {
     set centroid [map_of 16 16 centroid]

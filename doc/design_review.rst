@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan of Wastile was reviewed before any cell was drawn. This table keeps each finding with the
+failing case, its severity, the fix in the design and the test or run that covers it. Where the part
+that covers a finding is not built yet, the entry says so, and the finding stays on signoff/pending
+under the row named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - Series stacks of the unit source on the unary gate line carry 8.7 % (2 deep) to 16.5 % (16
+       deep) less than their share at tt, because the upper devices see body effect. The binary
+       section then sums to 13.3 LSB, and every 16-code carry steps 2.7 LSB (DNL 1.3 to 2.2 LSB).
+     - Each stack depth gets its own gate line from a diode-connected replica of the same stack
+       carrying exactly its share of the reference.
+     - Not built yet. The sizing study (study:sizing-stacks) and the rows dac8:spec:inl_nominal and
+       dac8:spec:dnl_nominal will cover it.
+   * - R2
+     - high
+     - A 6.4:1 reference built from series units overshoots full scale by 16 to 26 % and pushes the
+       supply to 1.45 mA at 125 C.
+     - IREF feeds a pfet diode of 5 copy units, and 32, 16, 8, 4 and 2 parallel copy units feed the
+       replicas, so every ratio is a count of parallel devices.
+     - Not built yet. The rows dac8:spec:full_scale and dac8:spec:supply and the sizing study will
+       cover it. See also B1 below on the device of the copy units.
+   * - R3
+     - high
+     - A metal bridge between OUTP and OUTN makes sign-off refuse extraction, so the fault ends in
+       an error rather than a catch. A resistive short only scales the output and passes.
+     - The output short is a bridge from the OUTP rail to one unary cell's tail node, and the SFDR
+       post-processor floors every bin so that it reports a finite figure for any readable record.
+     - Not built yet. The fault output_short (dac8:faults) and the post-processor's tests come with
+       the converter.
+   * - R4
+     - medium
+     - "On when row r+1 is full" turns nothing on at code 64, so code 63 gives 63 LSB and code 64
+       gives 0.
+     - A cell is on when T[r+1] or (T[r] and C[c]), with T[r] = (m div 4 >= r) and
+       C[c] = (m mod 4 > c).
+     - Not built yet. The truth-table test of the decoder against the Verilog model and the row
+       dac8:spec:monotonic will cover it.
+   * - R5
+     - medium
+     - The tiler accepts 225 sizes, and a short list of signed-off sizes left out odd rows with even
+       columns.
+     - CI signs off every size in {2, 3, 15, 16} squared plus 4 x 4, 8 x 8 and the cascode 4 x 4,
+       and `make all-sizes` covers all 225 before a release.
+     - The array configuration (signoff/array.toml) lists those 19 cells, and CI runs DRC, LVS and
+       extraction on each. `make all-sizes` is not built yet (release:all-sizes).
+   * - R6
+     - medium
+     - The ideal 8-bit limit moves by 2 dB with the tone's phase, so it cannot expose a spur read a
+       factor of 2 low. settle_ns holds a few hundred ps of latch delay, so a wrong clock edge
+       cannot be seen against the output time constant alone.
+     - SFDR is compared within 1 dB with the same FFT on the record rebuilt from the linearity
+       bench's DC levels, and settle_ns with the latch crossing plus the output time constant.
+     - Not built yet (study:dynamic-hand).
+   * - R7
+     - high
+     - The locked rows imply about 610 ngspice runs, so CI takes about 100 minutes on 2 cores.
+     - No fix inside the specification. Each issue that adds a bench reports its seconds per run.
+     - Open (ci:two-core-time). .ci/run prints its wall time and core count.
+
+Second review
+-------------
+
+A second reading of the plan raised four cases. Each was checked with the shortest run that could
+show it, where a built part allowed one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Case
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - The pin table calls IREF an input with 10 uA flowing into the bias block, while the bias
+       section draws 10 uA out of the pin through a pfet diode. A user who pushes 10 uA into IREF
+       lifts the pin above the supply and turns every copy off.
+     - The converter's pin table, symbol and datasheet will say that the user sinks 10 uA out of
+       IREF to VSS, with the pin near 0.6 V.
+     - Holds. benches/review/iref_polarity.sp (tt, 27 C, 1.2 V, pfet_01v8_lvt W = 2 um L = 1 um)
+       gives a pin voltage of 1.874 V and a copy current of 0.6 pA with the current pushed in, and
+       0.580 V and 1.994 uA (2 uA intended) with it drawn out. The converter is not built yet, so
+       the rule stands in the converter's design note and in the reason of dac8:spec:full_scale.
+   * - 2
+     - D[3:0] reach their latches with no logic in between, so a register faster than the clock
+       buffer can pass the new binary bits while the latches are still open, and the output dips
+       to 112 LSB for about 5 ns on the 127 to 128 step.
+     - The converter will state the earliest and latest change of D against the CLK edges, delay
+       D[3:0] if needed, and run the step and dynamic benches at both limits.
+     - Not built yet. The rule stands in the converter's design note and in the reasons of
+       dac8:spec:settling and dac8:spec:sfdr.
+   * - 3
+     - One settled sample a period cannot see a cell that switches late, which costs about 45 dBc
+       at the major carry while the settled samples still give the static figure.
+     - sfdr_dbc will come from the continuous differential waveform, resampled over the whole
+       coherent record with bins up to 50 MHz. The settled-sample figure stays only as the static
+       cross-check.
+     - Not built yet. The rule stands in the converter's design note and in the reason of
+       dac8:spec:sfdr.
+   * - 4
+     - The gradient bench adds tile currents in software in the map's order, so a tiler that wired
+       SWP[i] to the wrong tiles would still pass centroid_ratio. LVS cannot see it, because every
+       tile is the same.
+     - `make check-order` traces every SWP[i] and SWN[i] pin through the built GDS to the gates it
+       drives and fails when the tile differs from the map file or P and N are exchanged. The
+       gradient bench will take the order from the pins.
+     - Fixed for the arrays by the order check and its planted fault swapped_switch_tracks. The
+       position check of the converter's unary sources is not built yet, and stands in the reason
+       of dac8:lvs:*.
+
+Observations from the runs
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - ID
+     - Observation
+     - Consequence
+   * - B1
+     - A diode of pfet_01v8 (W = 2 um, L = 1 um, five in parallel) needs a source-gate voltage of
+       1.13 V to carry 10 uA at tt and 27 C, which leaves nothing at a 1.08 V supply.
+       pfet_01v8_lvt of the same size needs 0.58 V.
+     - The copy units of the bias block must be pfet_01v8_lvt. This is written into the reason of
+       study:sizing-stacks, which will size them.
+   * - B2
+     - Under a linear gradient along the rows, the worst centroid INL is the error of one tile,
+       about (C - 1)/2 tile steps, while raster order gives about C squared over 8. The ratio is
+       above 0.5 for every array with 6 columns or fewer.
+     - The specification measures centroid_ratio on array_16x16 only, where the ratio is 7.5/32
+       along the rows. Narrow arrays are not a match for gradients along their rows, and their
+       datasheet will say so.

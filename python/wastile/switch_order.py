@@ -1,0 +1,372 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+from bisect import bisect_right
+from collections import defaultdict
+from pathlib import Path
+
+import klayout.db as db
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+ACTIVE_CELLS = ("wastile_unit", "wastile_unit_cascode")
+MAP_HEADER = "# index row col"
+MAP_LINE = re.compile(r"([0-9]+)[ \t]+([0-9]+)[ \t]+([0-9]+)")
+SWITCH_LABEL = re.compile(r"SW([PN])\[(0|[1-9][0-9]*)\]")
+
+# conductors, lowest first, with the via above each
+CONDUCTORS = (("li1", (67, 20)), ("mcon", (67, 44)), ("met1", (68, 20)), ("via1", (68, 44)),
+              ("met2", (69, 20)), ("via2", (69, 44)), ("met3", (70, 20)), ("via3", (70, 44)),
+              ("met4", (71, 20)))
+LABEL_LAYERS = {(67, 5): "li1", (68, 5): "met1", (69, 5): "met2", (70, 5): "met3", (71, 5): "met4"}
+DIFF = (65, 20)
+POLY = (66, 20)
+LICON = (66, 44)
+OUTPUT_OF = {"P": "OUTP", "N": "OUTN"}
+
+
+class Failure(Exception):
+    pass
+
+
+def microns(value):
+    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def where(box):
+    return f"({microns(box.center().x)}, {microns(box.center().y)} um)"
+
+
+def pin_name(side, index):
+    return f"SW{side}[{index}]"
+
+
+# READING
+
+def read_map(path):
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise Failure(f"map {path}: {getattr(error, 'strerror', None) or error}")
+    lines = text.split("\n")
+    if lines and lines[-1] == "":
+        lines.pop()
+    if not lines:
+        raise Failure(f"map {path} is empty")
+    if lines[0].rstrip("\r") != MAP_HEADER:
+        raise Failure(f"map {path} line 1 is '{lines[0]}', not '{MAP_HEADER}'")
+    entries = {}
+    seen_tiles = {}
+    for number, line in enumerate(lines[1:], start=2):
+        match = MAP_LINE.fullmatch(line.rstrip("\r").strip())
+        if not match:
+            raise Failure(f"map {path} line {number} is garbled: '{line}'")
+        index, row, col = (int(field) for field in match.groups())
+        if index in entries:
+            raise Failure(f"map {path} line {number} repeats index {index}")
+        if (row, col) in seen_tiles:
+            raise Failure(f"map {path} line {number} repeats row {row} col {col} "
+                          f"(index {seen_tiles[row, col]})")
+        entries[index] = (row, col)
+        seen_tiles[row, col] = index
+    if not entries:
+        raise Failure(f"map {path} lists no tiles")
+    missing = sorted(set(range(len(entries))) - set(entries))
+    if missing:
+        raise Failure(f"map {path} has no index {missing[0]}; indices must run 0 to {len(entries) - 1}")
+    return entries
+
+
+def read_layout(path):
+    try:
+        with open(path, "rb") as stream:
+            head = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        raise Failure(f"GDS {path}: {error.strerror or error}")
+    if not head:
+        raise Failure(f"GDS {path} is empty")
+    # klayout guesses the format, so a text file could otherwise load as CIF or DXF
+    if head != GDS_HEADER:
+        raise Failure(f"GDS {path} has no GDS header record")
+    layout = db.Layout()
+    # klayout prints reader warnings on stdout, which must hold only the result lines
+    sys.stdout.flush()
+    saved = os.dup(1)
+    os.dup2(2, 1)
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise Failure(f"GDS {path} does not read: {str(error).removesuffix(' in Layout.read')}")
+    finally:
+        os.dup2(saved, 1)
+        os.close(saved)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise Failure(f"GDS {path} has {len(tops)} top cells, not one")
+    # the rest of the check counts in nm
+    if abs(layout.dbu - 0.001) > 1e-9:
+        raise Failure(f"GDS {path} has a database unit of {layout.dbu} um, not 0.001")
+    return layout, tops[0]
+
+
+# TILE GRID
+
+class Grid:
+    def __init__(self, layout, top):
+        boxes = []
+        for inst in top.each_inst():
+            child = layout.cell(inst.cell_index)
+            if child.name not in ACTIVE_CELLS:
+                continue
+            for trans in inst.cell_inst.each_cplx_trans():
+                boxes.append(child.bbox().transformed(trans))
+        if not boxes:
+            raise Failure(f"no instance of {' or '.join(ACTIVE_CELLS)} in the top cell {top.name}")
+        self.lefts = sorted({box.left for box in boxes})
+        self.bottoms = sorted({box.bottom for box in boxes})
+        self.tiles = {}
+        for box in boxes:
+            place = (self.bottoms.index(box.bottom), self.lefts.index(box.left))
+            if place in self.tiles:
+                raise Failure(f"two active tiles start at {where(box)}")
+            self.tiles[place] = box
+        rows, cols = len(self.bottoms), len(self.lefts)
+        if len(self.tiles) != rows * cols:
+            raise Failure(f"the {len(self.tiles)} active tiles do not fill a grid of "
+                          f"{rows} rows and {cols} columns")
+
+    def locate(self, box):
+        row = bisect_right(self.bottoms, box.bottom) - 1
+        col = bisect_right(self.lefts, box.left) - 1
+        tile = self.tiles.get((row, col))
+        if tile is not None and box.inside(tile):
+            return row, col
+        return None
+
+
+# CONNECTIVITY
+
+class Nets:
+    def __init__(self, layout, top):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        l2n = self.l2n
+
+        def layer(spec, name):
+            return l2n.make_polygon_layer(layout.layer(*spec), name)
+
+        diff = layer(DIFF, "diff")
+        poly = layer(POLY, "poly")
+        licon = layer(LICON, "licon")
+        conductors = {name: layer(spec, name) for name, spec in CONDUCTORS}
+        # diff alone would short source to drain under every gate
+        self.gate = poly & diff
+        self.sides = diff - poly
+        l2n.register(self.gate, "gate")
+        l2n.register(self.sides, "sides")
+        for region in (self.gate, self.sides, poly, licon, *conductors.values()):
+            l2n.connect(region)
+        l2n.connect(self.gate, poly)
+        l2n.connect(poly, licon)
+        l2n.connect(self.sides, licon)
+        l2n.connect(licon, conductors["li1"])
+        stack = list(conductors.values())
+        for lower, upper in zip(stack, stack[1:]):
+            l2n.connect(lower, upper)
+        l2n.extract_netlist()
+        self.conductors = conductors
+        self.labels = self.read_labels(layout, top)
+
+    def read_labels(self, layout, top):
+        labels = defaultdict(list)
+        for spec, conductor in LABEL_LAYERS.items():
+            index = layout.find_layer(*spec)
+            if index is None:
+                continue
+            shapes = top.begin_shapes_rec(index)
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shape.is_text():
+                    text = shape.text.transformed(shapes.trans())
+                    point = text.trans.disp.to_p()
+                    net = self.l2n.probe_net(self.conductors[conductor], point)
+                    labels[text.string].append((point, conductor, net))
+                shapes.next()
+        return labels
+
+    def sides_of(self, gate_polygon):
+        return list(self.sides.interacting(db.Region(gate_polygon)).each())
+
+    def net_of_side(self, polygon):
+        # the vertex mean of a trapezoid lies inside it, the bbox centre of an L-shape need not
+        trapezoid = polygon.decompose_trapezoids()[0]
+        points = list(trapezoid.each_point())
+        inner = db.DPoint(sum(p.x for p in points) / len(points) * 0.001,
+                          sum(p.y for p in points) / len(points) * 0.001)
+        return self.l2n.probe_net(self.sides, inner)
+
+
+# TRACING
+
+def output_nets(nets):
+    found = {}
+    for name in OUTPUT_OF.values():
+        entries = nets.labels.get(name, [])
+        ids = {net.cluster_id for _, _, net in entries if net is not None}
+        if not entries:
+            raise Failure(f"label {name} is missing")
+        if any(net is None for _, _, net in entries):
+            raise Failure(f"label {name} touches no metal under it")
+        if len(ids) != 1:
+            raise Failure(f"labels {name} sit on {len(ids)} separate nets")
+        found[name] = ids.pop()
+    if found["OUTP"] == found["OUTN"]:
+        raise Failure("OUTP and OUTN are one net")
+    return found
+
+
+def switch_labels(nets, entries, failures):
+    pins = {}
+    for text, placed in nets.labels.items():
+        if not text.startswith(("SWP", "SWN")):
+            continue
+        match = SWITCH_LABEL.fullmatch(text)
+        if not match:
+            failures.append(f"label {text} is not SWP[i] or SWN[i]")
+            continue
+        side, index = match.group(1), int(match.group(2))
+        if index not in entries:
+            failures.append(f"label {text} has index {index}, which the map does not list")
+            continue
+        if len(placed) > 1:
+            failures.append(f"label {text} appears {len(placed)} times")
+            continue
+        point, conductor, net = placed[0]
+        if net is None:
+            failures.append(f"label {text} at ({microns(point.x)}, {microns(point.y)} um) "
+                            f"touches no {conductor}")
+            continue
+        pins[side, index] = net
+    for index in sorted(entries):
+        for side in OUTPUT_OF:
+            if (side, index) not in pins and pin_name(side, index) not in nets.labels:
+                failures.append(f"label {pin_name(side, index)} is missing")
+    return pins
+
+
+class Trace:
+    def __init__(self, place, gates):
+        self.place = place
+        self.gates = gates
+
+
+# the gates of one pin, all in one active tile, with the nets on their two sides
+def trace_pin(nets, grid, name, net, failures):
+    gates = list(nets.l2n.shapes_of_net(net, nets.gate, True).each())
+    if not gates:
+        failures.append(f"{name} drives no gate")
+        return None
+    places = set()
+    for gate in gates:
+        place = grid.locate(gate.bbox())
+        if place is None:
+            failures.append(f"{name} drives a gate at {where(gate.bbox())} outside the active tiles")
+            return None
+        places.add(place)
+    if len(places) > 1:
+        spread = ", ".join(f"row {r} col {c}" for r, c in sorted(places))
+        failures.append(f"{name} drives gates in {len(places)} tiles: {spread}")
+        return None
+    traced = []
+    for gate in gates:
+        side_nets = [nets.net_of_side(piece) for piece in nets.sides_of(gate)]
+        if len(side_nets) != 2 or None in side_nets:
+            failures.append(f"{name} gate at {where(gate.bbox())} has {len(side_nets)} "
+                            "source/drain sides, not 2")
+            return None
+        traced.append((gate, [side.cluster_id for side in side_nets]))
+    return Trace(places.pop(), traced)
+
+
+def check_steering(index, traces, outputs, failures):
+    names = {cluster: label for label, cluster in outputs.items()}
+    reached = {side: [sorted(names[n] for n in side_nets if n in names)
+                      for _, side_nets in traces[side].gates]
+               for side in OUTPUT_OF}
+    if (all(found == ["OUTN"] for found in reached["P"])
+            and all(found == ["OUTP"] for found in reached["N"])):
+        failures.append(f"SWP[{index}] and SWN[{index}] are swapped: "
+                        f"SWP[{index}] steers OUTN and SWN[{index}] steers OUTP")
+    else:
+        for side, output in OUTPUT_OF.items():
+            for (gate, _), found in zip(traces[side].gates, reached[side]):
+                if found != [output]:
+                    shown = " and ".join(found) or "no output"
+                    failures.append(f"{pin_name(side, index)} gate at {where(gate.bbox())} has "
+                                    f"{shown} on its sides, not {output} on one side")
+    tails = set()
+    for side in OUTPUT_OF:
+        for (_, side_nets), found in zip(traces[side].gates, reached[side]):
+            # only a gate with one side on an output has a tail side to compare
+            if len(found) == 1:
+                tails.update(n for n in side_nets if n not in names)
+    if len(tails) > 1:
+        failures.append(f"SWP[{index}] and SWN[{index}] gates have their other sides on "
+                        f"{len(tails)} nets, not one tail")
+
+
+def check(gds, map_path):
+    entries = read_map(map_path)
+    layout, top = read_layout(gds)
+    grid = Grid(layout, top)
+    nets = Nets(layout, top)
+    outputs = output_nets(nets)
+    failures = []
+    pins = switch_labels(nets, entries, failures)
+    drivers = defaultdict(set)
+    for index in sorted(entries):
+        traces = {}
+        for side in OUTPUT_OF:
+            if (side, index) in pins:
+                traces[side] = trace_pin(nets, grid, pin_name(side, index), pins[side, index], failures)
+        expected = entries[index]
+        for side, trace in traces.items():
+            if trace is None:
+                continue
+            drivers[trace.place].add(index)
+            if trace.place != expected:
+                failures.append(f"{pin_name(side, index)} drives the tile at row {trace.place[0]} "
+                                f"col {trace.place[1]}, the map says row {expected[0]} col {expected[1]}")
+        if len(traces) == 2 and None not in traces.values():
+            check_steering(index, traces, outputs, failures)
+    for place, indices in sorted(drivers.items()):
+        if len(indices) > 1:
+            shown = " and ".join(str(i) for i in sorted(indices))
+            failures.append(f"indices {shown} drive the same tile at row {place[0]} col {place[1]}")
+    for place in sorted(set(grid.tiles) - set(drivers)):
+        failures.append(f"the active tile at row {place[0]} col {place[1]} is driven by no index")
+    return len(entries), failures
+
+
+def main(arguments):
+    if not arguments or len(arguments) % 2:
+        print("usage: switch_order.py GDS MAP [GDS MAP ...]", file=sys.stderr)
+        return 2
+    status = 0
+    for gds, map_path in zip(arguments[::2], arguments[1::2]):
+        name = Path(gds).stem
+        try:
+            count, failures = check(gds, map_path)
+        except Failure as error:
+            failures = [str(error)]
+        for failure in failures:
+            print(f"FAIL {name}: {failure}")
+        if failures:
+            status = 1
+        else:
+            print(f"ok   {name}: {count} indices traced, order matches the map")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

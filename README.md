@@ -1,0 +1,70 @@
+# Wastile
+
+Wastile is a Tcl library of drawn SKY130 leaf cells and the Magic procedures that tile them into
+current-source arrays and, in later releases, whole current-steering DACs. It is meant for the
+calibration loops of low-voltage sensor chips, and every block runs from 1.2 V (1.08 V to 1.32 V).
+
+The unit cell is an nfet_01v8 current source (W = 32 um in four fingers, L = 2.5 um) under an
+nfet_01v8_lvt steering pair (W = 8 um in two fingers each, L = 0.15 um), with a substrate tap and its
+share of the rails. A cascode variant puts an nfet_03v3_nvt (W = 8 um, L = 0.5 um) between the source
+and the pair. The tiler places R x C unit cells in common-centroid or raster order inside a ring of
+dummy cells and a p+ guard ring tied to VSS.
+
+## Set-up
+
+Two commands do all the set-up on a machine with the tools below:
+
+```
+make          # builds every signed-off array into build/
+make test     # runs the Tcl and Python tests; the last line reads 'N passed, N failed'
+```
+
+The project needs Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice, tclsh,
+the sky130A PDK under `$PDK_ROOT`, and the sign-off tool `signoff`. `make signoff` runs
+`signoff run signoff/array.toml`. A block is signed off only when the last line of that run reads
+SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failure is on the list in
+signoff/pending, which CI prints after every run.
+
+## Building an array
+
+The tiler runs inside Magic in batch mode:
+
+```
+echo 'source tcl/wastile/wastile.tcl; wastile::array -rows 4 -cols 4 -order centroid -variant unit -name array_4x4; quit -noprompt' \
+    | magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+```
+
+It writes build/mag/NAME.mag, build/gds/NAME.gds, the schematic netlist build/spice/NAME.spice
+(written from the leaf netlists in cells/, not from the layout) and build/map/NAME.map, which lists
+the switching index of each active tile with its row and column. Rows and columns outside 2 to 16,
+an unknown order or variant, and any kit other than sky130 are refused before anything is written.
+
+| Pin | Layer | Function |
+|---|---|---|
+| OUTP, OUTN | met4 | outputs, joined by the met4 straps of every tile |
+| VB | met4 | gate line of the sources |
+| VCAS | met4 | cascode gate line (unit_cascode only) |
+| VSS | met1 | ground, substrate taps and the guard ring |
+| SWP[i], SWN[i] | met2 | gates of the steering pair of the tile with switching index i |
+
+The switch tracks of the lower half of the rows leave at the bottom edge and those of the upper
+half at the top edge. Index 0 switches first. In centroid order the tiles with indices 2k and
+2k+1 are point-symmetric about the array centre, and with an odd count the centre tile is last.
+
+## Checks of our own
+
+`make check-rings` reads every built GDS with KLayout and fails when the guard ring is missing or
+broken, a dummy of the ring is missing, or an active tile lacks a neighbour on one of its four sides.
+DRC and LVS cannot see these faults, because dummies are dropped as shorted devices and every tile has
+its own tap.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| tcl/wastile | the Tcl package: leaf cells, tiler, order maps, netlist writer |
+| cells | leaf netlists |
+| python/wastile | the ring check |
+| signoff | sign-off configuration, locked limits and the list of open items |
+| doc | design notes and the design review table |
+| tests | Tcl and Python tests, tests/cases (inputs written here), tests/faults (planted faults) |
