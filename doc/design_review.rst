@@ -142,8 +142,10 @@ Observations from the runs
        study:sizing-stacks, which will size them.
    * - B2
      - Under a linear gradient along the rows, the worst centroid INL is the error of one tile,
-       about (C - 1)/2 tile steps, while raster order gives about C squared over 8. The ratio is
-       above 0.5 for every array with 6 columns or fewer.
-     - The specification measures centroid_ratio on array_16x16 only, where the ratio is 7.5/32
-       along the rows. Narrow arrays are not a match for gradients along their rows, and their
-       datasheet will say so.
+       about (C - 1)/2 tile steps, while raster order gives about C squared over 8. For 2 x 2 the
+       worst centroid INL over the three directions equals the worst raster INL (ratio 1.0), and
+       4 x 4 gives 0.33 (`tclsh tcl/order_study.tcl`, one unit of error per tile step, see
+       doc/order_study.md).
+     - The specification measures centroid_ratio on array_16x16 only, where the study gives
+       0.028 over the three directions and 0.234 along the rows alone. The datasheet will state
+       that arrays of 6 columns or fewer do not halve the INL of a gradient along their rows.
