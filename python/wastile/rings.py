@@ -37,7 +37,6 @@ class Units:
 # READING
 
 def read_layout(path):
-    """Return (layout, None) or (None, reason)."""
     try:
         with open(path, "rb") as stream:
             head = stream.read(len(GDS_HEADER))
@@ -233,7 +232,6 @@ def check_ring(layout, top, tiles, units, failures):
 # ARRAY
 
 def check(path):
-    """Return (array name, failures, active tile count)."""
     name = Path(path).stem
     layout, reason = read_layout(path)
     if layout is None:

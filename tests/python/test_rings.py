@@ -1,5 +1,6 @@
 import random
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -537,3 +538,17 @@ def test_no_arguments_is_a_usage_error():
     result = run()
     assert result.returncode == 2
     assert result.stdout == ""
+
+
+# BUILT ARRAYS
+@pytest.mark.parametrize("name", ["array_2x2", "array_3x3", "array_4x4_cascode"])
+def test_built_array_passes(name, tmp_path):
+    root = Path(__file__).resolve().parents[2]
+    gds = root / "build" / "gds" / f"{name}.gds"
+    if not gds.is_file():
+        subprocess.run(["make", f"build/gds/{name}.gds"], cwd=root, check=True, stdout=subprocess.DEVNULL)
+    copy = tmp_path / gds.name
+    shutil.copyfile(gds, copy)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(copy)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.startswith(f"ok   {name}:")

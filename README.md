@@ -53,10 +53,17 @@ half at the top edge. Index 0 switches first. In centroid order the tiles with i
 
 ## Checks of our own
 
-`make check-rings` reads every built GDS with KLayout and fails when the guard ring is missing or
-broken, a dummy of the ring is missing, or an active tile lacks a neighbour on one of its four sides.
-DRC and LVS cannot see these faults, because dummies are dropped as shorted devices and every tile has
-its own tap.
+DRC and LVS cannot see some faults of an array. Dummies are dropped as shorted devices, every tile has
+its own tap, and the tiles are identical, so LVS matches a switch track whichever tile it reaches.
+Two checks read every built GDS with KLayout:
+
+- `make check-rings` fails when the guard ring is missing or broken, a dummy of the ring is missing,
+  or an active tile lacks a neighbour on one of its four sides.
+- `make check-order` traces each SWP[i] and SWN[i] pin to the gates it drives and fails when the tile
+  differs from the map file or P and N are exchanged.
+
+`make order-study` writes doc/order_study.md, the INL of both orders under linear gradients, and
+`make review` runs the decks of the design review's cases.
 
 ## Layout of the repository
 
@@ -64,7 +71,8 @@ its own tap.
 |---|---|
 | tcl/wastile | the Tcl package: leaf cells, tiler, order maps, netlist writer |
 | cells | leaf netlists |
-| python/wastile | the ring check |
+| python/wastile | the ring and order checks |
+| benches | ngspice decks (benches/review holds the cases of the design review) |
 | signoff | sign-off configuration, locked limits and the list of open items |
 | doc | design notes and the design review table |
 | tests | Tcl and Python tests, tests/cases (inputs written here), tests/faults (planted faults) |

@@ -1,0 +1,91 @@
+# Unit cell and tiled arrays
+
+## The unit tile
+
+Each tile holds one current cell and its share of every rail, so that tiles abut on one pitch
+without extra wiring. From the bottom up, a tile contains:
+
+- a p+ tap strip under the VSS rail (met1),
+- the source, nfet_01v8 with W = 32 um in four fingers of 8 um and L = 2.5 um, whose gates are joined
+  by a poly bar below the diffusion and contacted up to the VB rail (met3),
+- a second tap strip above the source, fed from the source columns on li, so that the pair lies
+  within the latch-up distance of a tap even in a lone tile,
+- the tail bus (met1) from the source drains to the pair,
+- the steering pair, nfet_01v8_lvt with W = 8 um in two fingers of 4 um each and L = 0.15 um, laid
+  out as tail, P, drain P, P, tail, N, drain N, N, tail, with its drains stacked up to the OUTP and
+  OUTN rails (met3),
+- two gate stubs (met1) that cross the switch channel on the right of the tile.
+
+The channel holds 16 met2 tracks at a 0.5 um pitch. The tiler drops a via on the stub at the track
+of the tile's switching index and runs the track to the top or bottom edge of the array, so the tile
+itself carries no track. Three met4 straps run the full height of every tile and meet the OUTP, OUTN
+and VB rails through via3, so the rails of all rows and columns form one mesh for each net.
+
+The cascode tile adds an nfet_03v3_nvt (W = 8 um in two fingers, L = 0.5 um) between the source and
+the pair, with its own VCAS rail and strap. Its drain column lines up with the middle tail column of
+the pair. The dummy tiles keep the geometry and tie every terminal of every device to VSS, and they
+have no gate stubs.
+
+| Tile | Width | Height |
+|---|---|---|
+| unit, unit dummy | 22.2 um | 17.4 um |
+| cascode, cascode dummy | 22.2 um | 24.0 um |
+
+## The array
+
+The tiler places the active tiles with a one-tile dummy ring around them and a 1 um p+ guard ring
+1 um outside the dummies. The guard ring carries li, met1 and contacts along its whole length, and
+the VSS rail of every tile row reaches it on met1, so the ring and the rails form one VSS net.
+
+The switch tracks of rows r with 2r < R leave at the bottom edge on track pair r, and those of the
+other rows leave at the top edge on track pair R - 1 - r. With at most 16 rows, no column needs more
+than the 16 tracks of the channel. The pins of the tracks are labelled on met2 beyond the guard
+ring, and OUTP, OUTN, VB and VCAS are labelled on met4 over the lower left dummy.
+
+## Checks of the layout order
+
+LVS cannot tell the tiles apart, so it cannot see a track that reaches the wrong tile. Two checks
+of our own read the built GDS with KLayout:
+
+- `make check-rings` fails when the guard ring is missing or broken, a dummy of the ring is
+  missing, or an active tile lacks a neighbour on one of its four sides.
+- `make check-order` traces each SWP[i] and SWN[i] pin through met2, the vias and li to the gates
+  that it drives, and fails when the tile differs from the map file, or when a P pin drives a
+  device whose drain is not on OUTP (or an N pin one not on OUTN).
+
+Each check has planted faults in tests/faults that signoff applies to a copy of the project
+(no_guard_ring, no_dummy_ring and swapped_switch_tracks).
+
+## Figures
+
+The table gives the area and the extracted wiring capacitance that signoff reported for each signed-off
+array in the CI run of commit ad31195 (`bash .ci/run` on a clean clone, 8 cores, 574 s in all). Every
+array passed DRC (KLayout's deck and Magic's full rules, 498 s for all 19), LVS with device sizes
+(69 s) and extraction (69 s), and the three planted faults were caught (44 s).
+
+| Cell | Area (um2) | Wiring capacitance (fF) |
+|---|---|---|
+| array_2x2 | 7407 | 289 |
+| array_2x3 | 9174 | 384 |
+| array_2x15 | 30379 | 1528 |
+| array_2x16 | 32146 | 1623 |
+| array_3x2 | 9026 | 396 |
+| array_3x3 | 11179 | 534 |
+| array_3x15 | 37020 | 2179 |
+| array_3x16 | 39173 | 2316 |
+| array_15x2 | 28455 | 1964 |
+| array_15x3 | 35243 | 2740 |
+| array_15x15 | 116709 | 12051 |
+| array_15x16 | 123497 | 12827 |
+| array_16x2 | 30074 | 2118 |
+| array_16x3 | 37249 | 2959 |
+| array_16x15 | 123349 | 13052 |
+| array_16x16 | 130524 | 13893 |
+| array_4x4 | 15724 | 847 |
+| array_8x8 | 41630 | 3132 |
+| array_4x4_cascode | 21167 | 1156 |
+
+As a hand check, array_16x16 spans 18 tiles of 22.2 um plus 2 um of ring on each side, 403.6 um, by
+18 tiles of 17.4 um plus 2 um of ring and 3 um of pin reach on each side, 323.2 um. That gives
+130,444 um2 against the 130,524 um2 that signoff measured, the rest being the VSS rail stubs and
+labels beyond the ring.
