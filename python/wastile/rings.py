@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from collections import Counter, namedtuple
 from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from wastile.gds import GdsError, read_gds  # noqa: E402
+
 ACTIVE_CELLS = ("wastile_unit", "wastile_unit_cascode")
 DUMMY_CELLS = ("wastile_unit_dummy", "wastile_unit_cascode_dummy")
 TAP = db.LayerInfo(65, 44)
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 Tile = namedtuple("Tile", "box active name")
 
@@ -38,28 +39,9 @@ class Units:
 
 def read_layout(path):
     try:
-        with open(path, "rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        return None, error.strerror or str(error)
-    if not head:
-        return None, "empty file"
-    # klayout guesses the format, so a CIF or DXF text would otherwise load without complaint
-    if head != GDS_HEADER:
-        return None, "no GDS header record"
-    layout = db.Layout()
-    # klayout prints reader warnings on stdout, which must hold only the result lines
-    sys.stdout.flush()
-    saved = os.dup(1)
-    os.dup2(2, 1)
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        return None, str(error).removesuffix(" in Layout.read")
-    finally:
-        os.dup2(saved, 1)
-        os.close(saved)
-    return layout, None
+        return read_gds(path), None
+    except GdsError as error:
+        return None, str(error)
 
 
 def collect_tiles(layout, cell, trans, tiles):

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import sys
 from bisect import bisect_right
@@ -8,7 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-GDS_HEADER = b"\x00\x06\x00\x02"
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from wastile.gds import GdsError, read_gds  # noqa: E402
+
 ACTIVE_CELLS = ("wastile_unit", "wastile_unit_cascode")
 MAP_HEADER = "# index row col"
 MAP_LINE = re.compile(r"([0-9]+)[ \t]+([0-9]+)[ \t]+([0-9]+)")
@@ -80,27 +81,9 @@ def read_map(path):
 
 def read_layout(path):
     try:
-        with open(path, "rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise Failure(f"GDS {path}: {error.strerror or error}")
-    if not head:
-        raise Failure(f"GDS {path} is empty")
-    # klayout guesses the format, so a text file could otherwise load as CIF or DXF
-    if head != GDS_HEADER:
-        raise Failure(f"GDS {path} has no GDS header record")
-    layout = db.Layout()
-    # klayout prints reader warnings on stdout, which must hold only the result lines
-    sys.stdout.flush()
-    saved = os.dup(1)
-    os.dup2(2, 1)
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Failure(f"GDS {path} does not read: {str(error).removesuffix(' in Layout.read')}")
-    finally:
-        os.dup2(saved, 1)
-        os.close(saved)
+        layout = read_gds(path)
+    except GdsError as error:
+        raise Failure(f"GDS {path} {error}")
     tops = layout.top_cells()
     if len(tops) != 1:
         raise Failure(f"GDS {path} has {len(tops)} top cells, not one")

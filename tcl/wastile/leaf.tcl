@@ -68,7 +68,6 @@ proc wastile::geometry {variant} {
     dict set g source_x1 [expr {$x0 + $sd + $fingers * ($length + $sd)}]
     dict set g source_y0 1800
     dict set g source_y1 [expr {1800 + $finger_width}]
-    set y 0
     dict set g vss_y0 150
     dict set g vss_y1 750
     dict set g bar_y0 1000
