@@ -6,7 +6,7 @@ ARRAYS = $(foreach r,$(SIZES),$(foreach c,$(SIZES),array_$(r)x$(c))) array_4x4 a
 GDS = $(ARRAYS:%=build/gds/%.gds)
 SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 
-.PHONY: all test check-rings check-order review order-study signoff clean
+.PHONY: all test check-rings check-order review order-study gradient-study signoff clean
 
 all: $(GDS)
 
@@ -45,6 +45,14 @@ order-study:
 	  echo 'Each cell gives the worst endpoint INL of the centroid order over that of the raster order, in tile steps,'; \
 	  echo 'for a tile error of one step per row, per column, or both.'; echo; \
 	  tclsh tcl/order_study.tcl; } > doc/order_study.md
+
+# second methods of the gradient bench at tt, 1.2 V, 27 C: closed form, pin-driven sweep, simulator mode
+GRADIENT_POINT = build/gradient-study/sim/spec/gradient/tt_temp_27.0_vdd_1.2
+gradient-study: build/gds/array_16x16.gds
+	signoff sim signoff/array.toml gradient --corner tt --at vdd=1.2 --at temp=27 --out build/gradient-study/sim
+	$(PYTHON_EXE) python/wastile/gradient_study.py --point $(GRADIENT_POINT) \
+		--gds build/gds/array_16x16.gds --map build/map/array_16x16.map --folder build/gradient-study/run \
+		--doc doc/gradient.md --record tests/cases/gradient_tt.csv
 
 signoff: $(GDS)
 	signoff run signoff/array.toml

@@ -121,8 +121,12 @@ show it, where a built part allowed one.
        drives and fails when the tile differs from the map file or P and N are exchanged. The
        gradient bench will take the order from the pins.
      - Fixed for the arrays by the order check and its planted fault swapped_switch_tracks. The
-       position check of the converter's unary sources is not built yet, and stands in the reason
-       of dac8:lvs:*.
+       gradient bench names each tile by its tail net in the extracted netlist and takes the order
+       from the map. `make gradient-study` drives the pins of the extracted array_16x16 in both
+       orders at tt and compares the output current with the ammeters (doc/gradient.md), which ties
+       the ammeter names to the pins, while the order check ties the pins to the tiles' positions.
+       The bench in CI does not drive the pins itself. The position check of the converter's unary
+       sources is not built yet, and stands in the reason of dac8:lvs:*.
 
 Observations from the runs
 --------------------------
@@ -149,3 +153,7 @@ Observations from the runs
      - The specification measures centroid_ratio on array_16x16 only, where the study gives
        0.028 over the three directions and 0.234 along the rows alone. The datasheet will state
        that arrays of 6 columns or fewer do not halve the INL of a gradient along their rows.
+       The gradient bench on the extracted array_16x16 gives 0.0147 at all 20 corner points
+       (doc/array.md). It spreads 2 mV across the active area in each direction, so its diagonal
+       gradient is weaker per tile than the study's, and the worst raster INL comes from the
+       gradient across the rows.

@@ -65,13 +65,22 @@ Two checks read every built GDS with KLayout:
 `make order-study` writes doc/order_study.md, the INL of both orders under linear gradients, and
 `make review` runs the decks of the design review's cases.
 
+## The gradient bench
+
+signoff runs the bench `gradient` (python/wastile/gradient.py) on the extracted array_16x16 at each
+corner point of the row centroid_ratio. It adds a linear threshold gradient of 2 mV across the active
+area at 0, 45 and 90 degrees and an ammeter on each source, and prints the worst endpoint INL of the
+centroid and the raster order and their ratio. One run takes about 35 s. `make gradient-study`
+compares the bench at tt, 1.2 V and 27 C with the closed form for raster order and with the output
+current while the pins switch the tiles, and writes doc/gradient.md (about 6 minutes).
+
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | tcl/wastile | the Tcl package: leaf cells, tiler, order maps, netlist writer |
 | cells | leaf netlists |
-| python/wastile | the ring and order checks |
+| python/wastile | the ring and order checks, the gradient bench and its study |
 | benches | ngspice decks (benches/review holds the cases of the design review) |
 | signoff | sign-off configuration, locked limits and the list of open items |
 | doc | design notes and the design review table |

@@ -89,3 +89,40 @@ As a hand check, array_16x16 spans 18 tiles of 22.2 um plus 2 um of ring on each
 18 tiles of 17.4 um plus 2 um of ring and 3 um of pin reach on each side, 323.2 um. That gives
 130,444 um2 against the 130,524 um2 that signoff measured, the rest being the VSS rail stubs and
 labels beyond the ring.
+
+## Linear-gradient bench
+
+The bench `gradient` of signoff/array.toml (python/wastile/gradient.py) measures how well the
+centroid order cancels a linear threshold gradient on the extracted array_16x16. It runs once at
+each of the 20 points of the row centroid_ratio (five processes, 1.08 and 1.32 V, -40 and 125 C).
+
+The bench copies the extracted netlist and finds the source fingers of each active tile, which
+are the nfet_01v8 devices between VB and the tile's tail net. Every finger of a tile gets its gate
+from one voltage source in series with VB and its drain through one 0 V ammeter. VB comes from a
+diode-connected unit (W = 32 um in four fingers, L = 2.5 um) fed 64 uA from the supply. OUTP and
+OUTN are held 255 mV below the supply, which is the full-scale swing of the converter, and every
+SWP pin is high, so each tile steers its current to OUTP.
+
+The threshold shift of a tile is linear in the position of its centre in the layout, and spans
+2 mV from one edge of the active area to the other along 0, 45 or 90 degrees. The gate source
+carries minus that shift. The bench takes the tile pitch from the built GDS and the switching
+order from the map file. One operating point is solved for each direction, and two more with a
+uniform shift of +0.5 and -0.5 mV give gm/Id for the closed form below. From the tile currents it
+computes the endpoint INL of the centroid order and of the raster order, in units of the mean tile
+current, and reports the worst of each over the three directions and their ratio.
+
+Two choices keep a run near 35 s. The kit's nfet_01v8 expands into its own set of bin models for
+every finger, and the expansion time grows with the square of the finger count, so one load of the
+whole extracted array took 165 s. The bench drops the dummy fingers, whose four terminals are all on
+VSS and which carry no current at DC, and it runs ngspice with ngbehavior=hs, which gave
+bit-identical tile currents in 36 s instead of 119 s at tt, -40 C and 1.08 V. All five operating
+points share one load, since each is set by `alter` on the gate sources.
+
+The second methods are in doc/gradient.md, which `make gradient-study` writes at tt, 1.2 V and
+27 C:
+
+- the raster INL against its closed form for a linear gradient, in every direction (a test
+  repeats this on the recorded tile currents and fails above 10 %),
+- the current into OUTP while the pins switch the tiles in centroid and in raster order, against
+  the sum of the ammeter currents, which shows that the pins steer the tiles the ammeters name,
+- the same deck in ngspice's default mode against the bench's run in hs mode.
