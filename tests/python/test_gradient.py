@@ -128,6 +128,32 @@ def test_bench_at_tt_agrees_with_the_closed_form():
         assert row["deviation"] < 0.10, row
 
 
+def scaled(currents, factor):
+    mean = sum(currents.values()) / len(currents)
+    return {tile: mean + factor * (value - mean) for tile, value in currents.items()}
+
+
+def deviation_at_90(factor, run="90"):
+    entries, recorded, rows, cols, pitch = read_table(CASES / "gradient_tt.csv")
+    recorded = dict(recorded, **{"90": scaled(recorded[run], factor)})
+    _, rows_out = compare_closed_form(entries, recorded, rows, cols, pitch)
+    return next(row for row in rows_out if row["angle"] == 90)
+
+
+@pytest.mark.parametrize("factor, caught", [(1.11, True), (1.09, False), (0.89, True), (0.91, False)])
+def test_closed_form_comparison_limit(factor, caught):
+    assert (deviation_at_90(factor)["deviation"] > 0.10) == caught
+
+
+def test_closed_form_comparison_sees_a_reversed_sense():
+    row = deviation_at_90(-1.0)
+    assert math.copysign(1, row["bench_peak"]) != math.copysign(1, row["closed_peak"])
+
+
+def test_closed_form_comparison_sees_exchanged_directions():
+    assert deviation_at_90(1.0, run="0")["deviation"] > 0.5
+
+
 # NETLIST
 
 def test_every_tile_gets_a_shift_and_an_ammeter():
