@@ -111,12 +111,16 @@ uniform shift of +0.5 and -0.5 mV give gm/Id for the closed form below. From the
 computes the endpoint INL of the centroid order and of the raster order, in units of the mean tile
 current, and reports the worst of each over the three directions and their ratio.
 
-Two choices keep a run near 35 s. The kit's nfet_01v8 expands into its own set of bin models for
-every finger, and the expansion time grows with the square of the finger count, so one load of the
-whole extracted array took 165 s. The bench drops the dummy fingers, whose four terminals are all on
-VSS and which carry no current at DC, and it runs ngspice with ngbehavior=hs, which gave
-bit-identical tile currents in 36 s instead of 119 s at tt, -40 C and 1.08 V. All five operating
-points share one load, since each is set by `alter` on the gate sources.
+Three choices keep a run under a minute. The kit's nfet_01v8 expands into its own set of bin
+models for every finger, and the expansion time grows with about the square of the finger count.
+One load of the whole extracted array took 165 s, while the operating point itself took 0.9 s. The
+bench drops the dummy fingers, whose four terminals are all on VSS and which carry no current at
+DC, and that brought a load down to about 100 s. It runs ngspice with ngbehavior=hs, which took
+36 s instead of 119 s and gave bit-identical tile currents. All five operating points share one
+load, since each is set by `alter` on the gate sources rather than by a reset. These times come
+from single ngspice runs of the deck at tt, -40 C and 1.08 V on the work tree just before commit
+3dce551, with `rusage all` for the load time. doc/gradient.md compares the two ngspice modes again
+each time the study runs.
 
 The second methods are in doc/gradient.md, which `make gradient-study` writes at tt, 1.2 V and
 27 C:
@@ -126,3 +130,38 @@ The second methods are in doc/gradient.md, which `make gradient-study` writes at
 - the current into OUTP while the pins switch the tiles in centroid and in raster order, against
   the sum of the ammeter currents, which shows that the pins steer the tiles the ammeters name,
 - the same deck in ngspice's default mode against the bench's run in hs mode.
+
+### Figures
+
+The table gives the bench's figures at the 20 corner points, from the CI run of commit b86b0bf
+(`bash .ci/run` on a clean clone, 8 cores, 547 s in all, SIGNOFF PASS for the array
+configuration). INL is in mean tile currents. The ratio is the same at every point, because each
+tile's error is gm/Id times its shift, so both orders scale together. The raster INL follows gm/Id,
+which is highest at -40 C.
+
+| Process | VDD (V) | Temp (C) | centroid_ratio | inl_centroid_lsb | inl_raster_lsb |
+|---|---|---|---|---|---|
+| tt | 1.08 | -40 | 0.0147 | 0.0110 | 0.747 |
+| tt | 1.08 | 125 | 0.0147 | 0.0076 | 0.519 |
+| tt | 1.32 | -40 | 0.0147 | 0.0110 | 0.747 |
+| tt | 1.32 | 125 | 0.0147 | 0.0077 | 0.523 |
+| ss | 1.08 | -40 | 0.0147 | 0.0109 | 0.740 |
+| ss | 1.08 | 125 | 0.0147 | 0.0075 | 0.513 |
+| ss | 1.32 | -40 | 0.0147 | 0.0109 | 0.743 |
+| ss | 1.32 | 125 | 0.0147 | 0.0076 | 0.519 |
+| ff | 1.08 | -40 | 0.0147 | 0.0110 | 0.752 |
+| ff | 1.08 | 125 | 0.0147 | 0.0077 | 0.524 |
+| ff | 1.32 | -40 | 0.0147 | 0.0110 | 0.751 |
+| ff | 1.32 | 125 | 0.0147 | 0.0077 | 0.526 |
+| sf | 1.08 | -40 | 0.0147 | 0.0110 | 0.749 |
+| sf | 1.08 | 125 | 0.0147 | 0.0077 | 0.522 |
+| sf | 1.32 | -40 | 0.0147 | 0.0110 | 0.748 |
+| sf | 1.32 | 125 | 0.0147 | 0.0077 | 0.523 |
+| fs | 1.08 | -40 | 0.0147 | 0.0109 | 0.743 |
+| fs | 1.08 | 125 | 0.0147 | 0.0076 | 0.515 |
+| fs | 1.32 | -40 | 0.0147 | 0.0110 | 0.746 |
+| fs | 1.32 | 125 | 0.0147 | 0.0077 | 0.522 |
+
+The spec check took 152 s for the 20 runs on 8 cores. report.json gives no time for each run, so
+the time of a run was taken from the file times of its folder (from the header signoff writes to
+the tile table the bench writes): 23 to 55 s, against 15 s in the CI budget of the plan.
