@@ -183,6 +183,18 @@ def test_source_on_a_tile_the_map_lacks_fails():
         gradient.bench_netlist(text, TILES_2X2)
 
 
+def test_unequal_finger_counts_fail():
+    text = (CASES / "gradient_2x2_extra_finger.spice").read_text()
+    with pytest.raises(Failure, match=r"different numbers of source fingers: \[1, 2\]"):
+        gradient.bench_netlist(text, TILES_2X2)
+
+
+def test_source_not_on_vss_fails():
+    text = (CASES / "gradient_2x2_source_to_outn.spice").read_text()
+    with pytest.raises(Failure, match="X52 connects xr1c1_tail and OUTN"):
+        gradient.bench_netlist(text, TILES_2X2)
+
+
 def test_netlist_without_subcircuit_fails():
     with pytest.raises(Failure, match="0 subcircuits"):
         gradient.bench_netlist("* nothing\n", TILES_2X2)
