@@ -164,4 +164,5 @@ which is highest at -40 C.
 
 The spec check took 152 s for the 20 runs on 8 cores. report.json gives no time for each run, so
 the time of a run was taken from the file times of its folder (from the header signoff writes to
-the tile table the bench writes): 23 to 55 s, against 15 s in the CI budget of the plan.
+the tile table the bench writes): 23 to 55 s, against 15 s in the CI budget of the plan. In the CI
+run of commit c65cc9f (699 s in all, 8 cores) the spec check took 308 s and a run 48 to 134 s.
