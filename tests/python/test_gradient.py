@@ -171,28 +171,15 @@ def test_every_tile_gets_a_shift_and_an_ammeter():
     assert "\nX0 " not in netlist
 
 
-def test_missing_source_device_fails():
-    text = (CASES / "gradient_2x2_missing_source.spice").read_text()
-    with pytest.raises(Failure, match="no source device found for 1 of 4 tiles, first row 1 col 0"):
-        gradient.bench_netlist(text, TILES_2X2)
-
-
-def test_source_on_a_tile_the_map_lacks_fails():
-    text = (CASES / "gradient_2x2_stray_source.spice").read_text()
-    with pytest.raises(Failure, match="does not list, first row 2 col 0"):
-        gradient.bench_netlist(text, TILES_2X2)
-
-
-def test_unequal_finger_counts_fail():
-    text = (CASES / "gradient_2x2_extra_finger.spice").read_text()
-    with pytest.raises(Failure, match=r"different numbers of source fingers: \[1, 2\]"):
-        gradient.bench_netlist(text, TILES_2X2)
-
-
-def test_source_not_on_vss_fails():
-    text = (CASES / "gradient_2x2_source_to_outn.spice").read_text()
-    with pytest.raises(Failure, match="X52 connects xr1c1_tail and OUTN"):
-        gradient.bench_netlist(text, TILES_2X2)
+@pytest.mark.parametrize("case, message", [
+    ("gradient_2x2_missing_source.spice", "no source device found for 1 of 4 tiles, first row 1 col 0"),
+    ("gradient_2x2_stray_source.spice", "does not list, first row 2 col 0"),
+    ("gradient_2x2_extra_finger.spice", r"different numbers of source fingers: \[1, 2\]"),
+    ("gradient_2x2_source_to_outn.spice", "X52 connects xr1c1_tail and OUTN"),
+])
+def test_bad_netlist_fails(case, message):
+    with pytest.raises(Failure, match=message):
+        gradient.bench_netlist((CASES / case).read_text(), TILES_2X2)
 
 
 def test_netlist_without_subcircuit_fails():
