@@ -6,7 +6,7 @@ ARRAYS = $(foreach r,$(SIZES),$(foreach c,$(SIZES),array_$(r)x$(c))) array_4x4 a
 GDS = $(ARRAYS:%=build/gds/%.gds)
 SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 
-.PHONY: all test check-rings check-order review order-study gradient-study signoff clean
+.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff clean
 
 all: $(GDS)
 
@@ -53,6 +53,10 @@ gradient-study: build/gds/array_16x16.gds
 	$(PYTHON_EXE) python/wastile/gradient_study.py --point $(GRADIENT_POINT) \
 		--gds build/gds/array_16x16.gds --map build/map/array_16x16.map --folder build/gradient-study/run \
 		--doc doc/gradient.md --record tests/cases/gradient_tt.csv
+
+# A_VT, unit and copy-unit sizing, the article's examples, stacks and replicas at every corner
+sizing:
+	$(PYTHON_EXE) python/wastile/sizing_study.py --folder build/sizing --doc doc/sizing.md --unit cells/wastile_unit.spice
 
 signoff: $(GDS)
 	signoff run signoff/array.toml

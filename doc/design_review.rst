@@ -25,16 +25,20 @@ First review
        section then sums to 13.3 LSB, and every 16-code carry steps 2.7 LSB (DNL 1.3 to 2.2 LSB).
      - Each stack depth gets its own gate line from a diode-connected replica of the same stack
        carrying exactly its share of the reference.
-     - Not built yet. The sizing study (study:sizing-stacks) and the rows dac8:spec:inl_nominal and
-       dac8:spec:dnl_nominal will cover it.
+     - The fix holds on the schematic. `make sizing` (doc/sizing.md) simulates the unit and the 2-,
+       4-, 8- and 16-deep stacks, each on its own gate line from its replica, at all 20 corner
+       points, and every weight is within 1 % of its share of full scale. The rows
+       dac8:spec:inl_nominal and dac8:spec:dnl_nominal will cover it on the extracted converter.
    * - R2
      - high
      - A 6.4:1 reference built from series units overshoots full scale by 16 to 26 % and pushes the
        supply to 1.45 mA at 125 C.
      - IREF feeds a pfet diode of 5 copy units, and 32, 16, 8, 4 and 2 parallel copy units feed the
        replicas, so every ratio is a count of parallel devices.
-     - Not built yet. The rows dac8:spec:full_scale and dac8:spec:supply and the sizing study will
-       cover it. See also B1 below on the device of the copy units.
+     - The fix holds on the schematic with copy units of pfet_01v8_lvt W = 16 um, L = 4 um: the
+       sizing study gives full scale within 5 % of 1.02 mA at all 20 corner points (-3.1 % to
+       +2.2 %) and a bias current of 130 to 137 uA (doc/sizing.md). The rows dac8:spec:full_scale and
+       dac8:spec:supply will cover it on the extracted converter. See B1, B3 and B4 below.
    * - R3
      - high
      - A metal bridge between OUTP and OUTN makes sign-off refuse extraction, so the fault ends in
@@ -144,8 +148,7 @@ Observations from the runs
      - A diode of pfet_01v8 (W = 2 um, L = 1 um, five in parallel) needs a source-gate voltage of
        1.13 V to carry 10 uA at tt and 27 C, which leaves nothing at a 1.08 V supply.
        pfet_01v8_lvt of the same size needs 0.58 V.
-     - The copy units of the bias block must be pfet_01v8_lvt. This is written into the reason of
-       study:sizing-stacks, which will size them.
+     - The copy units of the bias block must be pfet_01v8_lvt. The sizing study sizes them (B3).
    * - B2
      - Under a linear gradient along the rows, the worst centroid INL is the error of one tile,
        about (C - 1)/2 tile steps, while raster order gives about C squared over 8. For 2 x 2 the
@@ -159,3 +162,26 @@ Observations from the runs
        (doc/array.md). It spreads 2 mV across the active area in each direction, so its diagonal
        gradient is weaker per tile than the study's, and the worst raster INL comes from the
        gradient across the rows.
+   * - B3
+     - Copy units of pfet_01v8_lvt W = 2 um, L = 1 um sit at the supply minus their replica's gate
+       voltage while the diode sits at the IREF pin, and their output conductance puts full scale
+       11 % low at ss, 1.08 V, -40 C. Their mismatch, 32 of them behind the unary replica, takes the
+       INL and DNL yields to about 70 % (doc/sizing.md). Longer copies of W/L = 2 are still too close
+       to the edge of saturation at fs, 1.08 V, 125 C, where the deeper replicas' higher gate
+       voltages leave their copies less source-drain voltage: W = 8 um, L = 4 um puts the 16-deep
+       stack 1.2 % below its share.
+     - The copy unit is W = 16 um, L = 4 um, the smallest of the study's candidates that keeps every
+       weight within 1 % and full scale within 5 % at every point with a yield margin of at least
+       1.25. The IREF pin then sits between 0.25 V and 1.01 V over the corners (doc/converter.md).
+   * - B4
+     - The unit source of L = 2.5 um leaves a yield margin of only about 1.1 at sf, 1.08 V, -40 C,
+       where gm/Id is about 11.7 per volt rather than the 10 of an overdrive of 0.2 V.
+     - The unit source is now L = 3 um (four fingers of W = 8 um), which gives the margin of at least
+       1.25 with 140 mV of headroom above the source's Vdsat at ss, 1.08 V, -40 C. The tile is 2 um
+       wider.
+   * - B5
+     - An instance with m = 4 draws one random threshold for all four of its fingers, so a
+       mismatch run on the leaf netlists shows the deviation of one finger, twice that of the drawn
+       source.
+     - Mismatch runs use the extracted netlists, where every finger is its own device, and the
+       sizing study draws every finger as its own instance.

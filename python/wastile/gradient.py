@@ -16,14 +16,14 @@ SOURCE_MODEL = "sky130_fd_pr__nfet_01v8"
 TAIL_NET = re.compile(r"xr([0-9]+)c([0-9]+)_tail", re.I)
 SWITCH_PORT = re.compile(r"SW([PN])\[([0-9]+)\]")
 CURRENT_LINE = re.compile(r"v\.x1\.vsense_r([0-9]+)c([0-9]+)#branch\s*=\s*(\S+)")
-RUN_LINE = re.compile(r"run ([a-z0-9]+) (\S+)")
+RUN_LINE = re.compile(r"run ([A-Za-z0-9_]+) (\S+)")
 
 SPAN = 2e-3             # threshold shift from one edge of the active area to the other (V)
 DIRECTIONS = (0, 45, 90)
 SHIFT_STEP = 0.5e-3     # uniform shift of the sensitivity runs (V)
 OUTPUT_DROP = 0.255     # outputs held at the full-scale swing below the supply (V)
 BIAS_CURRENT = 64e-6
-BIAS_DEVICE = "sky130_fd_pr__nfet_01v8 L=2.5 W=8 m=4"
+BIAS_DEVICE = "sky130_fd_pr__nfet_01v8 L=3 W=8 m=4"
 
 
 # LAYOUT
@@ -217,9 +217,10 @@ def run_ngspice(folder, deck_name, behaviour="hs"):
     return text
 
 
-def read_currents(text, tiles, labels):
-    """Tile currents (A) of each run from ngspice's printout."""
-    currents = {}
+def split_runs(text):
+    """The stripped output lines after each 'run LABEL PLOT' line, by label; lines before the first
+    such line are kept under None."""
+    runs = {None: []}
     plots = {}
     label = None
     for line in text.splitlines():
@@ -227,26 +228,42 @@ def read_currents(text, tiles, labels):
         run = RUN_LINE.fullmatch(line)
         if run:
             label, plot = run.groups()
-            if label in currents:
+            if label in runs:
                 raise Failure(f"ngspice output holds run {label} twice")
             # a failed operating point leaves the previous plot current, and print would repeat it
             if plot in plots:
                 raise Failure(f"run {label} prints plot {plot} of run {plots[plot]}: its operating point failed")
             plots[plot] = label
+            runs[label] = []
+            continue
+        runs[label].append(line)
+    return runs
+
+
+def number(text, line, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise Failure(f"ngspice output line is garbled: '{line}'")
+    if not math.isfinite(value):
+        raise Failure(f"ngspice output gives a {what} that is not finite: '{line}'")
+    return value
+
+
+def read_currents(text, tiles, labels):
+    """Tile currents (A) of each run from ngspice's printout."""
+    currents = {}
+    for label, lines in split_runs(text).items():
+        if label is not None:
             currents[label] = {}
-            continue
-        if not line.lower().startswith("v.x1.vsense_"):
-            continue
-        match = CURRENT_LINE.fullmatch(line.lower())
-        if not match or label is None:
-            raise Failure(f"ngspice output line is garbled: '{line}'")
-        try:
-            value = float(match.group(3))
-        except ValueError:
-            raise Failure(f"ngspice output line is garbled: '{line}'")
-        if not math.isfinite(value):
-            raise Failure(f"ngspice output gives a current that is not finite: '{line}'")
-        currents[label][int(match.group(1)), int(match.group(2))] = value
+        for line in lines:
+            if not line.lower().startswith("v.x1.vsense_"):
+                continue
+            match = CURRENT_LINE.fullmatch(line.lower())
+            if not match or label is None:
+                raise Failure(f"ngspice output line is garbled: '{line}'")
+            value = number(match.group(3), line, "current")
+            currents[label][int(match.group(1)), int(match.group(2))] = value
     for label in labels:
         got = currents.get(label, {})
         if set(got) != set(tiles):

@@ -1,6 +1,6 @@
 namespace eval wastile {
     variable sizes [dict create \
-        source_width 32000 source_length 2500 source_fingers 4 \
+        source_width 32000 source_length 3000 source_fingers 4 \
         switch_width 8000 switch_length 150 \
         cascode_width 8000 cascode_length 500]
     variable tracks 16

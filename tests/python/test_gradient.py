@@ -288,9 +288,10 @@ def array_4x4():
 
 def test_tile_positions_of_a_built_array(array_4x4):
     positions, pitch = gradient.tile_positions(array_4x4, 4, 4)
-    assert pitch == pytest.approx((22.2, 17.4))
-    assert positions[0, 0] == pytest.approx((-33.3, -26.1))
-    assert positions[3, 1] == pytest.approx((-11.1, 26.1))
+    # four source fingers of L = 3 um make the tile 2 um wider than fingers of L = 2.5 um did
+    assert pitch == pytest.approx((24.2, 17.4))
+    assert positions[0, 0] == pytest.approx((-1.5 * 24.2, -1.5 * 17.4))
+    assert positions[3, 1] == pytest.approx((-0.5 * 24.2, 1.5 * 17.4))
 
 
 def test_layout_with_other_size_fails(array_4x4):

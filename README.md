@@ -4,7 +4,7 @@ Wastile is a Tcl library of drawn SKY130 leaf cells and the Magic procedures tha
 current-source arrays and, in later releases, whole current-steering DACs. It is meant for the
 calibration loops of low-voltage sensor chips, and every block runs from 1.2 V (1.08 V to 1.32 V).
 
-The unit cell is an nfet_01v8 current source (W = 32 um in four fingers, L = 2.5 um) under an
+The unit cell is an nfet_01v8 current source (W = 32 um in four fingers, L = 3 um) under an
 nfet_01v8_lvt steering pair (W = 8 um in two fingers each, L = 0.15 um), with a substrate tap and its
 share of the rails. A cascode variant puts an nfet_03v3_nvt (W = 8 um, L = 0.5 um) between the source
 and the pair. The tiler places R x C unit cells in common-centroid or raster order inside a ring of
@@ -74,13 +74,22 @@ centroid and the raster order and their ratio. One run took 23 to 134 s in two C
 compares the bench at tt, 1.2 V and 27 C with the closed form for raster order and with the output
 current while the pins switch the tiles, and writes doc/gradient.md (about 6 minutes).
 
+## The sizing study
+
+`make sizing` (python/wastile/sizing_study.py) measures A_VT of nfet_01v8, nfet_01v8_lvt and
+pfet_01v8_lvt from mismatch runs on pairs, sizes the unit source and the bias block's copy units for
+the converter's INL and DNL yield with the article's design procedure and a behavioural Monte Carlo,
+recomputes the article's two worked examples, and simulates the unit and the 2- to 16-deep stacks on
+their own replica gate lines at all 20 corner points. It writes doc/sizing.md. Its runs go to
+build/sizing, one ngspice thread each, with fixed seeds and sample counts.
+
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | tcl/wastile | the Tcl package: leaf cells, tiler, order maps, netlist writer |
 | cells | leaf netlists |
-| python/wastile | the ring and order checks, the gradient bench and its study |
+| python/wastile | the ring and order checks, the gradient bench and its study, the sizing study |
 | benches | ngspice decks (benches/review holds the cases of the design review) |
 | signoff | sign-off configuration, locked limits and the list of open items |
 | doc | design notes and the design review table |

@@ -6,7 +6,7 @@ Each tile holds one current cell and its share of every rail, so that tiles abut
 without extra wiring. From the bottom up, a tile contains:
 
 - a p+ tap strip under the VSS rail (met1),
-- the source, nfet_01v8 with W = 32 um in four fingers of 8 um and L = 2.5 um, whose gates are joined
+- the source, nfet_01v8 with W = 32 um in four fingers of 8 um and L = 3 um, whose gates are joined
   by a poly bar below the diffusion and contacted up to the VB rail (met3),
 - a second tap strip above the source, fed from the source columns on li, so that the pair lies
   within the latch-up distance of a tap even in a lone tile,
@@ -28,8 +28,8 @@ have no gate stubs.
 
 | Tile | Width | Height |
 |---|---|---|
-| unit, unit dummy | 22.2 um | 17.4 um |
-| cascode, cascode dummy | 22.2 um | 24.0 um |
+| unit, unit dummy | 24.2 um | 17.4 um |
+| cascode, cascode dummy | 24.2 um | 24.0 um |
 
 ## The array
 
@@ -99,7 +99,7 @@ each of the 20 points of the row centroid_ratio (five processes, 1.08 and 1.32 V
 The bench copies the extracted netlist and finds the source fingers of each active tile, which
 are the nfet_01v8 devices between VB and the tile's tail net. Every finger of a tile gets its gate
 from one voltage source in series with VB and its drain through one 0 V ammeter. VB comes from a
-diode-connected unit (W = 32 um in four fingers, L = 2.5 um) fed 64 uA from the supply. OUTP and
+diode-connected unit (W = 32 um in four fingers, L = 3 um) fed 64 uA from the supply. OUTP and
 OUTN are held 255 mV below the supply, which is the full-scale swing of the converter, and every
 SWP pin is high, so each tile steers its current to OUTP.
 

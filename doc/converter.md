@@ -6,14 +6,34 @@ design review table) and bind the converter's cells, benches and views when they
 ## Reference input
 
 The bias block takes its reference through a diode of five pfet_01v8_lvt copy units to VDD. The user
-sinks 10 uA out of IREF to VSS, and the pin sits near 0.6 V (0.580 V at tt, 27 C and 1.2 V in
-benches/review/iref_polarity.sp). A current pushed into IREF lifts the pin above the supply and turns
-every copy off. The pin table, the xschem symbol and the datasheet describe IREF as a current sink
-pin, and the step bench draws the reference out of the pin.
+sinks 10 uA out of IREF to VSS. A current pushed into IREF lifts the pin above the supply and turns
+every copy off (benches/review/iref_polarity.sp, with copy units of W = 2 um, L = 1 um). The pin table,
+the xschem symbol and the datasheet describe IREF as a current sink pin, and the step bench draws the
+reference out of the pin.
+
+With the copy units that the sizing study chose (W = 16 um, L = 4 um), the pin sits between 0.25 V
+(sf, 1.08 V, -40 C) and 1.01 V (fs, 1.32 V, 125 C) on the schematic (doc/sizing.md), so the user's
+sink must work down to 0.25 V.
 
 | Pin | Direction | Function |
 |---|---|---|
-| IREF | analog | the user sinks 10 uA out of this pin to VSS; the pin sits near 0.6 V |
+| IREF | analog | the user sinks 10 uA out of this pin to VSS; the pin sits between 0.25 V and 1.01 V |
+
+## Sizes
+
+These sizes come from doc/sizing.md and bind the bias block and the stack tiles.
+
+| Device | Size | Note |
+|---|---|---|
+| unit source | nfet_01v8, four fingers of W = 8 um, L = 3 um | drawn in the unit tile; stacks repeat it |
+| steering pair and replica switch | nfet_01v8_lvt, two fingers of W = 4 um, L = 0.15 um | as in the unit tile |
+| copy unit | pfet_01v8_lvt, W = 16 um, L = 4 um, 2 uA | 5 in the diode, 32, 16, 8, 4 and 2 into the replicas |
+
+Each replica's gate line is taken from the drain of its replica switch, whose gate is at the supply.
+At 1.08 V the switch is then saturated like the array's switches, and the replica's tail sits within
+6 mV of the array's. At 1.32 V the gate line is too low to keep the replica switch saturated, and the
+replica's tail sits up to 56 mV below the array's, which the unit source's output resistance turns
+into a small common error (doc/sizing.md, every weight within 1 % of its share).
 
 ## Timing of D
 
