@@ -54,6 +54,12 @@ def test_differential_rout_exact_against_the_cubic_term():
     assert exact < sizing.rout_needed(255, 250.0, False) / 10
 
 
+def test_differential_rout_approaches_the_cubic_term_for_a_small_inl():
+    # a tighter target needs a larger resistance, so the next odd term fades and only the cubic one is left
+    closed = sizing.rout_closed_form(255, 250.0, True, inl=0.005)
+    assert sizing.rout_needed(255, 250.0, True, inl=0.005) == pytest.approx(closed, rel=0.02)
+
+
 def test_rout_inl_grows_when_the_resistance_falls():
     assert sizing.rout_inl(1e6, 255, 250.0, False) > sizing.rout_inl(1e7, 255, 250.0, False)
     assert sizing.rout_inl(1e15, 255, 250.0, True) < 1e-6
