@@ -76,7 +76,7 @@ First review
      - The locked rows imply about 610 ngspice runs, so CI takes about 100 minutes on 2 cores.
      - No fix inside the specification. Each issue that adds a bench reports its seconds per run.
      - Open (ci:two-core-time). .ci/run prints its wall time and core count. The gradient bench
-       took 23 to 134 s a run in two CI runs against the 15 s budgeted (doc/array.md), because the kit expands
+       took 23 to 134 s a run in three CI runs against the 15 s budgeted (doc/array.md), because the kit expands
        every source finger of the extracted array into its own bin models.
 
 Second review

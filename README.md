@@ -70,7 +70,7 @@ Two checks read every built GDS with KLayout:
 signoff runs the bench `gradient` (python/wastile/gradient.py) on the extracted array_16x16 at each
 corner point of the row centroid_ratio. It adds a linear threshold gradient of 2 mV across the active
 area at 0, 45 and 90 degrees and an ammeter on each source, and prints the worst endpoint INL of the
-centroid and the raster order and their ratio. One run took 23 to 134 s in two CI runs (doc/array.md). `make gradient-study`
+centroid and the raster order and their ratio. One run took 23 to 134 s in three CI runs (doc/array.md). `make gradient-study`
 compares the bench at tt, 1.2 V and 27 C with the closed form for raster order and with the output
 current while the pins switch the tiles, and writes doc/gradient.md (about 6 minutes).
 

@@ -59,35 +59,35 @@ Each check has planted faults in tests/faults that signoff applies to a copy of 
 ## Figures
 
 The table gives the area and the extracted wiring capacitance that signoff reported for each signed-off
-array in the CI run of commit ad31195 (`bash .ci/run` on a clean clone, 8 cores, 574 s in all). Every
-array passed DRC (KLayout's deck and Magic's full rules, 498 s for all 19), LVS with device sizes
-(69 s) and extraction (69 s), and the three planted faults were caught (44 s).
+array in the CI run of commit ff84702 (`bash .ci/run` on a clean clone, 8 cores, 692 s in all). Every
+array passed DRC (KLayout's deck and Magic's full rules, 561 s for all 19), LVS with device sizes
+(81 s) and extraction (81 s), and the three planted faults were caught (86 s).
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
-| array_2x2 | 7407 | 289 |
-| array_2x3 | 9174 | 384 |
-| array_2x15 | 30379 | 1528 |
-| array_2x16 | 32146 | 1623 |
-| array_3x2 | 9026 | 396 |
-| array_3x3 | 11179 | 534 |
-| array_3x15 | 37020 | 2179 |
-| array_3x16 | 39173 | 2316 |
-| array_15x2 | 28455 | 1964 |
-| array_15x3 | 35243 | 2740 |
-| array_15x15 | 116709 | 12051 |
-| array_15x16 | 123497 | 12827 |
-| array_16x2 | 30074 | 2118 |
-| array_16x3 | 37249 | 2959 |
-| array_16x15 | 123349 | 13052 |
-| array_16x16 | 130524 | 13893 |
-| array_4x4 | 15724 | 847 |
-| array_8x8 | 41630 | 3132 |
-| array_4x4_cascode | 21167 | 1156 |
+| array_2x2 | 8044 | 304 |
+| array_2x3 | 9970 | 404 |
+| array_2x15 | 33086 | 1604 |
+| array_2x16 | 35012 | 1704 |
+| array_3x2 | 9802 | 416 |
+| array_3x3 | 12149 | 560 |
+| array_3x15 | 40318 | 2282 |
+| array_3x16 | 42665 | 2425 |
+| array_15x2 | 30901 | 2040 |
+| array_15x3 | 38301 | 2843 |
+| array_15x15 | 127106 | 12476 |
+| array_15x16 | 134506 | 13279 |
+| array_16x2 | 32659 | 2200 |
+| array_16x3 | 40481 | 3069 |
+| array_16x15 | 134338 | 13504 |
+| array_16x16 | 142160 | 14373 |
+| array_4x4 | 17097 | 887 |
+| array_8x8 | 45310 | 3264 |
+| array_4x4_cascode | 23015 | 1200 |
 
-As a hand check, array_16x16 spans 18 tiles of 22.2 um plus 2 um of ring on each side, 403.6 um, by
+As a hand check, array_16x16 spans 18 tiles of 24.2 um plus 2 um of ring on each side, 439.6 um, by
 18 tiles of 17.4 um plus 2 um of ring and 3 um of pin reach on each side, 323.2 um. That gives
-130,444 um2 against the 130,524 um2 that signoff measured, the rest being the VSS rail stubs and
+142,079 um2 against the 142,160 um2 that signoff measured, the rest being the VSS rail stubs and
 labels beyond the ring.
 
 ## Linear-gradient bench
@@ -133,36 +133,37 @@ The second methods are in doc/gradient.md, which `make gradient-study` writes at
 
 ### Figures
 
-The table gives the bench's figures at the 20 corner points, from the CI run of commit b86b0bf
-(`bash .ci/run` on a clean clone, 8 cores, 547 s in all, SIGNOFF PASS for the array
+The table gives the bench's figures at the 20 corner points, from the CI run of commit ff84702
+(`bash .ci/run` on a clean clone, 8 cores, 692 s in all, SIGNOFF PASS for the array
 configuration). INL is in mean tile currents. The ratio is the same at every point, because each
 tile's error is gm/Id times its shift, so both orders scale together. The raster INL follows gm/Id,
 which is highest at -40 C.
 
 | Process | VDD (V) | Temp (C) | centroid_ratio | inl_centroid_lsb | inl_raster_lsb |
 |---|---|---|---|---|---|
-| tt | 1.08 | -40 | 0.0147 | 0.0110 | 0.747 |
-| tt | 1.08 | 125 | 0.0147 | 0.0076 | 0.519 |
-| tt | 1.32 | -40 | 0.0147 | 0.0110 | 0.747 |
-| tt | 1.32 | 125 | 0.0147 | 0.0077 | 0.523 |
-| ss | 1.08 | -40 | 0.0147 | 0.0109 | 0.740 |
-| ss | 1.08 | 125 | 0.0147 | 0.0075 | 0.513 |
-| ss | 1.32 | -40 | 0.0147 | 0.0109 | 0.743 |
-| ss | 1.32 | 125 | 0.0147 | 0.0076 | 0.519 |
-| ff | 1.08 | -40 | 0.0147 | 0.0110 | 0.752 |
-| ff | 1.08 | 125 | 0.0147 | 0.0077 | 0.524 |
-| ff | 1.32 | -40 | 0.0147 | 0.0110 | 0.751 |
-| ff | 1.32 | 125 | 0.0147 | 0.0077 | 0.526 |
-| sf | 1.08 | -40 | 0.0147 | 0.0110 | 0.749 |
-| sf | 1.08 | 125 | 0.0147 | 0.0077 | 0.522 |
-| sf | 1.32 | -40 | 0.0147 | 0.0110 | 0.748 |
-| sf | 1.32 | 125 | 0.0147 | 0.0077 | 0.523 |
-| fs | 1.08 | -40 | 0.0147 | 0.0109 | 0.743 |
-| fs | 1.08 | 125 | 0.0147 | 0.0076 | 0.515 |
-| fs | 1.32 | -40 | 0.0147 | 0.0110 | 0.746 |
-| fs | 1.32 | 125 | 0.0147 | 0.0077 | 0.522 |
+| tt | 1.08 | -40 | 0.0147 | 0.0100 | 0.684 |
+| tt | 1.08 | 125 | 0.0147 | 0.0069 | 0.470 |
+| tt | 1.32 | -40 | 0.0147 | 0.0101 | 0.685 |
+| tt | 1.32 | 125 | 0.0147 | 0.0070 | 0.474 |
+| ss | 1.08 | -40 | 0.0147 | 0.0099 | 0.677 |
+| ss | 1.08 | 125 | 0.0147 | 0.0068 | 0.463 |
+| ss | 1.32 | -40 | 0.0147 | 0.0100 | 0.681 |
+| ss | 1.32 | 125 | 0.0147 | 0.0069 | 0.471 |
+| ff | 1.08 | -40 | 0.0147 | 0.0101 | 0.689 |
+| ff | 1.08 | 125 | 0.0147 | 0.0070 | 0.475 |
+| ff | 1.32 | -40 | 0.0147 | 0.0101 | 0.689 |
+| ff | 1.32 | 125 | 0.0147 | 0.0070 | 0.477 |
+| sf | 1.08 | -40 | 0.0147 | 0.0101 | 0.687 |
+| sf | 1.08 | 125 | 0.0147 | 0.0069 | 0.473 |
+| sf | 1.32 | -40 | 0.0147 | 0.0101 | 0.686 |
+| sf | 1.32 | 125 | 0.0147 | 0.0070 | 0.475 |
+| fs | 1.08 | -40 | 0.0147 | 0.0100 | 0.679 |
+| fs | 1.08 | 125 | 0.0147 | 0.0068 | 0.465 |
+| fs | 1.32 | -40 | 0.0147 | 0.0100 | 0.683 |
+| fs | 1.32 | 125 | 0.0147 | 0.0069 | 0.473 |
 
-The spec check took 152 s for the 20 runs on 8 cores. report.json gives no time for each run, so
+The spec check took 182 s for the 20 runs on 8 cores. report.json gives no time for each run, so
 the time of a run was taken from the file times of its folder (from the header signoff writes to
-the tile table the bench writes): 23 to 55 s, against 15 s in the CI budget of the plan. In the CI
-run of commit c65cc9f (699 s in all, 8 cores) the spec check took 308 s and a run 48 to 134 s.
+the tile table the bench writes): 32 to 68 s, against 15 s in the CI budget of the plan. Earlier CI
+runs of the array with the source at L = 2.5 um took 23 to 55 s (commit b86b0bf) and 48 to 134 s
+(commit c65cc9f) a run.
