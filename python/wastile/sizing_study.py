@@ -339,16 +339,17 @@ def section_unit(fits, stacks, devices, pairs, sizes, unit, choice):
               "errors of each weight come from the stack runs at the same point, which use the drawn unit, so the",
               "other unit lengths borrow them. The margin is the largest common",
               "factor on the unit's and the copy unit's deviations at which the INL and DNL yields both still",
-              "reach 95 %. The last column is the chance that a locked yield row of 40 samples passes at the",
-              "yield found.", "",
-              "| Unit L (um) | Copy unit | Worst point | sigma(I)/I unit (%) | sigma(I)/I copy (%) | INL yield | DNL yield | Margin | Row passes |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "reach 95 %. The two INL columns give the 95 % point of the largest |INL| from equation 2 with the",
+              "bridge factor (unit sources alone) and from the Monte Carlo (every source). The last column is the",
+              "chance that a locked yield row of 40 samples passes at the yield found.", "",
+              "| Unit L (um) | Copy unit | Worst point | sigma(I)/I unit (%) | sigma(I)/I copy (%) | INL 95 %, equation 2 (LSB) | INL 95 %, Monte Carlo (LSB) | INL yield | DNL yield | Margin | Row passes |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for length in UNIT_LENGTHS:
         for copy in COPY_SIZES:
             rows = [r for r in sizes["table"] if r["unit_l"] == length and r["copy"] == copy]
             w = sizing.least(rows, "margin")
             lines.append(f"| {length:g} | {copy[0]:g}/{copy[1]:g} | {label(w['point'])} | {100 * w['sigma_unit']:.3f} | "
-                         f"{100 * w['sigma_copy']:.2f} | {w['yield_inl']:.4f} | {w['yield_dnl']:.4f} | {w['margin']:.2f} | "
+                         f"{100 * w['sigma_copy']:.2f} | {w['equation']:.3f} | {w['yield_inl_p95']:.3f} | {w['yield_inl']:.4f} | {w['yield_dnl']:.4f} | {w['margin']:.2f} | "
                          f"{w['row_pass']:.3f} |")
     lines += ["", "Operating point of each unit length at 1.08 V (Vov is Vgs minus the model's VT):", "",
               "| Unit L (um) | Area (um2) | Point | gm/Id (1/V) | Vov (V) | Vdsat (V) |", "|---|---|---|---|---|---|"]
