@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import pickle
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
@@ -19,6 +18,7 @@ from scipy import stats  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import sizing  # noqa: E402
 from wastile.gradient import run_ngspice  # noqa: E402
+from wastile.gradient_study import git  # noqa: E402
 from wastile.switch_order import Failure  # noqa: E402
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -140,10 +140,11 @@ def candidates(unit):
 
 
 def measure_points(runner, unit, stacks):
-    drawn_copy = COPY_SIZES[0]
+    # the unit's tail is set by its switch, so the first copy candidate's stack run serves every candidate
+    first_copy = COPY_SIZES[0]
     tasks = {}
     for point in YIELD_POINTS:
-        tail = stacks[drawn_copy][point]["tail"]
+        tail = stacks[first_copy][point]["tail"]
         tasks[f"devices_{label(point)}"] = (sizing.device_deck(point, candidates(unit), tail), ["nominal"])
         tasks[f"unit_{label(point)}"] = (sizing.unit_pair_deck(point, unit, UNIT_PAIRS, seed_of("unit", *point), tail),
                                          ["base", "shift"])
@@ -181,7 +182,7 @@ def mc_row(job):
     return row
 
 
-def size(fits, stacks, devices, unit, jobs):
+def size(fits, stacks, devices, jobs):
     avt_n = design_constant(fits["nfet_01v8"])
     avt_p = design_constant(fits["pfet_01v8_lvt"])
     sigma_limit = sizing.unary_sigma_limit()
@@ -204,7 +205,7 @@ def size(fits, stacks, devices, unit, jobs):
     return {"sigma_limit": sigma_limit, "mc_limit": done[0]["margin"] * sigma_limit, "table": done[1:]}
 
 
-def choose(sizes, stacks, devices, unit):
+def choose(sizes, stacks, devices):
     headroom_point = ("ss", 1.08, -40)
     copies_ok = []
     for copy in COPY_SIZES:
@@ -227,10 +228,6 @@ def choose(sizes, stacks, devices, unit):
 
 
 # REPORT
-
-def git(*arguments):
-    return subprocess.run(["git", *arguments], capture_output=True, text=True).stdout.strip()
-
 
 def pct(value, digits=2):
     return f"{100 * value:+.{digits}f}"
@@ -486,8 +483,8 @@ def main(argv):
         devices, pairs = measure_points(runner, unit, stacks)
         for point in YIELD_POINTS:
             pairs[point]["tail"] = stacks[COPY_SIZES[0]][point]["tail"]
-        sizes = size(fits, stacks, devices, unit, arguments.jobs)
-        choice = choose(sizes, stacks, devices, unit)
+        sizes = size(fits, stacks, devices, arguments.jobs)
+        choice = choose(sizes, stacks, devices)
     except Failure as error:
         print(f"sizing study: {error}", file=sys.stderr)
         return 1

@@ -328,7 +328,7 @@ def choose(monkeypatch, margins, **options):
     copies, lengths, sizes, stacks, devices = choice_inputs(margins, **options)
     monkeypatch.setattr(sizing_study, "COPY_SIZES", tuple(copies))
     monkeypatch.setattr(sizing_study, "UNIT_LENGTHS", tuple(lengths))
-    return sizing_study.choose(sizes, stacks, devices, None)
+    return sizing_study.choose(sizes, stacks, devices)
 
 
 def test_choice_takes_the_smallest_pair_that_meets_the_margin(monkeypatch):
