@@ -6,6 +6,9 @@ ARRAYS = $(foreach r,$(SIZES),$(foreach c,$(SIZES),array_$(r)x$(c))) array_4x4 a
 GDS = $(ARRAYS:%=build/gds/%.gds)
 SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 
+# a layout whose build failed half way must not look newer than its sources
+.DELETE_ON_ERROR:
+
 .PHONY: all test check-rings check-order review order-study gradient-study sizing signoff clean
 
 all: $(GDS)
@@ -14,12 +17,12 @@ build/mag/wastile_unit.mag: $(SOURCES)
 	@mkdir -p build/mag
 	WASTILE_LEAVES=build $(MAGIC) tcl/build.tcl > build/leaves.log 2>&1 || (tail -20 build/leaves.log; false)
 
-build/gds/array_%_cascode.gds: build/mag/wastile_unit.mag
+build/gds/array_%_cascode.gds build/map/array_%_cascode.map: build/mag/wastile_unit.mag
 	@mkdir -p build/log
 	WASTILE_ARRAY="-rows $(word 1,$(subst x, ,$*)) -cols $(word 2,$(subst x, ,$*)) -variant unit_cascode -name array_$*_cascode" \
 		$(MAGIC) tcl/build.tcl > build/log/array_$*_cascode.log 2>&1 || (tail -20 build/log/array_$*_cascode.log; false)
 
-build/gds/array_%.gds: build/mag/wastile_unit.mag
+build/gds/array_%.gds build/map/array_%.map: build/mag/wastile_unit.mag
 	@mkdir -p build/log
 	WASTILE_ARRAY="-rows $(word 1,$(subst x, ,$*)) -cols $(word 2,$(subst x, ,$*)) -name array_$*" \
 		$(MAGIC) tcl/build.tcl > build/log/array_$*.log 2>&1 || (tail -20 build/log/array_$*.log; false)
