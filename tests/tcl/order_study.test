@@ -33,12 +33,11 @@ test study-1.2 {raster along the columns matches C R^2/8} {
 test study-1.3 {centroid worst is one corner tile, (C - 1)/2 along the rows} {
     worst_inl [wastile::order_map 16 16 centroid] {$c}
 } 7.5
-# Known miss, kept out of the totals: when two neighbours of the 4 x 4
-# centroid order trade places, the worst INL stays 1.5 steps, because one
-# corner tile sets it either way, so the figure cannot show a local break of
-# point symmetry. The order check on the layout is what catches such a swap.
-testConstraint knownMiss 0
-test study-1.4 {an order that is not point-symmetric is caught by the figure} -constraints knownMiss -body {
+# Listed in tests/known_misses: when two neighbours of the 4 x 4 centroid
+# order trade places, the worst INL stays 1.5 steps, because one corner tile
+# sets it either way, so the figure cannot show a local break of point
+# symmetry. The order check on the layout is what catches such a swap.
+test study-1.4 {an order that is not point-symmetric is caught by the figure} -body {
     set map [wastile::order_map 4 4 centroid]
     set swapped [lreplace $map 1 2 [lindex $map 2] [lindex $map 1]]
     expr {[worst_inl $swapped {$c}] > [worst_inl $map {$c}]}
