@@ -1,5 +1,7 @@
 import os
 import sys
+from collections import Counter
+from pathlib import Path
 
 import klayout.db as db
 
@@ -34,3 +36,19 @@ def read_gds(path):
         os.dup2(saved, 1)
         os.close(saved)
     return layout
+
+
+def only_top_cell(layout):
+    tops = layout.top_cells()
+    if not tops:
+        raise GdsError("has no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise GdsError(f"has {len(tops)} top cells ({names}), not one")
+    return tops[0]
+
+
+def display_names(paths):
+    # the cell name, or the whole path where two files share a name
+    stems = Counter(Path(path).stem for path in paths)
+    return [Path(path).stem if stems[Path(path).stem] == 1 else str(path) for path in paths]

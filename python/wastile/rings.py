@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.gds import GdsError, read_gds  # noqa: E402
+from wastile.gds import GdsError, display_names, only_top_cell, read_gds  # noqa: E402
 
 ACTIVE_CELLS = ("wastile_unit", "wastile_unit_cascode")
 DUMMY_CELLS = ("wastile_unit_dummy", "wastile_unit_cascode_dummy")
@@ -39,9 +39,10 @@ class Units:
 
 def read_layout(path):
     try:
-        return read_gds(path), None
+        layout = read_gds(path)
+        return layout, only_top_cell(layout), None
     except GdsError as error:
-        return None, str(error)
+        return None, None, str(error)
 
 
 def collect_tiles(layout, cell, trans, tiles):
@@ -123,7 +124,7 @@ def check_grid(tiles, pitch, units, failures):
 def ring_region(layout, top, tiles):
     layer = layout.find_layer(TAP)
     if layer is None:
-        return db.Region()
+        return None
     tile_area = db.Region()
     for tile in tiles:
         tile_area.insert(tile.box)
@@ -140,8 +141,8 @@ def encloses(ring, tiles_box):
     return False
 
 
-def gap_boxes(ring, tiles_box):
-    # expected annulus: the ring bbox less the opening that the ring's width on each side implies
+def side_widths(ring, tiles_box):
+    # how far each side's ring reaches in from the outer edge, over the span of the tiles
     outer = ring.bbox()
     bands = {
         "left": db.Box(outer.left, tiles_box.bottom, tiles_box.left, tiles_box.top),
@@ -160,30 +161,135 @@ def gap_boxes(ring, tiles_box):
             "bottom": part.top - outer.bottom,
             "top": outer.top - part.bottom,
         }[side]
-    if widths:
-        fallback = min(widths.values())
-        opening = db.Box(outer.left + widths.get("left", fallback), outer.bottom + widths.get("bottom", fallback),
-                         outer.right - widths.get("right", fallback), outer.top - widths.get("top", fallback))
-    else:
-        opening = tiles_box
-    if opening.empty() or opening.width() <= 0 or opening.height() <= 0:
-        opening = tiles_box
-    missing = db.Region(outer) - db.Region(opening) - ring
-    # each side and corner apart, so a missing side does not come out as one box over the whole array
-    xs = (outer.left, opening.left, opening.right, outer.right)
-    ys = (outer.bottom, opening.bottom, opening.top, outer.top)
-    gaps = []
-    for i in range(3):
-        for j in range(3):
-            if i == 1 and j == 1:
-                continue
-            zone = db.Region(db.Box(xs[i], ys[j], xs[i + 1], ys[j + 1]))
-            gaps.extend(polygon.bbox() for polygon in (missing & zone).merged(True, 0).each())
-    return sorted(gaps, key=lambda box: (box.left, box.bottom))
+    depth = {"left": tiles_box.left - outer.left, "right": outer.right - tiles_box.right,
+             "bottom": tiles_box.bottom - outer.bottom, "top": outer.top - tiles_box.top}
+    # a side with no ring over the span of the tiles is taken as wide as the narrowest other side
+    fallback = min(widths.values(), default=None)
+    return {side: min(widths.get(side, depth[side] if fallback is None else fallback), depth[side])
+            for side in depth}
+
+
+def leg_box(outer, side, width):
+    return {
+        "left": db.Box(outer.left, outer.bottom, outer.left + width, outer.top),
+        "right": db.Box(outer.right - width, outer.bottom, outer.right, outer.top),
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, outer.bottom + width),
+        "top": db.Box(outer.left, outer.top - width, outer.right, outer.top),
+    }[side]
+
+
+def coherent(ring, area):
+    # shapes that only touch at a corner do not conduct, so they stay apart
+    ring = ring.dup()
+    ring.min_coherence = True
+    return list((ring & area).merged(True, 0).each())
+
+
+def walk(spans, low, high):
+    # Walk a leg from end to end, staying on one piece while it reaches on. A stretch that no piece
+    # crosses, or a step onto a piece that the last one does not touch, is a break. Returns the
+    # breaks, the stretches left open at the two ends, and the pieces at the two ends.
+    if not spans:
+        return [], (low, high), None, None, None
+    first = min(start for start, _, _ in spans)
+    head = (low, first) if first > low else None
+    breaks = []
+    position, current, first_piece = max(first, low), None, None
+    while position < high:
+        here = [(end, piece) for start, end, piece in spans if start <= position < end]
+        if not here:
+            following = [start for start, _, _ in spans if start > position]
+            if not following:
+                break
+            breaks.append((position, min(following)))
+            position, current = min(following), None
+            continue
+        own = [end for end, piece in here if piece == current]
+        if own:
+            position = max(own)
+            continue
+        end, piece = max(here)
+        if current is not None:
+            breaks.append((min(start for start, stop, other in spans if other == piece and start <= position),
+                           position))
+        if first_piece is None:
+            first_piece = piece
+        position, current = end, piece
+    tail = (position, high) if position < high else None
+    return breaks, head, tail, first_piece, current
+
+
+CORNERS = ((("left", "low"), ("bottom", "low")), (("left", "high"), ("top", "low")),
+           (("right", "low"), ("bottom", "high")), (("right", "high"), ("top", "high")))
+
+
+def gap_boxes(ring, tiles_box):
+    outer = ring.bbox()
+    legs = {side: leg_box(outer, side, width) for side, width in side_widths(ring, tiles_box).items()}
+    boxes = []
+    pieces = {}
+    ends = {}
+    open_ends = {}
+
+    def stretch(side, start, end):
+        # across the leg, the box spans the ring found just beyond each end of the break
+        leg = legs[side]
+        if side in ("left", "right"):
+            near = ((ring & db.Region(db.Box(leg.left, start - 1, leg.right, start)))
+                    + (ring & db.Region(db.Box(leg.left, end, leg.right, end + 1)))).bbox()
+            low, high = (near.left, near.right) if not near.empty() else (leg.left, leg.right)
+            return db.Box(low, start, high, end)
+        near = ((ring & db.Region(db.Box(start - 1, leg.bottom, start, leg.top)))
+                + (ring & db.Region(db.Box(end, leg.bottom, end + 1, leg.top)))).bbox()
+        low, high = (near.bottom, near.top) if not near.empty() else (leg.bottom, leg.top)
+        return db.Box(start, low, end, high)
+
+    for side, leg in legs.items():
+        pieces[side] = coherent(ring, db.Region(leg))
+        along_y = side in ("left", "right")
+        spans = [(polygon.bbox().bottom, polygon.bbox().top, i) if along_y
+                 else (polygon.bbox().left, polygon.bbox().right, i)
+                 for i, polygon in enumerate(pieces[side])]
+        low, high = (outer.bottom, outer.top) if along_y else (outer.left, outer.right)
+        breaks, head, tail, first, last = walk(spans, low, high)
+        boxes.extend(stretch(side, start, end) for start, end in breaks)
+        ends[side, "low"], ends[side, "high"] = first, last
+        open_ends[side, "low"], open_ends[side, "high"] = head, tail
+
+    # an end left open is no break when the piece there turns the corner into the other leg
+    for one, other in CORNERS:
+        if open_ends[one] is None and open_ends[other] is None:
+            continue
+        joined = False
+        if ends[one] is not None and ends[other] is not None:
+            corner = coherent(ring, db.Region(legs[one[0]]) + db.Region(legs[other[0]]))
+            a = db.Region(pieces[one[0]][ends[one]])
+            b = db.Region(pieces[other[0]][ends[other]])
+            joined = any(not (db.Region(polygon) & a).is_empty() and not (db.Region(polygon) & b).is_empty()
+                         for polygon in corner)
+        if not joined:
+            for side, end in (one, other):
+                if open_ends[side, end] is not None:
+                    boxes.append(stretch(side, *open_ends[side, end]))
+
+    # a corner break is seen from both of its legs
+    merged = []
+    for box in boxes:
+        touching = [other for other in merged if other.touches(box)]
+        while touching:
+            for other in touching:
+                merged.remove(other)
+                box += other
+            touching = [other for other in merged if other.touches(box)]
+        merged.append(box)
+    return sorted(merged, key=lambda box: (box.left, box.bottom))
 
 
 def check_ring(layout, top, tiles, units, failures):
     ring = ring_region(layout, top, tiles)
+    if ring is None:
+        failures.append(f"guard ring missing: the file has no tap layer {TAP}")
+        return
     if ring.is_empty():
         failures.append("guard ring missing")
         return
@@ -215,13 +321,12 @@ def check_ring(layout, top, tiles, units, failures):
 
 def check(path):
     name = Path(path).stem
-    layout, reason = read_layout(path)
+    layout, top, reason = read_layout(path)
     if layout is None:
-        return name, [f"cannot read GDS: {reason}"], 0
+        return name, [f"GDS {path} {reason}"], 0
+    if top.name != name:
+        return name, [f"GDS {path} has the top cell {top.name}, not {name}"], 0
     units = Units(layout.dbu)
-    top = layout.cell(name)
-    if top is None:
-        return name, [f"no cell named {name}"], 0
 
     tiles = []
     collect_tiles(layout, top, db.ICplxTrans(), tiles)
@@ -247,11 +352,11 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+", help="array GDS, top cell named like the file")
     args = parser.parse_args(argv)
     status = 0
-    for path in args.gds:
+    for path, name in zip(args.gds, display_names(args.gds)):
         try:
-            name, failures, active_count = check(path)
+            _, failures, active_count = check(path)
         except Exception as error:
-            name, failures, active_count = Path(path).stem, [f"check crashed: {error!r}"], 0
+            failures, active_count = [f"check crashed: {error!r}"], 0
         if failures:
             status = 1
             for failure in failures:

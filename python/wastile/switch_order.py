@@ -8,11 +8,12 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.gds import GdsError, read_gds  # noqa: E402
+from wastile.gds import GdsError, display_names, only_top_cell, read_gds  # noqa: E402
 
 ACTIVE_CELLS = ("wastile_unit", "wastile_unit_cascode")
 MAP_HEADER = "# index row col"
 MAP_LINE = re.compile(r"([0-9]+)[ \t]+([0-9]+)[ \t]+([0-9]+)")
+MAP_STRAY_BYTE = re.compile(rb"[^\t\n\r\x20-\x7e]")
 SWITCH_LABEL = re.compile(r"SW([PN])\[(0|[1-9][0-9]*)\]")
 
 # conductors, lowest first, with the via above each
@@ -45,13 +46,20 @@ def pin_name(side, index):
 
 # READING
 
+# The map format, shared with wastile::read_map in tcl/wastile/order.tcl (doc/array.md, Map
+# files): ASCII, lines split on LF only, CRs at a line's end dropped, line 1 the header, then one
+# "index row col" line per tile with no blank or comment line between.
 def read_map(path):
     try:
-        text = Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise Failure(f"map {path}: {getattr(error, 'strerror', None) or error}")
-    lines = text.split("\n")
-    if lines and lines[-1] == "":
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise Failure(f"map {path}: {error.strerror or error}")
+    stray = MAP_STRAY_BYTE.search(data)
+    if stray:
+        raise Failure(f"map {path} holds the byte 0x{stray.group()[0]:02x} at offset {stray.start()}, "
+                      "which is not printable ASCII, tab, CR or LF")
+    lines = data.decode("ascii").split("\n")
+    if lines[-1] == "":
         lines.pop()
     if not lines:
         raise Failure(f"map {path} is empty")
@@ -60,7 +68,7 @@ def read_map(path):
     entries = {}
     seen_tiles = {}
     for number, line in enumerate(lines[1:], start=2):
-        match = MAP_LINE.fullmatch(line.rstrip("\r").strip())
+        match = MAP_LINE.fullmatch(line.strip(" \t\r"))
         if not match:
             raise Failure(f"map {path} line {number} is garbled: '{line}'")
         index, row, col = (int(field) for field in match.groups())
@@ -82,15 +90,13 @@ def read_map(path):
 def read_layout(path):
     try:
         layout = read_gds(path)
+        top = only_top_cell(layout)
     except GdsError as error:
         raise Failure(f"GDS {path} {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Failure(f"GDS {path} has {len(tops)} top cells, not one")
     # the rest of the check counts in nm
     if abs(layout.dbu - 0.001) > 1e-9:
         raise Failure(f"GDS {path} has a database unit of {layout.dbu} um, not 0.001")
-    return layout, tops[0]
+    return layout, top
 
 
 # TILE GRID
@@ -112,7 +118,7 @@ class Grid:
         for box in boxes:
             place = (self.bottoms.index(box.bottom), self.lefts.index(box.left))
             if place in self.tiles:
-                raise Failure(f"two active tiles start at {where(box)}")
+                raise Failure(f"two active tiles start at ({microns(box.left)}, {microns(box.bottom)} um)")
             self.tiles[place] = box
         rows, cols = len(self.bottoms), len(self.lefts)
         if len(self.tiles) != rows * cols:
@@ -198,8 +204,9 @@ def output_nets(nets):
         ids = {net.cluster_id for _, _, net in entries if net is not None}
         if not entries:
             raise Failure(f"label {name} is missing")
-        if any(net is None for _, _, net in entries):
-            raise Failure(f"label {name} touches no metal under it")
+        for point, conductor, net in entries:
+            if net is None:
+                raise Failure(f"label {name} at ({microns(point.x)}, {microns(point.y)} um) touches no {conductor}")
         if len(ids) != 1:
             raise Failure(f"labels {name} sit on {len(ids)} separate nets")
         found[name] = ids.pop()
@@ -237,6 +244,17 @@ def switch_labels(nets, entries, failures):
     return pins
 
 
+def one_net_pins(pins):
+    def order(pin):
+        side, index = pin
+        return index, "PN".index(side)
+    groups = defaultdict(list)
+    for pin, net in pins.items():
+        groups[net.cluster_id].append(pin)
+    shorted = [sorted(group, key=order) for group in groups.values() if len(group) > 1]
+    return sorted(shorted, key=lambda group: order(group[0]))
+
+
 class Trace:
     def __init__(self, place, gates):
         self.place = place
@@ -264,8 +282,8 @@ def trace_pin(nets, grid, name, net, failures):
     for gate in gates:
         side_nets = [nets.net_of_side(piece) for piece in nets.sides_of(gate)]
         if len(side_nets) != 2 or None in side_nets:
-            failures.append(f"{name} gate at {where(gate.bbox())} has {len(side_nets)} "
-                            "source/drain sides, not 2")
+            count = f"{len(side_nets)} source/drain {'side' if len(side_nets) == 1 else 'sides'}"
+            failures.append(f"{name} gate at {where(gate.bbox())} has {count}, not 2")
             return None
         traced.append((gate, [side.cluster_id for side in side_nets]))
     return Trace(places.pop(), traced)
@@ -306,6 +324,10 @@ def check(gds, map_path):
     outputs = output_nets(nets)
     failures = []
     pins = switch_labels(nets, entries, failures)
+    shorted = set()
+    for names in one_net_pins(pins):
+        failures.append(f"{' and '.join(pin_name(side, index) for side, index in names)} are one net")
+        shorted.update(index for _, index in names)
     drivers = defaultdict(set)
     for index in sorted(entries):
         traces = {}
@@ -320,7 +342,8 @@ def check(gds, map_path):
             if trace.place != expected:
                 failures.append(f"{pin_name(side, index)} drives the tile at row {trace.place[0]} "
                                 f"col {trace.place[1]}, the map says row {expected[0]} col {expected[1]}")
-        if len(traces) == 2 and None not in traces.values():
+        # a pair shorted together has no P and N side to tell apart
+        if len(traces) == 2 and None not in traces.values() and index not in shorted:
             check_steering(index, traces, outputs, failures)
     for place, indices in sorted(drivers.items()):
         if len(indices) > 1:
@@ -336,12 +359,15 @@ def main(arguments):
         print("usage: switch_order.py GDS MAP [GDS MAP ...]", file=sys.stderr)
         return 2
     status = 0
-    for gds, map_path in zip(arguments[::2], arguments[1::2]):
-        name = Path(gds).stem
+    layouts, maps = arguments[::2], arguments[1::2]
+    for gds, map_path, name in zip(layouts, maps, display_names(layouts)):
         try:
             count, failures = check(gds, map_path)
         except Failure as error:
             failures = [str(error)]
+        except Exception as error:
+            # a crash is a failure of the check, and the other arrays are still checked
+            failures = [f"check crashed: {error!r}"]
         for failure in failures:
             print(f"FAIL {name}: {failure}")
         if failures:

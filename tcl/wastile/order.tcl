@@ -186,24 +186,42 @@ proc wastile::write_map {path triples} {
     return
 }
 
+# The map format, shared with read_map in python/wastile/switch_order.py
+# (doc/array.md, Map files): ASCII, lines split on LF only, CRs at a line's end
+# dropped, line 1 the header, then one "index row col" line per tile with no
+# blank or comment line between.
 proc wastile::read_map {path} {
     if {![file isfile $path]} {
         error "map file $path does not exist" {} {WASTILE map}
     }
     set f [open $path r]
-    fconfigure $f -encoding utf-8
+    fconfigure $f -translation binary
     set text [read $f]
     close $f
+    if {[regexp -indices {[^\t\n\r\x20-\x7e]} $text at]} {
+        set offset [lindex $at 0]
+        binary scan [string index $text $offset] cu byte
+        error [format "map %s holds the byte 0x%02x at offset %d, which is not\
+            printable ASCII, tab, CR or LF" $path $byte $offset] {} {WASTILE map}
+    }
 
+    set lines [split $text \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {[llength $lines] == 0} {
+        error "map $path is empty" {} {WASTILE map}
+    }
+    set header [string trimright [lindex $lines 0] \r]
+    if {$header ne "# index row col"} {
+        error "map $path line 1 is '[lindex $lines 0]', not '# index row col'" \
+            {} {WASTILE map}
+    }
     set triples {}
-    set lineno 0
-    foreach line [split $text \n] {
+    set lineno 1
+    foreach line [lrange $lines 1 end] {
         incr lineno
-        set line [string trimright $line \r]
-        set trimmed [string trim $line]
-        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
-            continue
-        }
+        set trimmed [string trim $line " \t\r"]
         if {![regexp {^([0-9]+)[ \t]+([0-9]+)[ \t]+([0-9]+)$} $trimmed -> i r c]} {
             error "map $path line $lineno is garbled: '$line'; expected\
                 'index row col' as three non-negative integers" {} {WASTILE map}

@@ -209,21 +209,22 @@ def test_ring_of_four_overlapping_sides_passes(tmp_path):
     assert failures(array.write()) == []
 
 
-def test_ring_sides_touching_only_at_corner_points_fail(tmp_path):
+# sides as long as the opening, so that they touch only at the corner points, or shorter still
+@pytest.mark.parametrize("inset, corners", [
+    (0, ["(-12, -14)-(-11, -13)", "(-12, 61)-(-11, 62)", "(51, -14)-(52, -13)", "(51, 61)-(52, 62)"]),
+    (500, ["(-12, -14)-(-10.5, -12.5)", "(-12, 60.5)-(-10.5, 62)", "(50.5, -14)-(52, -12.5)",
+           "(50.5, 60.5)-(52, 62)"]),
+], ids=["touching-at-corner-points", "stopping-short"])
+def test_ring_of_four_sides_that_do_not_meet_fails(tmp_path, inset, corners):
     array = Array(tmp_path, 4, 4).tiles()
     inner, outer = array.ring_edges()
     array.boxes([
-        db.Box(outer.left, inner.bottom, inner.left, inner.top),
-        db.Box(inner.right, inner.bottom, outer.right, inner.top),
-        db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
-        db.Box(inner.left, inner.top, inner.right, outer.top),
+        db.Box(outer.left, inner.bottom + inset, inner.left, inner.top - inset),
+        db.Box(inner.right, inner.bottom + inset, outer.right, inner.top - inset),
+        db.Box(inner.left + inset, outer.bottom, inner.right - inset, inner.bottom),
+        db.Box(inner.left + inset, inner.top, inner.right - inset, outer.top),
     ])
-    assert failures(array.write()) == [
-        "guard ring broken at (-12, -14)-(-11, -13) um",
-        "guard ring broken at (-12, 61)-(-11, 62) um",
-        "guard ring broken at (51, -14)-(52, -13) um",
-        "guard ring broken at (51, 61)-(52, 62) um",
-    ]
+    assert failures(array.write()) == [f"guard ring broken at {corner} um" for corner in corners]
 
 
 def test_ring_of_pinwheel_sides_passes(tmp_path):
@@ -312,6 +313,100 @@ def test_ring_side_missing_named(tmp_path, widths):
     reported = gap_boxes(failures(array.ring(cuts=[cut], widths=widths).write()))
     assert reported and all(inside(box, um(cut)) for box in reported), reported
     assert reported[0][1] == um(cut)[1] and reported[0][3] == um(cut)[3]
+
+
+def test_ring_open_at_a_corner_fails(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges()
+    path = array.ring(cuts=[db.Box(outer.left, outer.bottom, inner.left + 2000, inner.bottom)]).write()
+    assert failures(path) == ["guard ring broken at (-12, -14)-(-9, -13) um"]
+
+
+def test_ring_corner_joined_at_a_point_only_fails(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges()
+    array.ring(cuts=[db.Box(outer.left, outer.bottom, inner.left, inner.bottom)])
+    array.boxes([db.Box(outer.left, inner.bottom - 500, inner.left - 500, inner.bottom),
+                 db.Box(inner.left - 500, outer.bottom, inner.left, inner.bottom - 500)])
+    assert failures(array.write()) == ["guard ring broken at (-12, -14)-(-11, -13) um"]
+
+
+def test_ring_into_the_place_of_a_missing_dummy_has_no_closed_loop(tmp_path):
+    # the ring is whole, but a tap reaches from it into the tile grid where a corner dummy is missing
+    array = Array(tmp_path, 4, 4).tiles(skip={(-1, -1)}).ring()
+    array.boxes([db.Box(-11500, -13500, -5000, -7000)])
+    assert failures(array.write()) == ["dummy missing at ring position (-5, -6 um)",
+                                       "guard ring broken: no closed loop around the tiles (-10, -12)-(50, 60) um"]
+
+
+# UNEVEN RINGS
+
+def uneven_top(array, cut=None):
+    inner, outer = array.ring_edges()
+    region = (db.Region(outer) - db.Region(inner)) + db.Region(db.Box(0, inner.top, 10000, outer.top + 2000))
+    if cut:
+        region -= db.Region(cut)
+    return array.boxes([region])
+
+
+def test_ring_widened_on_one_side_passes(tmp_path):
+    assert failures(uneven_top(Array(tmp_path, 4, 4).tiles()).write()) == []
+
+
+@pytest.mark.parametrize("cut, place", [
+    (db.Box(-12000, 20000, -11000, 21000), "(-12, 20)-(-11, 21) um"),
+    (db.Box(5000, 61000, 6000, 64000), "(5, 61)-(6, 64) um"),
+    (db.Box(30000, 61000, 31000, 62000), "(30, 61)-(31, 62) um"),
+], ids=["elsewhere", "through-the-wide-part", "beside-the-wide-part"])
+def test_ring_widened_on_one_side_gap_named(tmp_path, cut, place):
+    path = uneven_top(Array(tmp_path, 4, 4).tiles(), cut).write()
+    assert failures(path) == [f"guard ring broken at {place}"]
+
+
+def test_ring_thinned_over_a_stretch_gap_named(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges()
+    path = array.ring(cuts=[db.Box(outer.left, 10000, -11500, 30000), db.Box(outer.left, 20000, inner.left, 21000)])
+    assert failures(path.write()) == ["guard ring broken at (-11.5, 20)-(-11, 21) um"]
+
+
+def test_ring_with_one_side_set_further_out_gap_named(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges()
+    region = (db.Region(outer) - db.Region(inner)) - db.Region(db.Box(outer.left, inner.bottom, inner.left, inner.top))
+    region += db.Region(db.Box(outer.left - 3000, outer.bottom, outer.left - 2000, outer.top))
+    region += db.Region(db.Box(outer.left - 3000, outer.bottom, outer.left, inner.bottom))
+    region += db.Region(db.Box(outer.left - 3000, inner.top, outer.left, outer.top))
+    region -= db.Region(db.Box(outer.left - 3000, 20000, inner.left, 21000))
+    assert failures(array.boxes([region]).write()) == ["guard ring broken at (-15, 20)-(-14, 21) um"]
+
+
+def test_ring_side_of_two_steps_touching_at_a_point_fails(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges()
+    array.boxes([db.Box(outer.left, outer.bottom, inner.left, outer.top),
+                 db.Box(inner.right, outer.bottom, outer.right, outer.top + 1000),
+                 db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+                 db.Box(outer.left, inner.top, 20000, outer.top),
+                 db.Box(20000, outer.top, outer.right, outer.top + 1000)])
+    assert failures(array.write()) == ["guard ring broken at (20, 61)-(20, 63) um"]
+
+
+def test_ring_ends_that_overlap_without_touching_fail(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges()
+    array.ring(cuts=[db.Box(outer.left, 19000, inner.left, 21000)])
+    array.boxes([db.Box(outer.left, 19000, -11500, 20000), db.Box(-11400, 19500, inner.left, 21000)])
+    assert failures(array.write()) == ["guard ring broken at (-12, 19.5)-(-11, 20) um"]
+
+
+def test_ring_gap_with_a_tap_island_in_it_names_both_sides(tmp_path):
+    array = Array(tmp_path, 4, 4).tiles()
+    inner, outer = array.ring_edges()
+    array.ring(cuts=[db.Box(outer.left, 20000, inner.left, 23000)])
+    array.boxes([db.Box(outer.left, 21000, inner.left, 22000)])
+    assert failures(array.write()) == ["guard ring broken at (-12, 20)-(-11, 21) um",
+                                       "guard ring broken at (-12, 22)-(-11, 23) um"]
 
 
 def test_ring_on_one_side_only_fails(tmp_path):
@@ -476,7 +571,36 @@ def test_no_tiles_fails(tmp_path):
 def test_top_cell_named_otherwise_fails(tmp_path):
     array = clean(tmp_path)
     array.path = tmp_path / "array_8x8.gds"
-    assert failures(array.write()) == ["no cell named array_8x8"]
+    assert failures(array.write()) == [f"GDS {array.path} has the top cell array_4x4, not array_8x8"]
+
+
+@pytest.mark.parametrize("stray_first", [True, False])
+def test_two_top_cells_fail(tmp_path, stray_first):
+    array = Array(tmp_path, 4, 4)
+    if stray_first:
+        array.layout.create_cell("array_stray")
+    array.tiles().ring()
+    if not stray_first:
+        array.layout.create_cell("array_stray")
+    array.layout.cell("array_stray").shapes(array.layout.layer(*TAP)).insert(db.Box(0, 0, 1000, 1000))
+    path = array.write()
+    assert failures(path) == [f"GDS {path} has 2 top cells (array_4x4, array_stray), not one"]
+
+
+def test_no_top_cell_fails(tmp_path):
+    layout = db.Layout()
+    path = tmp_path / "array_4x4.gds"
+    layout.write(str(path))
+    assert failures(path) == [f"GDS {path} has no top cell"]
+
+
+def test_no_tap_layer_in_the_file_fails(tmp_path):
+    array = Array(tmp_path, 4, 4)
+    for name in ("wastile_unit", "wastile_unit_dummy"):
+        array.cells[name] = array.layout.create_cell(name)
+        array.cells[name].shapes(array.layout.layer(*BOUNDARY)).insert(db.Box(0, 0, PX, PY))
+    path = array.tiles().write()
+    assert failures(path) == ["guard ring missing: the file has no tap layer 65/44"]
 
 
 # COMMAND LINE
@@ -497,6 +621,9 @@ def unreadable(tmp_path, kind):
     if kind == "random after header":
         path.write_bytes(b"\x00\x06\x00\x02" + random.Random(2).randbytes(4096))
         return path
+    if kind == "plain text":
+        path.write_text("array_4x4 is drawn by tcl/build.tcl\n")
+        return path
     if kind == "cif text":
         path.write_text("DS 1;\n9 array_4x4;\nL TAP;\nB 10 10 5 5;\nDF;\nC 1;\nE\n")
         return path
@@ -507,12 +634,31 @@ def unreadable(tmp_path, kind):
 
 
 @pytest.mark.parametrize("kind", ["missing", "directory", "empty", "random", "random after header",
-                                  "cif text", "truncated half", "truncated end"])
+                                  "plain text", "cif text", "truncated half", "truncated end"])
 def test_unreadable_file_fails(tmp_path, kind):
-    result = run(unreadable(tmp_path, kind))
+    path = unreadable(tmp_path, kind)
+    result = run(path)
     assert result.returncode == 1, result.stdout + result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 1 and lines[0].startswith("FAIL array_4x4: cannot read GDS: "), result.stdout
+    assert len(lines) == 1 and lines[0].startswith(f"FAIL array_4x4: GDS {path} "), result.stdout
+
+
+@pytest.mark.parametrize("crash_first", [True, False])
+def test_crash_inside_the_check_is_a_failure(tmp_path, monkeypatch, capsys, crash_first):
+    good = clean(tmp_path).write()
+    crashing = clean(tmp_path, 2, 3).write()
+    checked = rings.check
+
+    def check(path):
+        if Path(path) == crashing:
+            raise RuntimeError("a planted crash")
+        return checked(path)
+    monkeypatch.setattr(rings, "check", check)
+    assert rings.main([str(crashing), str(good)] if crash_first else [str(good), str(crashing)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    crash_line = "FAIL array_2x3: check crashed: RuntimeError('a planted crash')"
+    ok_line = "ok   array_4x4: 16 active tiles, guard ring closed"
+    assert lines == ([crash_line, ok_line] if crash_first else [ok_line, crash_line])
 
 
 @pytest.mark.parametrize("good_first", [True, False])
@@ -523,6 +669,19 @@ def test_one_good_one_bad_array(tmp_path, good_first):
     result = run(*paths)
     ok_line = "ok   array_4x4: 16 active tiles, guard ring closed"
     fail_line = "FAIL array_bad: dummy missing at ring position (-5, -6 um)"
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == ([ok_line, fail_line] if good_first else [fail_line, ok_line])
+
+
+@pytest.mark.parametrize("good_first", [True, False])
+def test_files_with_one_name_are_told_apart(tmp_path, good_first):
+    (tmp_path / "good").mkdir()
+    (tmp_path / "bad").mkdir()
+    good = clean(tmp_path / "good").write()
+    bad = Array(tmp_path / "bad", 4, 4).tiles(skip={(-1, -1)}).ring().write()
+    result = run(*([good, bad] if good_first else [bad, good]))
+    ok_line = f"ok   {good}: 16 active tiles, guard ring closed"
+    fail_line = f"FAIL {bad}: dummy missing at ring position (-5, -6 um)"
     assert result.returncode == 1
     assert result.stdout.splitlines() == ([ok_line, fail_line] if good_first else [fail_line, ok_line])
 
@@ -545,10 +704,40 @@ def test_no_arguments_is_a_usage_error():
 def test_built_array_passes(name, tmp_path):
     root = Path(__file__).resolve().parents[2]
     gds = root / "build" / "gds" / f"{name}.gds"
-    if not gds.is_file():
-        subprocess.run(["make", f"build/gds/{name}.gds"], cwd=root, check=True, stdout=subprocess.DEVNULL)
+    # make rebuilds the layout whenever a source is newer, so a stale build is never checked
+    subprocess.run(["make", "-s", f"build/gds/{name}.gds"], cwd=root, check=True, stdout=subprocess.DEVNULL)
     copy = tmp_path / gds.name
     shutil.copyfile(gds, copy)
     result = subprocess.run([sys.executable, str(SCRIPT), str(copy)], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.startswith(f"ok   {name}:")
+
+
+# LEG WALK
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_walk_stays_on_one_piece_and_takes_the_furthest_reach(reverse):
+    # piece 1 reaches furthest from 0, piece 0 only to 5; piece 2 is an island within piece 1
+    spans = [(0, 5, 0), (0, 10, 1), (3, 4, 2)]
+    assert rings.walk(spans[::-1] if reverse else spans, 0, 10) == ([], None, None, 1, 1)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_walk_names_a_stretch_that_no_piece_crosses(reverse):
+    spans = [(0, 4, 0), (6, 10, 1)]
+    assert rings.walk(spans[::-1] if reverse else spans, 0, 10) == ([(4, 6)], None, None, 0, 1)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_walk_names_a_step_between_pieces_that_do_not_touch(reverse):
+    # piece 1 overlaps piece 0 from 3 to 5, and a point contact at 8 is a step too
+    spans = [(0, 5, 0), (3, 8, 1), (8, 10, 2)]
+    assert rings.walk(spans[::-1] if reverse else spans, 0, 10) == ([(3, 5), (8, 8)], None, None, 0, 2)
+
+
+def test_walk_returns_the_open_ends():
+    assert rings.walk([(2, 7, 0)], 0, 10) == ([], (0, 2), (7, 10), 0, 0)
+
+
+def test_walk_of_an_empty_leg_leaves_it_open():
+    assert rings.walk([], 0, 10) == ([], (0, 10), None, None, None)

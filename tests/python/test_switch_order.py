@@ -7,8 +7,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from wastile import switch_order
+
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "python" / "wastile" / "switch_order.py"
+CASES = ROOT / "tests" / "cases"
 BUILDS = ("array_2x2", "array_3x3", "array_4x4_cascode")
 MET2_LABEL = (69, 5)
 MET4_LABEL = (71, 5)
@@ -16,15 +19,19 @@ MET2 = (69, 20)
 VIA1 = (68, 44)
 VIA2 = (69, 44)
 MET1 = (68, 20)
+MET3 = (70, 20)
+MET4 = (71, 20)
+DIFF = (65, 20)
+POLY = (66, 20)
+# licon, li1, mcon, met1 and via1, from poly up to met2
+POLY_TO_MET2 = ((66, 44), (67, 20), (67, 44), MET1, VIA1)
 
 
+# make rebuilds a layout and its map whenever a source is newer, so a stale build is never checked
 @pytest.fixture(scope="session")
 def build():
-    for name in BUILDS:
-        if not all((ROOT / "build" / folder / f"{name}.{ext}").is_file()
-                   for folder, ext in (("gds", "gds"), ("map", "map"))):
-            subprocess.run(["make", f"build/gds/{name}.gds"], cwd=ROOT, check=True,
-                           stdout=subprocess.DEVNULL)
+    targets = [f"build/{folder}/{name}.{folder}" for name in BUILDS for folder in ("gds", "map")]
+    subprocess.run(["make", "-s", *targets], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
     return ROOT / "build"
 
 
@@ -54,10 +61,15 @@ def write_entries(map_path, entries, order=None):
     map_path.write_text("\n".join(lines) + "\n")
 
 
-def edit_layout(gds, change):
+def open_layout(gds):
     layout = db.Layout()
     layout.read(str(gds))
-    change(layout, layout.top_cell())
+    return layout, layout.top_cell()
+
+
+def edit_layout(gds, change):
+    layout, top = open_layout(gds)
+    change(layout, top)
     layout.write(str(gds))
 
 
@@ -102,10 +114,78 @@ def cut_leaf(gds, spec, box):
     edit_layout(gds, change)
 
 
+def label_points(layout, top, spec=MET2_LABEL):
+    _, found = texts(layout, top, spec)
+    return {shape.text_string: shape.text.trans.disp.to_p() for shape in found}
+
+
+# a copy of the label text at the label anchor moved by shift; keep leaves the old label in place
+def place_label(gds, text, anchor, shift=(0, 0), spec=MET2_LABEL, keep=False):
+    def change(layout, top):
+        points = label_points(layout, top, spec)
+        shapes, found = texts(layout, top, spec)
+        old = next(shape for shape in found if shape.text_string == text)
+        shapes.insert(old.text.moved(points[anchor] - points[text] + db.Vector(*shift)))
+        if not keep:
+            shapes.erase(old)
+    edit_layout(gds, change)
+
+
+# the lower left corner of each wastile_unit, by row and column of the active grid
+def tile_starts(gds):
+    _, top = open_layout(gds)
+    starts = [inst.trans.disp.to_p() for inst in top.each_inst() if inst.cell.name == "wastile_unit"]
+    lefts = sorted({point.x for point in starts})
+    bottoms = sorted({point.y for point in starts})
+    return {(bottoms.index(point.y), lefts.index(point.x)): point for point in starts}
+
+
+def um(point):
+    return f"({point.x / 1000:g}, {point.y / 1000:g} um)"
+
+
+def under(region, point):
+    return region.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+
+
+# a met2 strip, or a met3 strip on two via2, across two tracks at their labels
+def bridge(gds, first, second, metal):
+    def change(layout, top):
+        points = label_points(layout, top)
+        ends = [points[first], points[second]]
+        assert ends[0].y == ends[1].y
+        y = ends[0].y
+        tracks = db.Region(top.shapes(layout.layer(*MET2))).merged()
+        joined = [under(tracks, point).bbox() for point in ends]
+        left = min(box.left for box in joined)
+        right = max(box.right for box in joined)
+        strip = db.Region(db.Box(left, y - 150, right, y + 150))
+        if metal == "met2":
+            assert tracks.interacting(strip).count() == 2
+            top.shapes(layout.layer(*MET2)).insert(strip)
+        else:
+            assert db.Region(top.begin_shapes_rec(layout.layer(*MET3))).interacting(strip).is_empty()
+            for box in joined:
+                x = box.center().x
+                top.shapes(layout.layer(*VIA2)).insert(db.Box(x - 100, y - 100, x + 100, y + 100))
+            top.shapes(layout.layer(*MET3)).insert(strip)
+    edit_layout(gds, change)
+
+
+def pin_order(pin):
+    return int(pin[4:-1]), "PN".index(pin[2])
+
+
 def fails(code, out):
     assert code == 1, out
     assert "FAIL" in out
     assert "ok " not in out
+
+
+def failing_output(gds, map_path):
+    code, out, _ = run(gds, map_path)
+    fails(code, out)
+    return out
 
 
 # REAL BUILDS
@@ -126,6 +206,26 @@ def test_every_pair_is_checked(build, tmp_path):
     assert code == 1
     assert "ok   array_2x2: 4 indices traced" in out
     assert "FAIL array_3x3: SWP[0] drives the tile" in out
+
+
+# both files are named array_2x2, so only the path tells a user which one failed
+@pytest.mark.parametrize("good_first", [True, False])
+def test_files_with_one_name_are_told_apart(build, tmp_path, good_first):
+    pairs = []
+    for folder in ("good", "bad"):
+        (tmp_path / folder).mkdir()
+        pairs.append(copy(build, tmp_path / folder, "array_2x2"))
+    good_gds, bad_gds = pairs[0][0], pairs[1][0]
+    rename_labels(bad_gds, {"SWP[0]": "SWP[1]", "SWP[1]": "SWP[0]"})
+    first, second = pairs if good_first else pairs[::-1]
+    code, out, _ = run(*first, *second)
+    assert code == 1
+    lines = out.splitlines()
+    ok = [line for line in lines if line.startswith("ok   ")]
+    assert ok == [f"ok   {good_gds}: 4 indices traced, order matches the map"]
+    assert lines.index(ok[0]) == (0 if good_first else len(lines) - 1)
+    failing = [line for line in lines if line != ok[0]]
+    assert failing and all(line.startswith(f"FAIL {bad_gds}: ") for line in failing), out
 
 
 def test_map_lines_in_another_order_pass(build, tmp_path):
@@ -256,6 +356,29 @@ def test_missing_output_label_fails(build, tmp_path):
     assert "label OUTN is missing" in out
 
 
+@pytest.mark.parametrize("text, shift", [("SWP[0]", (0, -1000)), ("SWN[3]", (0, 1000))])
+def test_label_off_its_track_fails(build, tmp_path, text, shift):
+    gds, map_path = copy(build, tmp_path, "array_2x2")
+    point = label_points(*open_layout(gds))[text] + db.Vector(*shift)
+    place_label(gds, text, text, shift)
+    out = failing_output(gds, map_path)
+    assert out == f"FAIL array_2x2: label {text} at {um(point)} touches no met2\n"
+
+
+@pytest.mark.parametrize("text, anchor, shift, keep, reason", [
+    ("OUTP", "OUTP", (0, -3000), False, "label OUTP at {point} touches no met4"),
+    ("OUTN", "OUTN", (0, -3000), False, "label OUTN at {point} touches no met4"),
+    ("OUTP", "OUTN", (0, 0), True, "labels OUTP sit on 2 separate nets"),
+    ("OUTN", "OUTP", (0, 0), True, "labels OUTN sit on 2 separate nets"),
+])
+def test_output_label_off_its_rail_fails(build, tmp_path, text, anchor, shift, keep, reason):
+    gds, map_path = copy(build, tmp_path, "array_2x2")
+    point = label_points(*open_layout(gds), MET4_LABEL)[anchor] + db.Vector(*shift)
+    place_label(gds, text, anchor, shift, spec=MET4_LABEL, keep=keep)
+    out = failing_output(gds, map_path)
+    assert out == f"FAIL array_2x2: {reason.format(point=um(point))}\n"
+
+
 def test_track_without_its_via_fails(build, tmp_path):
     gds, map_path = copy(build, tmp_path, "array_2x2")
 
@@ -288,6 +411,106 @@ def test_active_tile_off_the_grid_fails(build, tmp_path, shift):
     assert "the 4 active tiles do not fill a grid of 2 rows and 3 columns" in out
 
 
+def test_pin_driving_a_gate_outside_the_tiles_fails(build, tmp_path):
+    gds, map_path = copy(build, tmp_path, "array_2x2")
+    point = label_points(*open_layout(gds))["SWP[0]"]
+    x, y = point.x, point.y
+
+    # a transistor below the array, its poly stacked up to the end of the SWP[0] track
+    def add(layout, top):
+        contact = db.Box(x - 100, y - 100, x + 100, y + 100)
+        for spec in POLY_TO_MET2:
+            top.shapes(layout.layer(*spec)).insert(contact)
+        top.shapes(layout.layer(*POLY)).insert(db.Box(x - 150, y - 150, x + 150, y + 1000))
+        top.shapes(layout.layer(*DIFF)).insert(db.Box(x - 600, y + 500, x + 600, y + 800))
+    edit_layout(gds, add)
+    out = failing_output(gds, map_path)
+    gate = um(point + db.Vector(0, 650))
+    assert out == f"FAIL array_2x2: SWP[0] drives a gate at {gate} outside the active tiles\n"
+
+
+@pytest.mark.parametrize("name", ["array_2x2", "array_4x4_cascode"])
+def test_no_active_tile_fails(build, tmp_path, name):
+    gds, map_path = copy(build, tmp_path, name)
+
+    # the cells go with their instances, or they would stand as further top cells
+    def strip(layout, top):
+        doomed = [cell.cell_index() for cell in layout.each_cell()
+                  if cell.name in ("wastile_unit", "wastile_unit_cascode")]
+        assert doomed
+        for index in doomed:
+            layout.delete_cell(index)
+    edit_layout(gds, strip)
+    out = failing_output(gds, map_path)
+    assert out == (f"FAIL {name}: no instance of wastile_unit or wastile_unit_cascode "
+                   f"in the top cell {name}\n")
+
+
+def test_two_tiles_at_one_place_fail(build, tmp_path):
+    gds, map_path = copy(build, tmp_path, "array_2x2")
+    start = tile_starts(gds)[0, 0]
+
+    def add(layout, top):
+        top.insert(db.CellInstArray(layout.cell("wastile_unit").cell_index(), db.Trans(start.x, start.y)))
+    edit_layout(gds, add)
+    out = failing_output(gds, map_path)
+    assert out == f"FAIL array_2x2: two active tiles start at {um(start)}\n"
+
+
+# SHORTS
+
+@pytest.mark.parametrize("name, first, second, metal", [
+    ("array_2x2", "SWP[0]", "SWP[2]", "met3"),
+    ("array_2x2", "SWN[1]", "SWN[3]", "met3"),
+    ("array_2x2", "SWN[0]", "SWP[2]", "met2"),
+    ("array_4x4_cascode", "SWN[8]", "SWP[0]", "met2"),
+])
+def test_pin_driving_two_tiles_fails(build, tmp_path, name, first, second, metal):
+    gds, map_path = copy(build, tmp_path, name)
+    entries = read_entries(map_path)
+    bridge(gds, first, second, metal)
+    code, out, _ = run(gds, map_path)
+    fails(code, out)
+    tiles = sorted(entries[pin_order(pin)[0]] for pin in (first, second))
+    assert tiles[0] != tiles[1]
+    spread = ", ".join(f"row {row} col {col}" for row, col in tiles)
+    pins = sorted((first, second), key=pin_order)
+    assert out.splitlines() == [f"FAIL {name}: {pins[0]} and {pins[1]} are one net"] + [
+        f"FAIL {name}: {pin} drives gates in 2 tiles: {spread}" for pin in pins]
+
+
+@pytest.mark.parametrize("name, index, metal", [
+    ("array_2x2", 0, "met2"),
+    ("array_2x2", 3, "met3"),
+    ("array_4x4_cascode", 5, "met2"),
+])
+def test_p_and_n_of_one_index_shorted_fail(build, tmp_path, name, index, metal):
+    gds, map_path = copy(build, tmp_path, name)
+    bridge(gds, f"SWP[{index}]", f"SWN[{index}]", metal)
+    out = failing_output(gds, map_path)
+    assert out.splitlines() == [f"FAIL {name}: SWP[{index}] and SWN[{index}] are one net"]
+
+
+@pytest.mark.parametrize("name", ["array_2x2", "array_4x4_cascode"])
+def test_outputs_joined_by_metal_fail(build, tmp_path, name):
+    gds, map_path = copy(build, tmp_path, name)
+
+    def join(layout, top):
+        points = label_points(layout, top, MET4_LABEL)
+        metal = db.Region(top.begin_shapes_rec(layout.layer(*MET4))).merged()
+        rails = [under(metal, points[output]).bbox() for output in ("OUTP", "OUTN")]
+        bottom = min(box.bottom for box in rails)
+        left = min(box.left for box in rails)
+        right = max(box.right for box in rails)
+        strip = db.Region(db.Box(left, bottom - 400, right, bottom + 200))
+        assert metal.interacting(strip).count() == 2
+        top.shapes(layout.layer(*MET4)).insert(strip)
+    edit_layout(gds, join)
+    code, out, _ = run(gds, map_path)
+    fails(code, out)
+    assert out == f"FAIL {name}: OUTP and OUTN are one net\n"
+
+
 # LEAF EDITS
 # Coordinates in the unit tile from leaf.tcl: the pair's diffusion columns sit at
 # x = 5300, 6050, 6800, 7550 and 8300, the tail bus tops out at y = 10800, the
@@ -302,6 +525,19 @@ def test_p_drain_off_its_output_fails(build, tmp_path):
         assert f"SWP[{index}] gate at" in out
     assert out.count("has no output on its sides, not OUTP on one side") == 8
     assert "SWN" not in out and "tail" not in out
+
+
+def test_gate_with_one_side_fails(build, tmp_path):
+    gds, map_path = copy(build, tmp_path, "array_2x2")
+    starts = tile_starts(gds)
+    entries = read_entries(map_path)
+    # the diffusion left of the first SWP finger, which spans x = 5600 to 5750
+    cut_leaf(gds, DIFF, db.Box(4900, 11300, 5600, 15500))
+    out = failing_output(gds, map_path)
+    gates = {index: um(starts[entries[index]] + db.Vector(5675, 13400)) for index in entries}
+    assert out.splitlines() == [
+        f"FAIL array_2x2: SWP[{index}] gate at {gates[index]} has 1 source/drain side, not 2"
+        for index in sorted(entries)]
 
 
 def test_tail_column_cut_fails(build, tmp_path):
@@ -346,23 +582,43 @@ def test_truncated_gds_fails(build, tmp_path):
     assert "does not read" in out
 
 
-@pytest.mark.parametrize("text, reason", [
-    ("# index row col\n0 0 0\n1 1 one\n2 0 1\n3 1 0\n", "line 3 is garbled"),
-    ("# index row col\n0 0 0\n1 1 1 1\n2 0 1\n3 1 0\n", "line 3 is garbled"),
-    ("# index row col\n0 0 0\n\n1 1 1\n2 0 1\n3 1 0\n", "line 3 is garbled"),
-    ("0 0 0\n1 1 1\n2 0 1\n3 1 0\n", "line 1 is '0 0 0'"),
-    ("# index row col\n", "lists no tiles"),
-    ("", "is empty"),
-    ("# index row col\n0 0 0\n1 1 1\n0 0 1\n3 1 0\n", "repeats index 0"),
-    ("# index row col\n0 0 0\n1 1 1\n2 0 0\n3 1 0\n", "repeats row 0 col 0"),
-    ("# index row col\n0 0 0\n1 1 1\n2 0 1\n4 1 0\n", "has no index 3"),
-])
-def test_bad_map_fails(build, tmp_path, text, reason):
+def test_gds_in_another_database_unit_fails(build, tmp_path):
     gds, map_path = copy(build, tmp_path, "array_2x2")
-    map_path.write_text(text)
+
+    # the same design in 5 nm units
+    def coarsen(layout, top):
+        layout.transform(db.ICplxTrans(0.2))
+        layout.dbu = 0.005
+    edit_layout(gds, coarsen)
+    out = failing_output(gds, map_path)
+    assert out == f"FAIL array_2x2: GDS {gds} has a database unit of 0.005 um, not 0.001\n"
+
+
+def test_gds_without_cells_fails(build, tmp_path):
+    gds, map_path = copy(build, tmp_path, "array_2x2")
+    db.Layout().write(str(gds))
+    out = failing_output(gds, map_path)
+    assert out == f"FAIL array_2x2: GDS {gds} has no top cell\n"
+
+
+@pytest.mark.parametrize("file, reason", [
+    ("map_garbled.map", "line 4 is garbled: '2 0 one'"),
+    ("map_extra_field.map", "line 3 is garbled: '1 1 1 1'"),
+    ("map_blank_line.map", "line 3 is garbled: ''"),
+    ("map_no_header.map", "line 1 is '0 0 0', not '# index row col'"),
+    ("map_header_only.map", "lists no tiles"),
+    ("map_empty.map", "is empty"),
+    ("map_duplicate.map", "line 4 repeats index 1"),
+    ("map_duplicate_tile.map", "line 4 repeats row 0 col 0 (index 0)"),
+    ("map_gap.map", "has no index 2; indices must run 0 to 3"),
+    ("map_index_missing.map", "has no index 2; indices must run 0 to 2"),
+])
+def test_bad_map_fails(build, tmp_path, file, reason):
+    gds, _ = copy(build, tmp_path, "array_2x2")
+    map_path = CASES / file
     code, out, _ = run(gds, map_path)
     fails(code, out)
-    assert reason in out
+    assert out == f"FAIL array_2x2: map {map_path} {reason}\n"
 
 
 def test_random_bytes_map_fails(build, tmp_path):
@@ -377,6 +633,46 @@ def test_missing_map_fails(build, tmp_path):
     code, out, _ = run(gds, tmp_path / "absent.map")
     fails(code, out)
     assert "No such file" in out
+
+
+# the stray cell sorts before the array's name in one case and after it in the other
+@pytest.mark.parametrize("stray, names", [
+    ("aaa_stray", "aaa_stray, array_2x2"),
+    ("zzz_stray", "array_2x2, zzz_stray"),
+])
+def test_second_top_cell_fails(build, tmp_path, stray, names):
+    gds, map_path = copy(build, tmp_path, "array_2x2")
+
+    def add(layout, top):
+        cell = layout.create_cell(stray)
+        cell.shapes(layout.layer(*MET1)).insert(db.Box(0, 0, 1000, 1000))
+    edit_layout(gds, add)
+    code, out, _ = run(gds, map_path)
+    fails(code, out)
+    assert out == f"FAIL array_2x2: GDS {gds} has 2 top cells ({names}), not one\n"
+
+
+# CRASHES
+
+@pytest.mark.parametrize("crash_first", [True, False])
+def test_crash_in_the_check_is_a_failure(build, tmp_path, monkeypatch, capsys, crash_first):
+    gds, map_path = copy(build, tmp_path, "array_2x2")
+    crashing = tmp_path / "crashing.gds"
+    shutil.copyfile(gds, crashing)
+    real_check = switch_order.check
+
+    def check(gds_path, map_file):
+        if Path(gds_path) == crashing:
+            raise RuntimeError("boom")
+        return real_check(gds_path, map_file)
+    monkeypatch.setattr(switch_order, "check", check)
+    pairs = [(crashing, "FAIL crashing: check crashed: RuntimeError('boom')"),
+             (gds, "ok   array_2x2: 4 indices traced, order matches the map")]
+    if not crash_first:
+        pairs.reverse()
+    status = switch_order.main([str(path) for pair_gds, _ in pairs for path in (pair_gds, map_path)])
+    assert status == 1
+    assert capsys.readouterr().out.splitlines() == [line for _, line in pairs]
 
 
 @pytest.mark.parametrize("count", [0, 1, 3])

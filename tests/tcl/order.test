@@ -359,15 +359,37 @@ test order-5.9 {write_map refuses an entry that is not three integers} -setup {
     file delete -- $path
 } -match glob -result {write_map: entry 2 '1 1' is not three non-negative integers*}
 
-test order-5.10 {read_map skips blank and comment lines and reads 08 as 8} -setup {
+test order-5.10 {read_map takes CRLF line ends, tabs and leading zeros, and reads 08 as 8} -setup {
     set f [file tempfile path wastile_order.map]
-    puts -nonewline $f "# index row col\n\n1 0 08\r\n  # a note\n00 1 09\n"
+    puts -nonewline $f "# index row col\r\n1\t0 08\r\n  00 1 09\n"
     close $f
 } -body {
     wastile::read_map $path
 } -cleanup {
     file delete -- $path
 } -result {{0 1 9} {1 0 8}}
+
+test order-5.11 {read_map refuses a blank or comment line after the header, as the Python reader does} -setup {
+    set paths {}
+    foreach text [list "# index row col\n\n0 0 0\n" "# index row col\n# a note\n0 0 0\n"] {
+        set f [file tempfile path wastile_order.map]
+        puts -nonewline $f $text
+        close $f
+        lappend paths $path
+    }
+} -body {
+    lmap path $paths {message_of {wastile::read_map $path}}
+} -cleanup {
+    file delete -- {*}$paths
+} -match glob -result {{map * line 2 is garbled: ''*} {map * line 2 is garbled: '# a note'*}}
+
+test order-5.12 {read_map refuses a file without the header line} -body {
+    message_of {wastile::read_map [file join $cases map_no_header.map]}
+} -match glob -result {map */map_no_header.map line 1 is '0 0 0', not '# index row col'}
+
+test order-5.13 {read_map refuses a byte that is not printable ASCII and names its offset} -body {
+    message_of {wastile::read_map [file join $cases map_latin1_byte.map]}
+} -match glob -result {map */map_latin1_byte.map holds the byte 0xe9 at offset 39,*}
 
 # SWITCH ROUTING
 
