@@ -19,6 +19,14 @@ make          # builds every signed-off array into build/
 make test     # runs the Tcl and Python tests; the last line reads 'N passed, N failed'
 ```
 
+A case that fails and is kept in stays on the list in tests/known_misses with its reason. `make
+test` runs each listed case on its own and prints its outcome on a line before the closing line, for
+example `known miss: study-1.4 (order_study.test) fails as listed`. Such a case counts neither as
+passed nor as failed. A listed case that passes says so, so that the list can be shortened. A listed
+case that stops with an error instead of a wrong result, or that no longer exists, counts as failed.
+The tests that read a built array call make for it first, so an array whose sources have changed is
+rebuilt before it is checked.
+
 The project needs Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice, tclsh,
 the sky130A PDK under `$PDK_ROOT`, and the sign-off tool `signoff`. `make signoff` runs
 `signoff run signoff/array.toml`. A block is signed off only when the last line of that run reads
@@ -60,7 +68,8 @@ Two checks read every built GDS with KLayout:
 - `make check-rings` fails when the guard ring is missing or broken, a dummy of the ring is missing,
   or an active tile lacks a neighbour on one of its four sides.
 - `make check-order` traces each SWP[i] and SWN[i] pin to the gates it drives and fails when the tile
-  differs from the map file or P and N are exchanged.
+  differs from the map file, P and N are exchanged, a pin drives gates in two tiles, two pins or OUTP
+  and OUTN are one net, or the GDS has more than one top cell.
 
 `make order-study` writes doc/order_study.md, the INL of both orders under linear gradients, and
 `make review` runs the decks of the design review's cases.
@@ -93,4 +102,4 @@ build/sizing, one ngspice thread each, with fixed seeds and sample counts.
 | benches | ngspice decks (benches/review holds the cases of the design review) |
 | signoff | sign-off configuration, locked limits and the list of open items |
 | doc | design notes and the design review table |
-| tests | Tcl and Python tests, tests/cases (inputs written here), tests/faults (planted faults) |
+| tests | Tcl and Python tests, tests/cases (inputs written here), tests/faults (planted faults), tests/known_misses (failing cases kept in) |

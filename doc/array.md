@@ -51,7 +51,45 @@ of our own read the built GDS with KLayout:
   missing, or an active tile lacks a neighbour on one of its four sides.
 - `make check-order` traces each SWP[i] and SWN[i] pin through met2, the vias and li to the gates
   that it drives, and fails when the tile differs from the map file, or when a P pin drives a
-  device whose drain is not on OUTP (or an N pin one not on OUTN).
+  device whose drain is not on OUTP (or an N pin one not on OUTN). It also fails when a pin drives
+  gates in two tiles, when two switch pins are one net, and when OUTP and OUTN are one net.
+
+Both checks fail, naming the file, when a GDS cannot be read or has no top cell or more than one.
+The ring check also wants the top cell to be named like the file. A crash inside either check is
+reported as a FAIL line for that array, and the other arrays are still checked.
+
+### Where the guard ring is broken
+
+The guard ring is the p+ tap outside the tiles, with shapes that touch only at a corner kept apart,
+since they do not conduct. It passes when one of its shapes has a hole that holds every tile. When
+it does not, the check walks each side of the ring along a leg as wide as that side's ring and
+reports a box for every break:
+
+- a stretch of the leg that no ring shape crosses,
+- a step from one shape to another that it does not touch (ends that overlap without touching, or
+  two shapes that meet at a point),
+- a corner where the shapes at the ends of two legs are not joined.
+
+A box spans the break along the side and the ring found just beyond its ends across it, so a ring
+that is wider or narrower in places still gets a box that fits the break. A break seen from two legs
+at a corner is given once. Only a ring that closes but reaches into the tile grid, where a dummy is
+missing, gets no box and is reported as having no closed loop around the tiles.
+
+### Map files
+
+The tiler writes build/map/NAME.map, and the order check (Python) and `wastile::read_map` (Tcl)
+read it. Both readers accept and refuse exactly the same files, and tests/python/test_map_format.py
+runs both on every tests/cases/map_*.map file. A map file is:
+
+- ASCII only (printable characters, tab, CR and LF),
+- split into lines at LF, with CRs at the end of a line dropped and one final LF allowed,
+- a first line that reads exactly `# index row col`,
+- then one line for each active tile with three non-negative decimal integers (index, row and
+  column), separated by spaces or tabs, with spaces or tabs allowed at either end, and leading
+  zeros read as decimal.
+
+No blank or comment line may follow the header. A map must list at least one tile, with no index or
+tile twice, and its indices must run from 0 to one less than the number of tiles.
 
 Each check has planted faults in tests/faults that signoff applies to a copy of the project
 (no_guard_ring, no_dummy_ring and swapped_switch_tracks).
