@@ -52,3 +52,22 @@ def display_names(paths):
     # the cell name, or the whole path where two files share a name
     stems = Counter(Path(path).stem for path in paths)
     return [Path(path).stem if stems[Path(path).stem] == 1 else str(path) for path in paths]
+
+
+def placements(layout, cell, names, trans=None):
+    # every placement of the named cells, at any depth and through array instances
+    trans = trans or db.ICplxTrans()
+    found = []
+    for inst in cell.each_inst():
+        child = layout.cell(inst.cell_index)
+        for inst_trans in inst.cell_inst.each_cplx_trans():
+            full = trans * inst_trans
+            if child.name in names:
+                found.append((child, full))
+            else:
+                found.extend(placements(layout, child, names, full))
+    return found
+
+
+def placed_boxes(layout, cell, names):
+    return [(child.name, child.bbox().transformed(trans)) for child, trans in placements(layout, cell, names)]

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.gds import GdsError, display_names, only_top_cell, read_gds  # noqa: E402
+from wastile.gds import GdsError, display_names, only_top_cell, placed_boxes, read_gds  # noqa: E402
 
 ACTIVE_CELLS = ("wastile_unit", "wastile_unit_cascode")
 DUMMY_CELLS = ("wastile_unit_dummy", "wastile_unit_cascode_dummy")
@@ -43,17 +43,6 @@ def read_layout(path):
         return layout, only_top_cell(layout), None
     except GdsError as error:
         return None, None, str(error)
-
-
-def collect_tiles(layout, cell, trans, tiles):
-    for inst in cell.each_inst():
-        child = layout.cell(inst.cell_index)
-        for inst_trans in inst.cell_inst.each_cplx_trans():
-            full = trans * inst_trans
-            if child.name in ACTIVE_CELLS or child.name in DUMMY_CELLS:
-                tiles.append(Tile(child.bbox().transformed(full), child.name in ACTIVE_CELLS, child.name))
-            else:
-                collect_tiles(layout, child, full, tiles)
 
 
 # TILE CHECKS
@@ -328,8 +317,8 @@ def check(path):
         return name, [f"GDS {path} has the top cell {top.name}, not {name}"], 0
     units = Units(layout.dbu)
 
-    tiles = []
-    collect_tiles(layout, top, db.ICplxTrans(), tiles)
+    tiles = [Tile(box, name in ACTIVE_CELLS, name)
+             for name, box in placed_boxes(layout, top, ACTIVE_CELLS + DUMMY_CELLS)]
     empty = sorted({tile.name for tile in tiles if tile.box.empty()})
     if empty:
         return name, [f"tile cell {cell} is empty" for cell in empty], 0

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.gds import GdsError, display_names, only_top_cell, read_gds  # noqa: E402
+from wastile.gds import GdsError, display_names, only_top_cell, placed_boxes, placements, read_gds  # noqa: E402
 
 ACTIVE_CELLS = ("wastile_unit", "wastile_unit_cascode")
 MAP_HEADER = "# index row col"
@@ -103,15 +103,9 @@ def read_layout(path):
 
 class Grid:
     def __init__(self, layout, top):
-        boxes = []
-        for inst in top.each_inst():
-            child = layout.cell(inst.cell_index)
-            if child.name not in ACTIVE_CELLS:
-                continue
-            for trans in inst.cell_inst.each_cplx_trans():
-                boxes.append(child.bbox().transformed(trans))
+        boxes = [box for _, box in placed_boxes(layout, top, ACTIVE_CELLS)]
         if not boxes:
-            raise Failure(f"no instance of {' or '.join(ACTIVE_CELLS)} in the top cell {top.name}")
+            raise Failure(f"no instance of {' or '.join(ACTIVE_CELLS)} under the top cell {top.name}")
         self.lefts = sorted({box.left for box in boxes})
         self.bottoms = sorted({box.bottom for box in boxes})
         self.tiles = {}
@@ -163,6 +157,7 @@ class Nets:
         for lower, upper in zip(stack, stack[1:]):
             l2n.connect(lower, upper)
         l2n.extract_netlist()
+        self.layout, self.top = layout, top
         self.conductors = conductors
         self.labels = self.read_labels(layout, top)
 
@@ -182,6 +177,22 @@ class Nets:
                     labels[text.string].append((point, conductor, net))
                 shapes.next()
         return labels
+
+    def in_top(self, net, layer):
+        # the shapes of a net in a subcircuit come in that cell's own coordinates; the circuit's cell
+        # index counts in the extractor's own layout, so the cell is found by name
+        cell = self.layout.cell(net.circuit().name)
+        if cell is None:
+            raise Failure(f"net {net.expanded_name()} lives in circuit {net.circuit().name}, which is no cell")
+        if cell.cell_index() == self.top.cell_index():
+            trans = db.ICplxTrans()
+        else:
+            placed = placements(self.layout, self.top, (cell.name,))
+            if len(placed) != 1:
+                raise Failure(f"net {net.expanded_name()} lives in cell {cell.name}, which is placed "
+                              f"{len(placed)} times")
+            trans = placed[0][1]
+        return [polygon.transformed(trans) for polygon in self.l2n.shapes_of_net(net, layer, True).each()]
 
     def sides_of(self, gate_polygon):
         return list(self.sides.interacting(db.Region(gate_polygon)).each())
@@ -263,7 +274,7 @@ class Trace:
 
 # the gates of one pin, all in one active tile, with the nets on their two sides
 def trace_pin(nets, grid, name, net, failures):
-    gates = list(nets.l2n.shapes_of_net(net, nets.gate, True).each())
+    gates = nets.in_top(net, nets.gate)
     if not gates:
         failures.append(f"{name} drives no gate")
         return None

@@ -198,6 +198,18 @@ def test_real_build_passes(build, tmp_path, name):
     assert (code, out) == (0, f"ok   {name}: {count} indices traced, order matches the map\n"), err
 
 
+@pytest.mark.parametrize("shift", [(0, 0), (5000, -3000)])
+def test_array_placed_inside_another_cell_passes(build, tmp_path, shift):
+    gds, map_path = copy(build, tmp_path, "array_2x2")
+
+    def wrap(layout, top):
+        wrapper = layout.create_cell("array_2x2_wrapper")
+        wrapper.insert(db.CellInstArray(top.cell_index(), db.Trans(*shift)))
+    edit_layout(gds, wrap)
+    code, out, err = run(gds, map_path)
+    assert (code, out) == (0, "ok   array_2x2: 4 indices traced, order matches the map\n"), err
+
+
 def test_every_pair_is_checked(build, tmp_path):
     good_gds, good_map = copy(build, tmp_path, "array_2x2")
     bad_gds, bad_map = copy(build, tmp_path, "array_3x3")
@@ -443,7 +455,7 @@ def test_no_active_tile_fails(build, tmp_path, name):
     edit_layout(gds, strip)
     out = failing_output(gds, map_path)
     assert out == (f"FAIL {name}: no instance of wastile_unit or wastile_unit_cascode "
-                   f"in the top cell {name}\n")
+                   f"under the top cell {name}\n")
 
 
 def test_two_tiles_at_one_place_fail(build, tmp_path):

@@ -55,8 +55,10 @@ of our own read the built GDS with KLayout:
   gates in two tiles, when two switch pins are one net, and when OUTP and OUTN are one net.
 
 Both checks fail, naming the file, when a GDS cannot be read or has no top cell or more than one.
-The ring check also wants the top cell to be named like the file. A crash inside either check is
-reported as a FAIL line for that array, and the other arrays are still checked.
+The ring check also wants the top cell to be named like the file. Both find the tiles at any depth
+below the top cell, so an array placed inside another cell is checked as it stands. A crash inside
+either check is reported as a FAIL line for that array, and the other arrays are still checked. Where
+two files of the same name are checked in one run, each line names the file by its path.
 
 ### Where the guard ring is broken
 
