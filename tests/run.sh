@@ -13,6 +13,11 @@ count() {
 # Each row of tests/known_misses is run on its own below. A garbled row, or one whose file is
 # missing, fails the run, because the case it names would otherwise never be run.
 list_failed=0
+if [ ! -f tests/known_misses ]; then
+    echo "run.sh: tests/known_misses is missing"
+    echo "0 passed, 1 failed"
+    exit 1
+fi
 tcl_misses=()
 python_misses=()
 number=0

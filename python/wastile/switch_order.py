@@ -8,7 +8,8 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.gds import GdsError, display_names, only_top_cell, placed_boxes, placements, read_gds  # noqa: E402
+from wastile.gds import (GdsError, display_names, only_top_cell, placed_boxes, placements,  # noqa: E402
+                         read_gds)
 
 ACTIVE_CELLS = ("wastile_unit", "wastile_unit_cascode")
 MAP_HEADER = "# index row col"
@@ -183,7 +184,8 @@ class Nets:
         # index counts in the extractor's own layout, so the cell is found by name
         cell = self.layout.cell(net.circuit().name)
         if cell is None:
-            raise Failure(f"net {net.expanded_name()} lives in circuit {net.circuit().name}, which is no cell")
+            raise Failure(f"net {net.expanded_name()} lives in circuit {net.circuit().name}, "
+                          "which is no cell")
         if cell.cell_index() == self.top.cell_index():
             trans = db.ICplxTrans()
         else:
@@ -217,7 +219,8 @@ def output_nets(nets):
             raise Failure(f"label {name} is missing")
         for point, conductor, net in entries:
             if net is None:
-                raise Failure(f"label {name} at ({microns(point.x)}, {microns(point.y)} um) touches no {conductor}")
+                raise Failure(f"label {name} at ({microns(point.x)}, {microns(point.y)} um) "
+                              f"touches no {conductor}")
         if len(ids) != 1:
             raise Failure(f"labels {name} sit on {len(ids)} separate nets")
         found[name] = ids.pop()
@@ -353,7 +356,7 @@ def check(gds, map_path):
             if trace.place != expected:
                 failures.append(f"{pin_name(side, index)} drives the tile at row {trace.place[0]} "
                                 f"col {trace.place[1]}, the map says row {expected[0]} col {expected[1]}")
-        # a pair shorted together has no P and N side to tell apart
+        # a pin shorted to another has no side of its own to compare
         if len(traces) == 2 and None not in traces.values() and index not in shorted:
             check_steering(index, traces, outputs, failures)
     for place, indices in sorted(drivers.items()):

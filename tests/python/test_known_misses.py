@@ -90,6 +90,15 @@ def test_a_garbled_row_fails_the_run(tmp_path, row):
     assert any(line.startswith("run.sh: tests/known_misses line 4 is garbled") for line in lines)
 
 
+def test_a_missing_list_fails_the_run(tmp_path):
+    tree(tmp_path, LISTED, FAILING)
+    (tmp_path / "tests/known_misses").unlink()
+    result = subprocess.run(["bash", str(tmp_path / "tests/run.sh")], capture_output=True, text=True,
+                            env=dict(os.environ, PYTHON_EXE=sys.executable), timeout=300)
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-2:] == ["run.sh: tests/known_misses is missing", "0 passed, 1 failed"]
+
+
 def test_an_unlisted_failure_still_fails_the_run(tmp_path):
     status, _, closing, _ = tree(tmp_path, LISTED, FAILING + ["demo-1.4", "test_raises_though_listed"])
     assert (status, closing) == (1, "2 passed, 2 failed")
