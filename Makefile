@@ -4,6 +4,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIZES = 2 3 15 16
 ARRAYS = $(foreach r,$(SIZES),$(foreach c,$(SIZES),array_$(r)x$(c))) array_4x4 array_8x8 array_4x4_cascode
 GDS = $(ARRAYS:%=build/gds/%.gds)
+STRIP_LEAVES = wastile_clock_buffer wastile_latch wastile_cell_logic wastile_decoder wastile_delay
+STRIP_GDS = $(STRIP_LEAVES:%=build/gds/%.gds) build/gds/dac8_strip.gds
 SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 
 # a layout whose build failed half way must not look newer than its sources
@@ -11,7 +13,7 @@ SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 
 .PHONY: all test check-rings check-order review order-study gradient-study sizing signoff clean
 
-all: $(GDS)
+all: $(GDS) $(STRIP_GDS)
 
 build/mag/wastile_unit.mag: $(SOURCES)
 	@mkdir -p build/mag
@@ -26,6 +28,11 @@ build/gds/array_%.gds build/map/array_%.map: build/mag/wastile_unit.mag
 	@mkdir -p build/log
 	WASTILE_ARRAY="-rows $(word 1,$(subst x, ,$*)) -cols $(word 2,$(subst x, ,$*)) -name array_$*" \
 		$(MAGIC) tcl/build.tcl > build/log/array_$*.log 2>&1 || (tail -20 build/log/array_$*.log; false)
+
+# the strip and its leaves come from one Magic run
+$(STRIP_GDS) build/spice/dac8_strip.spice &: $(SOURCES)
+	@mkdir -p build/log
+	WASTILE_STRIP="-name dac8_strip" $(MAGIC) tcl/build.tcl > build/log/dac8_strip.log 2>&1 || (tail -20 build/log/dac8_strip.log; false)
 
 test:
 	bash tests/run.sh
@@ -61,8 +68,9 @@ gradient-study: build/gds/array_16x16.gds
 sizing:
 	$(PYTHON_EXE) python/wastile/sizing_study.py --folder build/sizing --doc doc/sizing.md --unit cells/wastile_unit.spice
 
-signoff: $(GDS)
+signoff: $(GDS) $(STRIP_GDS)
 	signoff run signoff/array.toml
+	signoff run signoff/strip.toml
 
 clean:
 	rm -rf build

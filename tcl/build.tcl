@@ -5,6 +5,8 @@ set status 0
 if {[catch {
     if {[info exists ::env(WASTILE_LEAVES)]} {
         wastile::leaves $::env(WASTILE_LEAVES)
+    } elseif {[info exists ::env(WASTILE_STRIP)]} {
+        wastile::strip {*}$::env(WASTILE_STRIP)
     } else {
         wastile::array {*}$::env(WASTILE_ARRAY)
     }

@@ -1,0 +1,33 @@
+* switch latch: transparent while CKB is high; S and R pulse only when D differs from the state
+
+.subckt wastile_latch D DB CKB SWP SWN VDD VSS
+* set gate
+XPS S D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
+XPS3 S SWN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
+XPS2 S CKB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
+XNS s1 D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15
+XNS2 s2 SWN s1 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15
+XNS3 S CKB s2 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15
+* reset gate
+XPR R DB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
+XPR3 R SWP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
+XPR2 R CKB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
+XNR r1 DB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15
+XNR2 r2 SWP r1 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15
+XNR3 R CKB r2 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15
+* output pair: the falling output waits for the rising one
+XPQa SWP S VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XPQb SWP S VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XPQc SWP S VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XPQd SWP S VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XNQ q1 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15
+XNQ2 SWP SWN q1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15
+XPQ2 SWP SWN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
+XPB2 SWN SWP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
+XPBa SWN R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XPBb SWN R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XPBc SWN R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XPBd SWN R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XNB b1 R VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15
+XNB2 SWN SWP b1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15
+.ends
