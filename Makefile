@@ -11,7 +11,7 @@ SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 # a layout whose build failed half way must not look newer than its sources
 .DELETE_ON_ERROR:
 
-.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff clean
+.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures clean
 
 all: $(GDS) $(STRIP_GDS)
 
@@ -67,6 +67,10 @@ gradient-study: build/gds/array_16x16.gds
 # A_VT, unit and copy-unit sizing, the article's examples, stacks and replicas at every corner
 sizing:
 	$(PYTHON_EXE) python/wastile/sizing_study.py --folder build/sizing --doc doc/sizing.md --unit cells/wastile_unit.spice
+
+# every figure of the strip's timing bench at the 20 points, rows or not
+strip-figures: $(STRIP_GDS)
+	signoff sim signoff/strip.toml timing --at vdd=1.08,1.32 --at temp=-40,125 --out build/strip-figures
 
 signoff: $(GDS) $(STRIP_GDS)
 	signoff run signoff/array.toml

@@ -1,22 +1,21 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from wastile.ngspice import logical_lines, number, run_ngspice, split_runs  # noqa: E402
+from wastile.signoff_environment import environment  # noqa: E402
 from wastile.switch_order import ACTIVE_CELLS, Failure, read_layout, read_map  # noqa: E402
 
 SOURCE_MODEL = "sky130_fd_pr__nfet_01v8"
 TAIL_NET = re.compile(r"xr([0-9]+)c([0-9]+)_tail", re.I)
 SWITCH_PORT = re.compile(r"SW([PN])\[([0-9]+)\]")
 CURRENT_LINE = re.compile(r"v\.x1\.vsense_r([0-9]+)c([0-9]+)#branch\s*=\s*(\S+)")
-RUN_LINE = re.compile(r"run ([A-Za-z0-9_]+) (\S+)")
 
 SPAN = 2e-3             # threshold shift from one edge of the active area to the other (V)
 DIRECTIONS = (0, 45, 90)
@@ -62,16 +61,6 @@ def gradient(angle, rows, cols, pitch):
 
 
 # NETLIST
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def bench_netlist(text, tiles):
     """Put a gate shift source and a drain ammeter on the source of every tile.
@@ -195,61 +184,6 @@ def deck(header, netlist, cell, ports, tiles, rows, cols, pitch, extra_top="", e
 
 # SIMULATION
 
-def run_ngspice(folder, deck_name, behaviour="hs"):
-    # The kit's bin models load about three times faster in ngspice's hs mode (36 s against
-    # 119 s for array_16x16). The gradient study runs the default mode at one point and
-    # compares the tile currents of both.
-    init = "set num_threads=1\n" + (f"set ngbehavior={behaviour}\n" if behaviour else "")
-    (folder / ".spiceinit").write_text(init)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    except OSError as error:
-        raise Failure(f"ngspice does not start: {error}")
-    text = result.stdout + result.stderr
-    (folder / (Path(deck_name).stem + ".out")).write_text(text)
-    if result.returncode != 0:
-        raise Failure(f"ngspice exited with {result.returncode} on {deck_name}")
-    for line in text.splitlines():
-        if re.match(r"\s*error\b", line, re.I) or "simulation(s) aborted" in line:
-            raise Failure(f"ngspice on {deck_name}: {line.strip()}")
-    return text
-
-
-def split_runs(text):
-    """The stripped output lines after each 'run LABEL PLOT' line, by label; lines before the first
-    such line are kept under None."""
-    runs = {None: []}
-    plots = {}
-    label = None
-    for line in text.splitlines():
-        line = line.strip()
-        run = RUN_LINE.fullmatch(line)
-        if run:
-            label, plot = run.groups()
-            if label in runs:
-                raise Failure(f"ngspice output holds run {label} twice")
-            # a failed operating point leaves the previous plot current, and print would repeat it
-            if plot in plots:
-                raise Failure(f"run {label} prints plot {plot} of run {plots[plot]}: its operating point failed")
-            plots[plot] = label
-            runs[label] = []
-            continue
-        runs[label].append(line)
-    return runs
-
-
-def number(text, line, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise Failure(f"ngspice output line is garbled: '{line}'")
-    if not math.isfinite(value):
-        raise Failure(f"ngspice output gives a {what} that is not finite: '{line}'")
-    return value
-
-
 def read_currents(text, tiles, labels):
     """Tile currents (A) of each run from ngspice's printout."""
     currents = {}
@@ -327,13 +261,6 @@ def write_table(path, entries, positions, currents):
 
 
 # BENCH
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise Failure(f"{name} is not set; the bench runs under signoff")
-    return value
-
 
 def simulate(folder, header, netlist_path, gds, map_path, behaviour="hs", **deck_options):
     """Write and run the bench deck; returns the map, positions, pitch and currents of every run."""

@@ -8,7 +8,7 @@ import numpy as np
 from scipy import stats
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.gradient import number, split_runs  # noqa: E402
+from wastile.ngspice import number, split_runs  # noqa: E402
 from wastile.switch_order import Failure  # noqa: E402
 
 BITS = 8

@@ -3,7 +3,7 @@ namespace eval wastile {
     # cells abut on shared rails. Coordinates in nm.
     variable row [dict create \
         half_pitch 450 rail 700 n_bottom 1000 n_max 4000 p_max 3000 \
-        tracks 8 track_pitch 480 stub_half 130]
+        tracks 10 track_pitch 480 stub_half 130]
 }
 
 # LEAF NETLIST

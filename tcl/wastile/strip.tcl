@@ -8,6 +8,7 @@ namespace eval wastile {
             {{XPS XNS} {XPS3 XNS2} {XPS2 XNS3}}
             {{XPQa -} {XPQb -} {XPQc -} {XPQd XNQ} {- XNQ2}}
             {{XPQ2 -} {XPB2 -}}
+            {{XPC1 XNC1} {XPC2 XNC2}}
             {{XPBa -} {XPBb -} {XPBc -} {XPBd XNB} {- XNB2}}
             {{XPR XNR} {XPR3 XNR2} {XPR2 XNR3}}
         } \
@@ -162,8 +163,13 @@ proc wastile::strip {args} {
     }
     set track_ends {}
     set track_of [dict create]
+    set clock {}
     foreach entry [lsort -integer -index 1 $routed] {
         lassign $entry net x0 x1
+        if {$net eq "CKB"} {
+            set clock $entry
+            continue
+        }
         set k 0
         while {$k < [llength $track_ends] && [lindex $track_ends $k] + 600 > $x0 - 200} {
             incr k
@@ -183,6 +189,22 @@ proc wastile::strip {args} {
         }
     }
     set top [expr {$H + 600 + [llength $track_ends] * $channel_pitch + 400}]
+
+    # The clock line runs on metal 4 above the channel, clear of the metal-2
+    # tracks, because its coupling to them was most of its capacitance.
+    if {[llength $clock] == 0} {
+        error "strip net CKB reaches no leaf pin"
+    }
+    lassign $clock net x0 x1
+    set ty [expr {$top + 400}]
+    rect m4 [expr {$x0 - 400}] [expr {$ty - 350}] [expr {$x1 + 400}] [expr {$ty + 350}]
+    foreach point [dict get $nets CKB] {
+        lassign $point px py
+        riser $px $py $ty
+        rect m3 [expr {$px - 250}] [expr {$ty - 250}] [expr {$px + 250}] [expr {$ty + 250}]
+        via3_at $px $ty
+    }
+    set top [expr {$ty + 750}]
 
     # rail ends of the ties
     foreach net {VDD VSS} {

@@ -28,9 +28,9 @@ The tests that read a built array call make for it first, so an array whose sour
 rebuilt before it is checked.
 
 The project needs Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice, tclsh,
-the sky130A PDK under `$PDK_ROOT`, and the sign-off tool `signoff`. `make signoff` runs
-`signoff run signoff/array.toml`. A block is signed off only when the last line of that run reads
-SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failure is on the list in
+Icarus Verilog (iverilog and vvp), the sky130A PDK under `$PDK_ROOT`, and the sign-off tool
+`signoff`. `make signoff` runs `signoff run` on signoff/array.toml and signoff/strip.toml. A block
+is signed off only when the last line of its run reads SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failure is on the list in
 signoff/pending, which CI prints after every run.
 
 ## Building an array
@@ -92,13 +92,27 @@ recomputes the article's two worked examples, and simulates the unit and the 2- 
 their own replica gate lines at all 20 corner points. It writes doc/sizing.md. Its runs go to
 build/sizing, one ngspice thread each, with fixed seeds and sample counts.
 
+## The digital strip
+
+`make` also builds `dac8_strip`, the digital half of the 8-bit converter, and its five leaf cells
+(wastile_clock_buffer, wastile_latch, wastile_cell_logic, wastile_decoder and wastile_delay) into
+build/gds, with the strip's schematic netlist in build/spice. The leaves are drawn by a row-cell
+generator from their netlists in cells/. verilog/dac8_strip.v is the behavioural model, and
+`python3 python/wastile/strip_table.py` prints its table of 256 codes. signoff/strip.toml runs two
+benches (python/wastile/strip_bench.py) on the extracted strip: a static truth table against the
+Verilog model, and a transient across the major carry. doc/strip.md describes the circuits, the pins
+and the measured figures, and says which targets of the strip are not met yet.
+`make characterise-strip` finds the earliest and latest change of D at three corner points and
+writes doc/strip_timing.md.
+
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
-| tcl/wastile | the Tcl package: leaf cells, tiler, order maps, netlist writer |
+| tcl/wastile | the Tcl package: leaf cells, tiler, order maps, netlist writer, row-cell generator and strip |
 | cells | leaf netlists |
-| python/wastile | the ring and order checks, the gradient bench and its study, the sizing study |
+| verilog | behavioural model of the strip and its testbench |
+| python/wastile | the ring and order checks, the gradient bench and its study, the sizing study, the strip's benches, table and characterisation |
 | benches | ngspice decks (benches/review holds the cases of the design review) |
 | signoff | sign-off configuration, locked limits and the list of open items |
 | doc | design notes and the design review table |
