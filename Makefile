@@ -11,7 +11,7 @@ SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 # a layout whose build failed half way must not look newer than its sources
 .DELETE_ON_ERROR:
 
-.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures clean
+.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures characterise-strip clean
 
 all: $(GDS) $(STRIP_GDS)
 
@@ -71,6 +71,11 @@ sizing:
 # every figure of the strip's timing bench at the 20 points, rows or not
 strip-figures: $(STRIP_GDS)
 	signoff sim signoff/strip.toml timing --at vdd=1.08,1.32 --at temp=-40,125 --out build/strip-figures
+
+# earliest and latest D change at tt, ss and ff on the extracted strip, and a hand estimate of clk_to_switch
+characterise-strip: build/gds/dac8_strip.gds
+	signoff extract signoff/strip.toml dac8_strip
+	$(PYTHON_EXE) python/wastile/strip_characterise.py --folder build/characterise-strip --doc doc/strip_timing.md
 
 signoff: $(GDS) $(STRIP_GDS)
 	signoff run signoff/array.toml
