@@ -30,8 +30,8 @@ never off together.
 
 The condition inverters are skewed (pfet 0.84/0.5, nfet 0.42/0.6) so that they switch well above
 half the supply. With the condition taken straight from the other output, as first drawn, the
-set loop had a second stable state with both outputs near 0.5 V. The truth bench found it at 6 of
-the 20 points (every -40 C point but sf), with 50 to 330 wrong switch states.
+set loop had a second stable state with both outputs near 0.5 V. The truth bench found it at 7 of
+the 20 points, all at -40 C, with 50 to 330 wrong switch states.
 
 With m = D[7:4], logic cell i = 4r + c takes TA = T[r+1], TB = T[r] and C = C[c], where the row
 decoder gives T[1..3] from D[7:6] and the column decoder gives C[0..2] from D[5:4]. T[0] is tied to
@@ -77,3 +77,86 @@ pair (nfet_01v8_lvt, two fingers of 4/0.15) over a 1.2 V swing with its source h
 - timing: one transient at 100 MHz across the major carry, 0x7F to 0x80 and back with D changing at
   the rising edge, then again 3 ns after it. It prints code_errors, clk_to_switch_ns, skew_ps,
   crossing and idd_ua, the mean supply current over five whole periods.
+
+## Measured figures
+
+The timing bench at the 20 points, from `make strip-figures` (`signoff sim signoff/strip.toml timing`
+on the extracted strip) at commit cdc1d9b, 16.7 minutes on 8 cores shared with other runs. The truth
+bench gave no error at any of the 20 points in `signoff run` on the same design.
+
+| Process | VDD (V) | T (C) | code_errors | clk_to_switch_ns | skew_ps | crossing | idd_ua |
+|---|---|---|---|---|---|---|---|
+| tt | 1.08 | -40 | 0 | 1.56 | 339 | 0.858 | 146 |
+| tt | 1.32 | -40 | 0 | 0.69 | 11 | 0.826 | 183 |
+| tt | 1.08 | 125 | 0 | 1.34 | 153 | 0.836 | 166 |
+| tt | 1.32 | 125 | 0 | 0.79 | 13 | 0.803 | 206 |
+| ss | 1.08 | -40 | 0 | 2.98 | 1227 | 0.871 | 143 |
+| ss | 1.32 | -40 | 0 | 0.87 | 15 | 0.837 | 180 |
+| ss | 1.08 | 125 | 0 | 2.13 | 642 | 0.855 | 158 |
+| ss | 1.32 | 125 | 0 | 0.94 | 20 | 0.821 | 197 |
+| ff | 1.08 | -40 | 0 | 0.93 | 17 | 0.838 | 148 |
+| ff | 1.32 | -40 | 0 | 0.56 | 9 | 0.808 | 186 |
+| ff | 1.08 | 125 | 0 | 0.97 | 22 | 0.812 | 190 |
+| ff | 1.32 | 125 | 0 | 0.66 | 10 | 0.781 | 233 |
+| sf | 1.08 | -40 | 0 | 2.76 | 1101 | 0.799 | 140 |
+| sf | 1.32 | -40 | 0 | 0.82 | 12 | 0.782 | 176 |
+| sf | 1.08 | 125 | 0 | 1.52 | 258 | 0.803 | 154 |
+| sf | 1.32 | 125 | 0 | 0.83 | 14 | 0.775 | 192 |
+| fs | 1.08 | -40 | 0 | 1.26 | 148 | 0.892 | 152 |
+| fs | 1.32 | -40 | 0 | 0.64 | 11 | 0.854 | 190 |
+| fs | 1.08 | 125 | 0 | 1.38 | 193 | 0.862 | 223 |
+| fs | 1.32 | 125 | 0 | 0.78 | 14 | 0.826 | 269 |
+
+## Targets not met
+
+The strip's issue sets six targets at the 20 points. Three of them hold everywhere and are rows of
+signoff/strip.limits.toml: no truth error, no wrong switch state across the major carry, and a
+crossing of at least 0.55 VDD. The other three are not met, and they are not rows yet, because a row
+that fails would fail CI and the locked pending list takes only 'tool:' rows. Their figures come
+from `make strip-figures` (the timing bench at all 20 points), in the table below.
+
+| Figure | Target | Met at | Worst |
+|---|---|---|---|
+| clk_to_switch_ns | at most 1.0 | 12 of 20 (every 1.32 V point, and ff at 1.08 V) | 2.98 ns at ss, 1.08 V, -40 C |
+| skew_ps | at most 100 | 12 of 20 (the same points) | 1227 ps at ss, 1.08 V, -40 C |
+| idd_ua | at most 150 | 4 of 20 (tt, ss, ff and sf at 1.08 V, -40 C) | 269 uA at fs, 1.32 V, 125 C |
+
+The delay and the supply current pull against each other through the pfet. At L = 0.5 um,
+pfet_01v8_lvt gives 17.6 uA/um at ss, 1.08 V and -40 C, against 124 uA/um for nfet_01v8_lvt at
+L = 0.15 um, and it leaks 0.34 uA/um at fs, 1.32 V and 125 C (single-device operating points at
+|Vgs| = VDD and 0). The rising output of a pair must bring 47 fF plus its own wiring and drain, about
+75 fF, to 0.6 VDD within a few hundred picoseconds at the slow point, which takes about 200 uA, or
+11 um of pfet at L = 0.5 um. In the low output of each of the 19 pairs that pfet leaks about 3.9 uA
+at the fast, hot point, 74 uA in all. The switch loads alone take 31 uA there (ten outputs of 47 fF
+at 1.32 V, each charged every other period across the carry), and the clock line at least 25 uA,
+before any gate of the logic switches. A longer pfet leaks less for the same current
+(leakage over on-current 0.019 at L = 0.5 um, 0.011 at 0.7 um, 0.007 at 1.0 um), but its gate grows
+with L squared, and that gate is charged on every change of the code. We found no sizing of this
+latch with one pull-up stage that meets both targets, and the figures above are those of the latch
+as drawn, whose pull-ups (four fingers of 3 um) favour the delay.
+
+The skew at 1.08 V comes from the data, not from the clock. When D changes 3 ns after the rising
+edge, the unary cell's code reaches its latch after the falling edge at the slow points, because the
+decoder lines (100 to 170 fF of wiring and logic gates) rise through pfets. The binary bits, with no
+decoder, switch on time. Faster decoder lines would bring the skew in, at the cost of more pfet
+leakage.
+
+Three latches were drawn and measured on the extracted strip before this one:
+
+- The first conditional latch, with the set condition taken from the other output (commit 5151383),
+  switched in 0.90 ns at tt and drew 175 uA at tt and 266 uA at fs, 1.32 V, 125 C in a transient
+  that changed the code every period. Its set loop had a second stable state near mid-supply. With
+  the data path of commit cdc1d9b, the truth bench gave 50 to 330 wrong switch states at 7 of the 20
+  points, all at -40 C (`signoff run` of a configuration with the truth row alone, on the work tree
+  before commit cdc1d9b).
+- A differential pass latch on CKB with a weak cross-coupled keeper (pfet 0.42/0.6) held a single
+  state, but its outputs crossed at 0.95 to 0.99 VDD and it switched in 1.35 ns at tt and 3.5 ns at
+  ss, 1.08 V, -40 C, where the unary path missed its window.
+- The same pass latch with a keeper of 1.5/0.5 switched in 1.0 to 1.3 ns at tt, but at sf and
+  -40 C the fast keeper out-pulled the slow pass device: 26 and 202 wrong switch states in the truth
+  bench at 1.08 and 1.32 V (`signoff run signoff/strip.toml --only spec` on the work tree before
+  commit cdc1d9b).
+
+The figures of the first latch at tt and fs, and those of the weak-keeper pass latch, were measured with decks outside the repository on the extracted strip, with the same
+loads and clock as the timing bench. They are recorded here for the next attempt, not as figures of
+the project.
