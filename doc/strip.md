@@ -7,8 +7,8 @@ project's own limits in signoff/strip.limits.toml, before the converter is assem
 
 ## Circuits as drawn
 
-Every device is nfet_01v8_lvt or pfet_01v8_lvt. The nfets are drawn at L = 0.15 um except in the
-latch's condition inverters and nothing else. Every pfet is drawn at L = 0.5 um, because at
+Every device is nfet_01v8_lvt or pfet_01v8_lvt. The nfets are drawn at L = 0.15 um, except the
+nfets of the latch's two condition inverters (L = 0.6 um). Every pfet is drawn at L = 0.5 um, because at
 L = 0.35 um the pfet leaks 1.23 uA/um at fs, 1.32 V and 125 C (0.34 uA/um at L = 0.5 um), which
 alone would spend the strip's supply budget in the 19 latches.
 
@@ -77,6 +77,29 @@ pair (nfet_01v8_lvt, two fingers of 4/0.15) over a 1.2 V swing with its source h
 - timing: one transient at 100 MHz across the major carry, 0x7F to 0x80 and back with D changing at
   the rising edge, then again 3 ns after it. It prints code_errors, clk_to_switch_ns, skew_ps,
   crossing and idd_ua, the mean supply current over five whole periods.
+
+## Timing of D
+
+The strip states D may change from the rising CLK edge (0 ns) to 3 ns after it, and the timing
+bench runs at both. `make characterise-strip` bisects the true limits on the extracted strip at
+commit 604b82b (doc/strip_timing.md, generated). An earliest change passes when no switch state is
+wrong. A latest change must also keep the pairs within 100 ps of each other.
+
+| Point | True earliest (ns) | True latest (ns) |
+|---|---|---|
+| tt, 1.2 V, 27 C | -1.34 | 3.38 |
+| ss, 1.08 V, -40 C | -2.91 | 1.69 |
+| ff, 1.32 V, -40 C | -0.80 | 4.03 |
+
+The earliest change at the edge has at least 0.8 ns of margin at the three points. The latest
+change of 3 ns holds at tt and ff but not at the slow point, where the unary code reaches its latch
+after the falling edge (see the skew below). The switch states are still right there, since the
+latch is open when the code arrives.
+
+The same file compares clk_to_switch_ns at tt with a hand estimate. One finger of the clock buffer
+driving four copies of itself switches in 301 ps on average at tt, and the path from CLK to a
+crossing has four stages (clock buffer, set or reset gate, the rising output, the falling output
+that waits for it), so 1.20 ns. The bench gives 0.91 ns, a ratio of 0.76.
 
 ## Measured figures
 
