@@ -104,8 +104,20 @@ that waits for it), so 1.20 ns. The bench gives 0.91 ns, a ratio of 0.76.
 ## Measured figures
 
 The timing bench at the 20 points, from `make strip-figures` (`signoff sim signoff/strip.toml timing`
-on the extracted strip) at commit cdc1d9b, 16.7 minutes on 8 cores shared with other runs. The truth
-bench gave no error at any of the 20 points in `signoff run` on the same design.
+on the extracted strip) at commit cdc1d9b, 16.7 minutes on 8 cores shared with other runs. The CI
+run of commit 8506e63 (`bash .ci/run` on a clean clone, 8 cores, 1292 s in all) gave the same
+timing figures, no truth error at any of the 20 points, and SIGNOFF PASS for the strip.
+
+| Check | Result | Seconds |
+|---|---|---|
+| drc | 6 of 6 cells clean in KLayout and Magic | 14 |
+| lvs | 6 of 6 cells match, with device sizes | 7 |
+| pex | 6 of 6 cells extracted (2134 fF of wiring in dac8_strip) | 7 |
+| spec | truth, code and crossing met at the 20 points | 641 |
+
+A truth run took 27 to 80 s and a timing run 157 to 198 s, from the file times of their folders,
+with eight runs at once on 8 cores.
+
 
 | Process | VDD (V) | T (C) | code_errors | clk_to_switch_ns | skew_ps | crossing | idd_ua |
 |---|---|---|---|---|---|---|---|
