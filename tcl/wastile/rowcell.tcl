@@ -151,6 +151,16 @@ proc wastile::row_plan {cell ports devices groups} {
     return $plan
 }
 
+proc wastile::inside_diffusion {plan side j} {
+    foreach entry [dict get $plan diffusions] {
+        lassign $entry row j0 j1
+        if {$row eq $side && $j0 < $j && $j < $j1} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc wastile::is_rail {net} {
     return [expr {$net in {VDD VSS}}]
 }
@@ -167,11 +177,19 @@ proc wastile::row_routes {cell ports devices plan} {
             dict incr degree [dict get $device $terminal]
         }
     }
+    set gated [dict create]
+    dict for {name device} $devices {
+        dict set gated [dict get $device gate] 1
+    }
     set points [dict create]
     set contacts [dict create]
     foreach entry [dict get $plan contacts] {
         lassign $entry side j net
+        # A node that joins only the two devices on either side of its column needs no contact.
         if {![is_rail $net] && [dict get $degree $net] == 2 && $net ni $ports} {
+            if {[dict exists $gated $net] || ![inside_diffusion $plan $side $j]} {
+                error "cell $cell: net $net has two terminals but does not join the devices beside column $j"
+            }
             continue
         }
         dict set contacts $side,$j $net

@@ -96,6 +96,9 @@ test strip-3.1b {an n-row net sits below the p-row net of its contact column} {
         contacts gates points order
     list [dict get $contacts p,6] [dict get $contacts n,6] [expr {[lsearch $order ONI] < [lsearch $order m]}]
 } {m ONI 1}
+test strip-3.1c {a series node split over two groups is refused rather than left open} {
+    error_of {routes_of $cases case_nand {{{XPA XNA}} {{XPB XNB}}}}
+} {cell case_nand: net n1 has two terminals but does not join the devices beside column 2}
 test strip-3.2 {columns that need opposite track orders are refused} {
     error_of {routes_of $cases case_crossed_columns {{{XP1 XN1}} {{XP2 XN2}}}}
 } {cell case_crossed_columns: no order of tracks puts every n-row net below the p-row net of its column}
