@@ -8,9 +8,10 @@ project's own limits in signoff/strip.limits.toml, before the converter is assem
 ## Circuits as drawn
 
 Every device is nfet_01v8_lvt or pfet_01v8_lvt. The nfets are drawn at L = 0.15 um, except the
-nfets of the latch's two condition inverters (L = 0.6 um). Every pfet is drawn at L = 0.5 um, because at
-L = 0.35 um the pfet leaks 1.23 uA/um at fs, 1.32 V and 125 C (0.34 uA/um at L = 0.5 um), which
-alone would spend the strip's supply budget in the 19 latches.
+nfets of the latch's two condition inverters (L = 0.6 um). Every pfet is drawn at L = 0.5 um,
+because at L = 0.35 um the pfet leaks 1.23 uA/um at fs, 1.32 V and 125 C (0.34 uA/um at
+L = 0.5 um, both from the one-off operating points named under Targets not met), which alone would
+spend the strip's supply budget in the 19 latches.
 
 | Leaf | Function | Devices |
 |---|---|---|
@@ -53,7 +54,8 @@ apart.
 decoder, then logic and latch of cells 0 to 14, then delay and latch of cells 15 to 18. A channel
 above the row holds the metal-2 tracks between leaves, reached by metal-3 risers from the pins. The
 clock line CKB runs on metal 4 above the channel, because on metal 2 between the decoder lines its
-wiring came to 234 fF. The strip is 598.9 um by 23.4 um (13,988 um2), so the converter will have to
+wiring came to 234 fF (the sum of the capacitors on ckb in `signoff extract signoff/strip.toml
+dac8_strip` at commit 5151383). The strip is 598.9 um by 23.4 um (13,988 um2), so the converter will have to
 fold it to sit beside the source array.
 
 | Pin | Direction | Layer | Function |
@@ -69,7 +71,10 @@ Both benches run on the extracted strip at the 20 points (five processes, 1.08 a
 125 C) through python/wastile/strip_bench.py. Each switch output carries 47 fF to VSS: 39.5 fF is
 the largest wiring capacitance of a switch line in the extracted array_16x16 (SWP[178], from
 `signoff extract signoff/array.toml array_16x16`), and 7.5 fF is the gate charge of one steering
-pair (nfet_01v8_lvt, two fingers of 4/0.15) over a 1.2 V swing with its source held, at tt.
+pair (nfet_01v8_lvt, two fingers of 4/0.15) over a 1.2 V swing with its source held, at tt. The
+39.5 fF is the sum of the extracted capacitors on that net. The 7.5 fF comes from a one-off ngspice
+transient outside the repository (4.4 fF with the source left to follow), and no committed command
+reproduces it.
 
 - truth: CLK low, DC operating points at every value of D[7:4] and a walking one on D[3:0] (with
   D[7:4] at 0 and at 15), 24 codes in one ngspice load; every output above 0.9 VDD or below 0.1 VDD
@@ -158,8 +163,9 @@ from `make strip-figures` (the timing bench at all 20 points), in the table belo
 
 The delay and the supply current pull against each other through the pfet. At L = 0.5 um,
 pfet_01v8_lvt gives 17.6 uA/um at ss, 1.08 V and -40 C, against 124 uA/um for nfet_01v8_lvt at
-L = 0.15 um, and it leaks 0.34 uA/um at fs, 1.32 V and 125 C (single-device operating points at
-|Vgs| = VDD and 0). The rising output of a pair must bring 47 fF plus its own wiring and drain, about
+L = 0.15 um, and it leaks 0.34 uA/um at fs, 1.32 V and 125 C. These device figures, and the ratios
+below, are single-device operating points at |Vgs| = VDD and 0 from one-off ngspice decks outside the
+repository; no committed command reproduces them. The rising output of a pair must bring 47 fF plus its own wiring and drain, about
 75 fF, to 0.6 VDD within a few hundred picoseconds at the slow point, which takes about 200 uA, or
 11 um of pfet at L = 0.5 um. In the low output of each of the 19 pairs that pfet leaks about 3.9 uA
 at the fast, hot point, 74 uA in all. The switch loads alone take 31 uA there (ten outputs of 47 fF
