@@ -6,6 +6,7 @@ ARRAYS = $(foreach r,$(SIZES),$(foreach c,$(SIZES),array_$(r)x$(c))) array_4x4 a
 GDS = $(ARRAYS:%=build/gds/%.gds)
 STRIP_LEAVES = wastile_clock_buffer wastile_latch wastile_cell_logic wastile_decoder wastile_delay
 STRIP_GDS = $(STRIP_LEAVES:%=build/gds/%.gds) build/gds/dac8_strip.gds
+BIAS_GDS = build/gds/wastile_stack_tile.gds build/gds/dac8_bias.gds build/gds/bias_check.gds
 SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 
 # a layout whose build failed half way must not look newer than its sources
@@ -13,7 +14,7 @@ SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 
 .PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures characterise-strip clean
 
-all: $(GDS) $(STRIP_GDS)
+all: $(GDS) $(STRIP_GDS) $(BIAS_GDS)
 
 build/mag/wastile_unit.mag: $(SOURCES)
 	@mkdir -p build/mag
@@ -33,6 +34,11 @@ build/gds/array_%.gds build/map/array_%.map: build/mag/wastile_unit.mag
 $(STRIP_GDS) build/spice/dac8_strip.spice &: $(SOURCES)
 	@mkdir -p build/log
 	WASTILE_STRIP="-name dac8_strip" $(MAGIC) tcl/build.tcl > build/log/dac8_strip.log 2>&1 || (tail -20 build/log/dac8_strip.log; false)
+
+# the bias block, the stack tile and the test structure come from one Magic run
+$(BIAS_GDS) build/spice/dac8_bias.spice build/spice/bias_check.spice &: $(SOURCES)
+	@mkdir -p build/log
+	WASTILE_BIAS="-name bias_check" $(MAGIC) tcl/build.tcl > build/log/bias_check.log 2>&1 || (tail -20 build/log/bias_check.log; false)
 
 test:
 	bash tests/run.sh
@@ -77,9 +83,10 @@ characterise-strip: build/gds/dac8_strip.gds
 	signoff extract signoff/strip.toml dac8_strip
 	$(PYTHON_EXE) python/wastile/strip_characterise.py --folder build/characterise-strip --doc doc/strip_timing.md
 
-signoff: $(GDS) $(STRIP_GDS)
+signoff: $(GDS) $(STRIP_GDS) $(BIAS_GDS)
 	signoff run signoff/array.toml
 	signoff run signoff/strip.toml
+	signoff run signoff/bias.toml
 
 clean:
 	rm -rf build

@@ -7,6 +7,8 @@ if {[catch {
         wastile::leaves $::env(WASTILE_LEAVES)
     } elseif {[info exists ::env(WASTILE_STRIP)]} {
         wastile::strip {*}$::env(WASTILE_STRIP)
+    } elseif {[info exists ::env(WASTILE_BIAS)]} {
+        wastile::bias_check {*}$::env(WASTILE_BIAS)
     } else {
         wastile::array {*}$::env(WASTILE_ARRAY)
     }

@@ -126,6 +126,16 @@ proc wastile::geometry {variant} {
     dict set g strap_vb 10500
     dict set g strap_vcas 12500
     dict set g strap_half 500
+
+    # site tiles: rails stop short of the edges, five gate lines on metal 4,
+    # and the stack chain on metal 2
+    dict set g rail_gap 150
+    dict set g gate_lines {10300 11300 12300 13300 14300}
+    dict set g gate_line_half 300
+    dict set g chain_x 10000
+    dict set g tap_x 2600
+    dict set g source_bar_y0 2000
+    dict set g source_bar_y1 2400
     return $g
 }
 
@@ -135,9 +145,22 @@ proc wastile::track_x {g k} {
 
 # LEAF TILE
 # dummy = 1 ties every terminal of every device to VSS and drops the gate stubs.
-proc wastile::draw_tile {cellname variant dummy} {
+# A site tile (site = stack_top, stack_tile or dummy) keeps the unit's geometry
+# for the tiler's site list: its source comes from the tile below on metal 2
+# (stack_top, stack_tile), its drain goes to the tile above (stack_tile, whose
+# pair is tied to the drain), and its rails stop short of the edges so that the
+# tiler joins only the sites that share a net.
+proc wastile::draw_tile {cellname variant dummy {site ""}} {
     variable sizes
     set g [geometry $variant]
+    if {$site ni {"" stack_top stack_tile dummy}} {
+        error "site tile $site is unknown; use stack_top, stack_tile or dummy"
+    }
+    if {$site eq "dummy"} {
+        set dummy 1
+    }
+    set chained [expr {$site in {stack_top stack_tile}}]
+    set tied_pair [expr {$dummy || $site eq "stack_tile"}]
     set W [dict get $g width]
     set H [dict get $g height]
     set sd [dict get $g sd]
@@ -175,10 +198,14 @@ proc wastile::draw_tile {cellname variant dummy} {
     for {set i 0} {$i <= $fingers} {incr i} {
         set xc [expr {$sx0 + $i * ($length + $sd) + $sd / 2}]
         rect ndiffc [expr {$xc - 85}] [expr {$sy0 + 100}] [expr {$xc + 85}] [expr {$sy1 - 100}]
-        set li_top [expr {$i % 2 == 0 ? $sy1 + 770 : $sy1 - 20}]
+        set li_top [expr {$i % 2 == 0 && !$chained ? $sy1 + 770 : $sy1 - 20}]
         rect li [expr {$xc - 85}] [expr {$sy0 + 20}] [expr {$xc + 85}] $li_top
         rect mcon [expr {$xc - 85}] [expr {$sy0 + 150}] [expr {$xc + 85}] [expr {$sy1 - 150}]
-        if {$i % 2 == 0} {
+        if {$i % 2 == 0 && $chained} {
+            rect m1 [expr {$xc - 150}] [expr {$sy0 + 100}] [expr {$xc + 150}] [expr {$sy1 - 100}]
+            set yc [expr {([dict get $g source_bar_y0] + [dict get $g source_bar_y1]) / 2}]
+            rect via1 [expr {$xc - 130}] [expr {$yc - 130}] [expr {$xc + 130}] [expr {$yc + 130}]
+        } elseif {$i % 2 == 0} {
             rect m1 [expr {$xc - 150}] [dict get $g vss_y0] [expr {$xc + 150}] [expr {$sy1 - 100}]
         } else {
             set bottom [expr {$dummy ? [dict get $g vss_y0] : $sy0 + 100}]
@@ -197,7 +224,15 @@ proc wastile::draw_tile {cellname variant dummy} {
     # that the pair lies within the latch-up distance of a tap in a lone tile
     rect psubdiff $sx0 [expr {$sy1 + 450}] $sx1 [expr {$sy1 + 850}]
     rect psubdiffcont [expr {$sx0 + 120}] [expr {$sy1 + 565}] [expr {$sx1 - 120}] [expr {$sy1 + 735}]
-    rect li [expr {$sx0 + 40}] [expr {$sy1 + 530}] [expr {$sx1 - 40}] [expr {$sy1 + 770}]
+    if {$chained} {
+        # the source is no longer VSS, so the tap takes VSS from a column of its own
+        set xt [dict get $g tap_x]
+        rect li [expr {$xt - 165}] [expr {$sy1 + 485}] [expr {$xt + 165}] [expr {$sy1 + 815}]
+        rect mcon [expr {$xt - 85}] [expr {$sy1 + 565}] [expr {$xt + 85}] [expr {$sy1 + 735}]
+        rect m1 [expr {$xt - 150}] [dict get $g vss_y0] [expr {$xt + 150}] [expr {$sy1 + 815}]
+    } else {
+        rect li [expr {$sx0 + 40}] [expr {$sy1 + 530}] [expr {$sx1 - 40}] [expr {$sy1 + 770}]
+    }
 
     set drain_left [expr {$sx0 + $length + $sd + $sd / 2 - 150}]
     set drain_right [expr {$sx0 + ($fingers - 1) * ($length + $sd) + $sd / 2 + 150}]
@@ -207,7 +242,12 @@ proc wastile::draw_tile {cellname variant dummy} {
         set cascode_drain [expr {[dict get $g cascode_x0] + [dict get $g sd] * 3 / 2 + [dict get $sizes cascode_length]}]
         draw_pair $g $dummy [expr {$cascode_drain - 150}] [expr {$cascode_drain + 150}]
     } else {
-        draw_pair $g $dummy $drain_left $drain_right
+        draw_pair $g $tied_pair $drain_left $drain_right
+    }
+
+    if {$site ne ""} {
+        draw_site_metal $g $site
+        return
     }
 
     # rails on metal 3, straps on metal 4
@@ -228,6 +268,59 @@ proc wastile::draw_tile {cellname variant dummy} {
         via3_at [expr {$xc + 200}] $yc
     }
 
+}
+
+# Rails of a site tile stop short of its edges by rail_gap, and its straps of
+# its top and bottom; the five gate lines run through every site tile.
+proc wastile::draw_site_metal {g site} {
+    set W [dict get $g width]
+    set H [dict get $g height]
+    set gap [dict get $g rail_gap]
+    set half [dict get $g gate_line_half]
+    foreach xc [dict get $g gate_lines] {
+        rect m4 [expr {$xc - $half}] 0 [expr {$xc + $half}] $H
+    }
+    if {$site eq "dummy"} {
+        return
+    }
+
+    # rails and output straps
+    foreach net {vb outp outn} {
+        rect m3 $gap [dict get $g ${net}_y0] [expr {$W - $gap}] [dict get $g ${net}_y1]
+    }
+    set half [dict get $g strap_half]
+    foreach net {outp outn} {
+        set xc [dict get $g strap_$net]
+        rect m4 [expr {$xc - $half}] $gap [expr {$xc + $half}] [expr {$H - $gap}]
+        set yc [expr {([dict get $g ${net}_y0] + [dict get $g ${net}_y1]) / 2}]
+        via3_at [expr {$xc - 200}] $yc
+        via3_at [expr {$xc + 200}] $yc
+    }
+
+    # source from the tile below
+    set x [dict get $g chain_x]
+    set sd [dict get $g sd]
+    set bar_y0 [dict get $g source_bar_y0]
+    set bar_y1 [dict get $g source_bar_y1]
+    rect m2 [expr {[dict get $g source_x0] + $sd / 2 - 150}] $bar_y0 [expr {[dict get $g source_x1] - $sd / 2 + 150}] $bar_y1
+    rect m2 [expr {$x - 150}] $gap [expr {$x + 150}] $bar_y1
+
+    # drain to the tile above
+    if {$site eq "stack_tile"} {
+        set yc [expr {([dict get $g tail_y0] + [dict get $g tail_y1]) / 2}]
+        rect via1 [expr {$x - 130}] [expr {$yc - 130}] [expr {$x + 130}] [expr {$yc + 130}]
+        rect m2 [expr {$x - 150}] [expr {$yc - 200}] [expr {$x + 150}] [expr {$H - $gap}]
+
+        # ports, for the tile signed off on its own
+        variable port_count 0
+        foreach net {OUTP OUTN} rail {outp outn} {
+            pin $net m3 $gap [dict get $g ${rail}_y0] [expr {$gap + 1000}] [dict get $g ${rail}_y1]
+        }
+        pin D m2 [expr {$x - 150}] [expr {$H - $gap - 600}] [expr {$x + 150}] [expr {$H - $gap}]
+        pin VB m3 $gap [dict get $g vb_y0] [expr {$gap + 1000}] [dict get $g vb_y1]
+        pin S m2 [expr {$x - 150}] $gap [expr {$x + 150}] [expr {$gap + 600}]
+        pin VSS m1 0 [dict get $g vss_y0] 1000 [dict get $g vss_y1]
+    }
 }
 
 proc wastile::draw_pair {g dummy drain_left drain_right} {

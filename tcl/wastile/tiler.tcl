@@ -43,10 +43,11 @@ proc wastile::place {cellname x y} {
 }
 
 proc wastile::parse_options {arguments} {
-    set options [dict create -order centroid -variant unit -kit sky130 -build build -root .]
+    set options [dict create -order centroid -variant unit -kit sky130 -build build -root . -sites {} -gates {}]
+    set keys {-rows -cols -order -variant -name -kit -build -root -sites -gates}
     foreach {key value} $arguments {
-        if {$key ni {-rows -cols -order -variant -name -kit -build -root}} {
-            error "option $key is unknown; use -rows -cols -order -variant -name -kit -build -root"
+        if {$key ni $keys} {
+            error "option $key is unknown; use [join $keys { }]"
         }
         dict set options $key $value
     }
@@ -64,6 +65,12 @@ proc wastile::array {args} {
     variable ring_width
     variable pin_reach
     set options [parse_options $args]
+    if {[llength [dict get $options -sites]] > 0} {
+        return [site_array $options]
+    }
+    if {[llength [dict get $options -gates]] > 0} {
+        error "option -gates needs a site list"
+    }
     dict with options {}
     set name ${-name}
     set variant ${-variant}
