@@ -12,7 +12,7 @@ SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 # a layout whose build failed half way must not look newer than its sources
 .DELETE_ON_ERROR:
 
-.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures characterise-strip clean
+.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures characterise-strip bias-figures bias-study clean
 
 all: $(GDS) $(STRIP_GDS) $(BIAS_GDS)
 
@@ -82,6 +82,17 @@ strip-figures: $(STRIP_GDS)
 characterise-strip: build/gds/dac8_strip.gds
 	signoff extract signoff/strip.toml dac8_strip
 	$(PYTHON_EXE) python/wastile/strip_characterise.py --folder build/characterise-strip --doc doc/strip_timing.md
+
+# every figure of the bias bench at the 20 points, rows or not, and the table of doc/bias_currents.md
+bias-figures: $(BIAS_GDS)
+	signoff sim signoff/bias.toml currents --at vdd=1.08,1.32 --at temp=-40,125 --out build/bias-figures
+	$(PYTHON_EXE) python/wastile/bias_report.py --folder build/bias-figures --doc doc/bias_currents.md
+
+# second method of the bias bench: extracted against schematic currents at tt, 27 C, 1.2 V
+bias-study: $(BIAS_GDS)
+	signoff sim signoff/bias.toml currents --corner tt --at vdd=1.2 --at temp=27 --out build/bias-study/extracted
+	signoff sim signoff/bias.toml currents --corner tt --at vdd=1.2 --at temp=27 --schematic --out build/bias-study/schematic
+	$(PYTHON_EXE) python/wastile/bias_study.py --extracted build/bias-study/extracted --schematic build/bias-study/schematic
 
 signoff: $(GDS) $(STRIP_GDS) $(BIAS_GDS)
 	signoff run signoff/array.toml

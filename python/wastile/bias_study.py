@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from wastile import bias_bench as bench  # noqa: E402
+from wastile.switch_order import Failure  # noqa: E402
+
+LIMIT_PCT = 0.5
+CORNER = "tt"
+TEMP = 27.0
+VDD = 1.2
+BENCH_SCRIPT = "bias_bench.py"
+FIGURE_LINE = re.compile(r"([a-z0-9_]+)\s*=\s*(.*)")
+HEADER_LINE = re.compile(r"\*\s+(\S+)((?:\s+[^\s=]+=\S+)*)\s*")
+EXTRACTED_MARK = "extracted by"
+
+
+# FIGURES
+
+def read_figures(text, where):
+    """The figures that a run printed as 'name = value', by name."""
+    figures = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("bias_bench:"):
+            raise Failure(f"{where}: the bench failed: {line}")
+        match = FIGURE_LINE.fullmatch(line)
+        if not match:
+            continue
+        name, text_value = match.groups()
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise Failure(f"{where}: figure line is garbled: '{line}'")
+        if not math.isfinite(value):
+            raise Failure(f"{where}: figure {name} is not finite")
+        if name in figures:
+            raise Failure(f"{where}: figure {name} is printed twice")
+        figures[name] = value
+    return figures
+
+
+def currents(figures, where):
+    """Source currents, full scale and bias supply current (A), from the printed figures."""
+    names = ["unary_error_pct", "fs_error_pct", "idd_bias_ua"] + [f"ratio_{depth}" for depth in bench.STACKS]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise Failure(f"{where} has no figure {missing[0]} ({len(missing)} figures missing)")
+    for name in names:
+        if not math.isfinite(figures[name]):
+            raise Failure(f"{where}: figure {name} is not finite")
+    unary = bench.NOMINAL[1] * (1 + figures["unary_error_pct"] / 100)
+    result = {"unary": unary}
+    for depth in bench.STACKS:
+        ratio = figures[f"ratio_{depth}"]
+        if ratio <= 0:
+            raise Failure(f"{where}: ratio_{depth} is {ratio:g}, not positive")
+        result[f"stack_{depth}"] = unary / ratio
+    result["full_scale"] = bench.FULL_SCALE * (1 + figures["fs_error_pct"] / 100)
+    result["bias_supply"] = figures["idd_bias_ua"] * 1e-6
+    for name, value in result.items():
+        if value <= 0:
+            raise Failure(f"{where}: the {name} current is {value * 1e6:.4g} uA, not positive")
+    return result
+
+
+def differences(extracted, schematic):
+    """(name, extracted A, schematic A, difference %) of each current."""
+    first = currents(extracted, "the extracted run")
+    second = currents(schematic, "the schematic run")
+    return [(name, first[name], second[name], 100 * (first[name] / second[name] - 1)) for name in first]
+
+
+def check(rows):
+    misses = [row for row in rows if abs(row[3]) > LIMIT_PCT]
+    if misses:
+        name, _, _, difference = max(misses, key=lambda row: abs(row[3]))
+        raise Failure(f"{len(misses)} of {len(rows)} currents differ by more than {LIMIT_PCT:g} %; "
+                      f"the most, {name}, by {difference:+.3f} %")
+    return rows
+
+
+def compare(extracted, schematic):
+    """Rows of differences; fails when any current differs by more than the limit."""
+    return check(differences(extracted, schematic))
+
+
+# SIM FOLDERS
+
+def point_of(header):
+    """Corner and settings of a run from the title line of its header.spice."""
+    try:
+        lines = Path(header).read_text().splitlines()
+    except OSError as error:
+        raise Failure(f"{header}: {error.strerror or error}")
+    match = HEADER_LINE.fullmatch(lines[0]) if lines else None
+    if not match:
+        raise Failure(f"{header} has no title line '* CORNER NAME=VALUE ...'")
+    return match.group(1), dict(item.split("=", 1) for item in match.group(2).split())
+
+
+def at_point(corner, settings):
+    try:
+        temp, vdd = float(settings["temp"]), float(settings["vdd"])
+    except (KeyError, ValueError):
+        return False
+    return corner == CORNER and math.isclose(temp, TEMP) and math.isclose(vdd, VDD)
+
+
+def bench_run(folder):
+    """The folder of the bias bench's run at tt, 27 C, 1.2 V in a 'signoff sim --out' folder."""
+    found = []
+    for command in sorted(Path(folder).glob("spec/*/*/command.log.cmd")):
+        if BENCH_SCRIPT in command.read_text() and at_point(*point_of(command.parent / "header.spice")):
+            found.append(command.parent)
+    if not found:
+        raise Failure(f"{folder} holds no run of {BENCH_SCRIPT} at {CORNER}, {TEMP:g} C, {VDD:g} V")
+    if len(found) > 1:
+        raise Failure(f"{folder} holds {len(found)} runs of {BENCH_SCRIPT} at {CORNER}, {TEMP:g} C, {VDD:g} V")
+    return found[0]
+
+
+def extracted(run):
+    """Whether the run simulated an extracted netlist, from the comment lines that open its cells.spice."""
+    path = run / "cells.spice"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise Failure(f"{path}: {error.strerror or error}")
+    opening = []
+    for line in lines:
+        if not line.startswith("*"):
+            break
+        opening.append(line)
+    return any(EXTRACTED_MARK in line for line in opening)
+
+
+def run_figures(folder, kind):
+    run = bench_run(folder)
+    if extracted(run) != (kind == "extracted"):
+        raise Failure(f"{run} is not a run on the {kind} netlist")
+    path = run / "command.log"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise Failure(f"{path}: {error.strerror or error}")
+    return read_figures(text, str(path))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="bias bench: extracted against schematic currents at tt, 27 C, 1.2 V")
+    parser.add_argument("--extracted", required=True, help="a signoff sim --out folder of the extracted netlist")
+    parser.add_argument("--schematic", required=True, help="a signoff sim --schematic --out folder")
+    arguments = parser.parse_args(argv)
+    try:
+        rows = differences(run_figures(arguments.extracted, "extracted"), run_figures(arguments.schematic, "schematic"))
+    except Failure as error:
+        print(f"bias_study: {error}", file=sys.stderr)
+        return 1
+    for name, first, second, difference in rows:
+        print(f"{name}: extracted {first * 1e6:.4f} uA, schematic {second * 1e6:.4f} uA, {difference:+.3f} %")
+    try:
+        check(rows)
+    except Failure as error:
+        print(f"bias_study: {error}", file=sys.stderr)
+        return 1
+    print(f"every current within {LIMIT_PCT:g} %")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
