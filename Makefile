@@ -12,7 +12,7 @@ SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 # a layout whose build failed half way must not look newer than its sources
 .DELETE_ON_ERROR:
 
-.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures characterise-strip bias-figures bias-study clean
+.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures characterise-strip bias-figures bias-study bias-variants clean
 
 all: $(GDS) $(STRIP_GDS) $(BIAS_GDS)
 
@@ -93,6 +93,11 @@ bias-study: $(BIAS_GDS)
 	signoff sim signoff/bias.toml currents --corner tt --at vdd=1.2 --at temp=27 --out build/bias-study/extracted
 	signoff sim signoff/bias.toml currents --corner tt --at vdd=1.2 --at temp=27 --schematic --out build/bias-study/schematic
 	$(PYTHON_EXE) python/wastile/bias_study.py --extracted build/bias-study/extracted --schematic build/bias-study/schematic
+
+# mirror variants on schematic decks at the 20 points, and the drawn one against the extracted run
+bias-variants: bias-study
+	$(PYTHON_EXE) python/wastile/bias_variants.py --folder build/bias-variants \
+		--extracted build/bias-study/extracted --doc doc/bias_variants.md
 
 signoff: $(GDS) $(STRIP_GDS) $(BIAS_GDS)
 	signoff run signoff/array.toml

@@ -78,6 +78,10 @@ XUD_4 VDD VDD VDD VDD wastile_copy_unit
 * cascode bias
 XMB VCAS VCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=1
 XMK VCAS VB1 VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=1
+* start-up: VCAS is pulled down while VB1 is low
+XSP START VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42
+XSN START VB1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+XST VCAS START VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1
 * gate-line decoupling
 XD1 VSS VB1 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 m=2
 XD2 VSS VB2 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 m=2

@@ -288,6 +288,66 @@ proc wastile::draw_bias_mirror {cellname} {
     rect via1 [expr {$vcas_left - 130}] 2570 [expr {$vcas_left + 130}] 2830
     rect m1 5750 200 6050 1980
 
+    # START-UP
+    # XST and XSN right of the VB1 capacitor, XSP in a spur of the nwell.
+    # XSP's VDD comes down from the drain bar of the dummy at row 0, column 0.
+    if {[dict get $slots {0 0}] ne "VDD"} {
+        error "bias mirror: the start-up needs the dummy at row 0, column 0"
+    }
+    # XST, VCAS to VSS
+    rect ndiff 18300 1100 20000 2100
+    rect poly 18900 970 19400 3600
+    rect nfet 18900 1100 19400 2100
+    # XSN, START to VSS, on the VB1 gate line
+    rect ndiff 18300 8600 20000 9020
+    rect poly 18900 8470 19400 9800
+    rect poly 17300 9300 19400 9800
+    rect nfet 18900 8600 19400 9020
+    foreach xc {18600 19700} {
+        rect ndiffc [expr {$xc - 85}] 1200 [expr {$xc + 85}] 2000
+        rect li [expr {$xc - 85}] 1120 [expr {$xc + 85}] 2080
+        rect mcon [expr {$xc - 85}] 1250 [expr {$xc + 85}] 1950
+        rect ndiffc [expr {$xc - 85}] 8725 [expr {$xc + 85}] 8895
+        rect li [expr {$xc - 85}] 8645 [expr {$xc + 85}] 8975
+        rect mcon [expr {$xc - 85}] 8725 [expr {$xc + 85}] 8895
+    }
+    # sources
+    rect m1 18450 200 18750 8975
+    # drain to VCAS
+    rect m1 19550 1200 19850 2900
+    rect m1 19400 2500 20000 2900
+    rect via1 19570 2570 19830 2830
+    rect m2 [expr {$vcas_left - 300}] 2500 20000 2900
+    # START
+    rect polycont 19065 3315 19235 3485
+    stack 19150 3400 m1
+    rect m1 18950 3200 20600 3600
+    rect m1 20300 3200 20600 8975
+    rect m1 19550 8625 21150 8975
+
+    # XSP, START to VDD, gate on VSS
+    rect nwell 20400 8000 30300 10400
+    rect pdiff 20700 8600 29900 9020
+    rect poly 21300 8470 29300 9150
+    rect pfetlvt 21300 8600 29300 9020
+    foreach xc {21000 29600} {
+        rect pdiffc [expr {$xc - 85}] 8725 [expr {$xc + 85}] 8895
+        rect li [expr {$xc - 85}] 8645 [expr {$xc + 85}] 8975
+        rect mcon [expr {$xc - 85}] 8725 [expr {$xc + 85}] 8895
+    }
+    rect poly 25050 8000 25550 8470
+    rect polycont 25215 8115 25385 8285
+    stack 25300 8200 m1
+    rect m1 25150 200 25450 8400
+    # tap and source to VDD
+    rect nsubdiff 20800 9600 29800 9940
+    rect nsubdiffcont 20950 9685 29650 9855
+    rect mcon 20950 9685 29650 9855
+    rect li 20870 9605 29730 9935
+    rect m1 20300 9570 29750 9970
+    rect m1 29450 8645 29750 9970
+    rect m1 20300 9570 20600 11450
+
     # DECOUPLING
     # two fingers S G D G S under each bias strip, all diffusion on VSS
     foreach {net col} $mirror_lines {
