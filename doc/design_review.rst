@@ -27,8 +27,11 @@ First review
        carrying exactly its share of the reference.
      - The fix holds on the schematic. `make sizing` (doc/sizing.md) simulates the unit and the 2-,
        4-, 8- and 16-deep stacks, each on its own gate line from its replica, at all 20 corner
-       points, and every weight is within 1 % of its share of full scale. The rows
-       dac8:spec:inl_nominal and dac8:spec:dnl_nominal will cover it on the extracted converter.
+       points, and every weight is within 1 % of its share of full scale. The bias block's test
+       structure bias_check (signoff/bias.toml, doc/bias.md) measures each stack against its
+       absolute share on the extracted layout, where the worst stack is 1.55 % off at one point and
+       over 1 % at three. The rows dac8:spec:inl_nominal and dac8:spec:dnl_nominal will cover it on
+       the extracted converter.
    * - R2
      - high
      - A 6.4:1 reference built from series units overshoots full scale by 16 to 26 % and pushes the
@@ -37,8 +40,11 @@ First review
        replicas, so every ratio is a count of parallel devices.
      - The fix holds on the schematic with copy units of pfet_01v8_lvt W = 16 um, L = 4 um: the
        sizing study gives full scale within 5 % of 1.02 mA at all 20 corner points (-3.1 % to
-       +2.2 %) and a bias current of 130 to 137 uA (doc/sizing.md). The rows dac8:spec:full_scale and
-       dac8:spec:supply will cover it on the extracted converter. See B1, B3 and B4 below.
+       +2.2 %) and a bias current of 130 to 137 uA (doc/sizing.md). The drawn bias block cascodes
+       its copies, and the extracted bias_check holds full scale within -0.83 % to +1.62 % with a
+       bias current of 134 to 138 uA (signoff/bias.toml rows full_scale and supply, doc/bias.md). The
+       rows dac8:spec:full_scale and dac8:spec:supply will cover it on the extracted converter. See
+       B1, B3 and B4 below.
    * - R3
      - high
      - A metal bridge between OUTP and OUTN makes sign-off refuse extraction, so the fault ends in

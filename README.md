@@ -29,7 +29,8 @@ rebuilt before it is checked.
 
 The project needs Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice, tclsh,
 Icarus Verilog (iverilog and vvp), the sky130A PDK under `$PDK_ROOT`, and the sign-off tool
-`signoff`. `make signoff` runs `signoff run` on signoff/array.toml and signoff/strip.toml. A block
+`signoff`. `make signoff` runs `signoff run` on signoff/array.toml, signoff/strip.toml and
+signoff/bias.toml. A block
 is signed off only when the last line of its run reads SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failure is on the list in
 signoff/pending, which CI prints after every run.
 
@@ -105,14 +106,27 @@ and the measured figures, and says which targets of the strip are not met yet.
 `make characterise-strip` finds the earliest and latest change of D at three corner points and
 writes doc/strip_timing.md.
 
+## The bias block
+
+`make` also builds `dac8_bias`, the converter's bias block, the stack tile `wastile_stack_tile` and
+the test structure `bias_check`, which holds the bias block beside an array of one unary source and
+one stack of each depth. The block mirrors the 10 uA sunk out of IREF into the five gate lines through
+cascoded pfet copy units and replicas of each source. Its replicas and the test array are built by the
+tiler from a site list (`wastile::array -sites ... -gates ...`). signoff/bias.toml runs two benches
+on the extracted bias_check: the source currents with the outputs held at the full-scale swing
+(python/wastile/bias_bench.py), and a start-up from a supply ramp (python/wastile/bias_startup.py).
+`make bias-figures` writes the table of doc/bias_currents.md, `make bias-study` compares the
+extracted and the schematic currents at tt, and `make bias-variants` writes doc/bias_variants.md, the
+mirror variants tried. doc/bias.md describes the circuit, the pins and the targets that are not met.
+
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
-| tcl/wastile | the Tcl package: leaf cells, tiler, order maps, netlist writer, row-cell generator and strip |
+| tcl/wastile | the Tcl package: leaf cells, tiler with site lists, order maps, netlist writer, row-cell generator, strip, bias mirror and bias block |
 | cells | leaf netlists |
 | verilog | behavioural model of the strip and its testbench |
-| python/wastile | the ring and order checks, the gradient bench and its study, the sizing study, the strip's benches, table and characterisation |
+| python/wastile | the ring and order checks, the gradient bench and its study, the sizing study, the strip's benches, table and characterisation, the bias benches and studies |
 | benches | ngspice decks (benches/review holds the cases of the design review) |
 | signoff | sign-off configuration, locked limits and the list of open items |
 | doc | design notes and the design review table |

@@ -12,12 +12,13 @@ the xschem symbol and the datasheet describe IREF as a current sink pin, and the
 reference out of the pin.
 
 With the copy units that the sizing study chose (W = 16 um, L = 4 um), the pin sits between 0.25 V
-(sf, 1.08 V, -40 C) and 1.01 V (fs, 1.32 V, 125 C) on the schematic (doc/sizing.md), so the user's
-sink must work down to 0.25 V.
+(sf, 1.08 V, -40 C) and 1.01 V (fs, 1.32 V, 125 C) on the schematic (doc/sizing.md). The drawn bias
+block, whose copies and reference have cascodes (doc/bias.md), puts it between 0.24 V and 1.01 V on
+the extracted bias_check (doc/bias_currents.md), so the user's sink must work down to 0.24 V.
 
 | Pin | Direction | Function |
 |---|---|---|
-| IREF | analog | the user sinks 10 uA out of this pin to VSS; the pin sits between 0.25 V and 1.01 V |
+| IREF | analog | the user sinks 10 uA out of this pin to VSS; the pin sits between 0.24 V and 1.01 V |
 
 ## Sizes
 
@@ -27,7 +28,8 @@ These sizes come from doc/sizing.md and bind the bias block and the stack tiles.
 |---|---|---|
 | unit source | nfet_01v8, four fingers of W = 8 um, L = 3 um | drawn in the unit tile; stacks repeat it |
 | steering pair and replica switch | nfet_01v8_lvt, two fingers of W = 4 um, L = 0.15 um | as in the unit tile |
-| copy unit | pfet_01v8_lvt, W = 16 um, L = 4 um, 2 uA | 5 in the diode, 32, 16, 8, 4 and 2 into the replicas |
+| copy unit | pfet_01v8_lvt, W = 16 um, L = 4 um, 2 uA | 5 in the reference, 32, 16, 8, 4 and 2 into the replicas |
+| copy cascode | pfet_01v8_lvt, W = 16 um, L = 1 um | one under each copy unit, gate on VCAS (doc/bias.md) |
 
 Each replica's gate line is taken from the drain of its replica switch, whose gate is at the supply.
 At 1.08 V the switch is then saturated like the array's switches, and the replica's tail sits within

@@ -1,0 +1,156 @@
+# Bias block of dac8
+
+The bias block `dac8_bias` turns the user's 10 uA reference into the five gate lines of the converter's
+sources, VB1 for the unary cells and VB2, VB4, VB8 and VB16 for the 2-, 4-, 8- and 16-deep stacks of
+the binary bits. It is signed off on its own, before the converter is assembled, on the test structure
+`bias_check` (signoff/bias.toml). The targets are the project's own (signoff/bias.limits.toml).
+
+## Circuit as drawn
+
+The block has two parts: a pfet mirror (`wastile_bias_mirror`, cells/wastile_bias_mirror.spice) and an
+array of replicas built by the tiler from stack tiles (`dac8_bias_replicas`).
+
+- **Reference.** The user sinks 10 uA out of IREF. It flows through five copy units whose gates are
+  IREF, so the five units form a cascoded diode.
+- **Copy units.** A copy unit (cells/wastile_copy_unit.spice) is the sizing study's pfet_01v8_lvt
+  copy, W = 16 um, L = 4 um, in series with a cascode, W = 16 um, L = 1 um, in one diffusion. All
+  copies share the gate IREF and all cascodes the gate VCAS. 32, 16, 8, 4 and 2 units feed VB1, VB2,
+  VB4, VB8 and VB16.
+- **Replicas.** Each gate line is the drain of a replica switch (nfet_01v8_lvt, 2 x 4/0.15, gate at
+  VDD) above a replica of its own source: one unit tile for VB1 and a stack of 2, 4, 8 or 16 stack
+  tiles for the others. The replica's other switch is held off with its drain on the same line.
+- **Cascode bias.** VCAS is the gate of a pfet diode (W = 1 um, L = 2 um) that carries the current
+  of a small nfet_01v8 (W = 1 um, L = 3 um) on VB1, about 2 uA. The copies then sit 0.1 to 0.3 V
+  below the supply.
+- **Start-up.** A weak pfet (W = 0.42 um, L = 8 um, gate on VSS) pulls a node START up. An nfet on VB1
+  pulls it down once the gate lines are up, and while START is high an nfet pulls VCAS to VSS.
+- **Decoupling.** Each gate line carries an nfet_01v8 capacitor of two fingers, W = 8 um, L = 4 um.
+
+The 67 copy units and 5 dummy units sit on a 9 x 8 grid in one nwell. The dummies are at the row ends,
+and each group is placed in point-symmetric pairs about the grid centre (the reference's centroid is
+13 um off in x, which is a gain error common to every output). The replica array has two columns of 16
+sites inside a dummy ring and a p+ guard ring. The 16-deep replica fills the first column. The 8-, 4- and
+2-deep replicas and the unary replica are stacked in the second, with one dummy site on top.
+
+### Why the copies are cascoded
+
+A copy's source-drain voltage is the supply less its gate line, 0.26 V to 0.61 V over the 20 points.
+A plain diode of copy units sits at its own Vsg, 0.31 V to 0.84 V. The pfet_01v8_lvt copy has a low
+output resistance (the currents move by about 8 % a volt near 0.5 V), so with a plain diode the
+mirror's gain error follows the supply. It reaches -3.1 % at ss, 1.08 V, -40 C and +2.2 % at fs,
+1.32 V, 125 C, and the stacks follow it. A cascode on every copy and on the reference gives them all one
+source-drain voltage, set by VCAS, whatever their gate line. The cascode does not remove the error
+entirely, for two reasons:
+
+- At 1.08 V there is not enough headroom for the copies and their cascodes to saturate at once.
+- At fs, 125 C the reference's gate sits within 0.31 V of the supply. The reference's cascode then
+  runs near triode, while the copies' cascodes do not.
+
+doc/bias_variants.md (`make bias-variants`) compares the variants tried, all on schematic decks at the
+20 points. None of the three drawable variants holds every source within 1 % at every point: the plain
+diode, cascodes on a common gate, and the drawn cascodes. Wider and longer cascodes (32/1.5) come closer
+but need a different unit diffusion, and an ideal amplifier that holds the reference's drain at VB1
+does hold 1 % everywhere. A real amplifier was not designed here. Its output must reach from 0.24 V to
+1.01 V with inputs at 0.71 V to 0.82 V, and its loop must stay stable against the 36 pF of copy gates on
+IREF.
+
+### Start-up
+
+The cascode bias has a state with no current. With VB1 at 0 V the VCAS diode carries nothing, so VCAS
+sits near the supply and every cascode is off. The user's sink then pulls IREF to VSS, and nothing
+leaves that state. A transient from a supply ramp on the schematic stayed there at tt, 1.08 V, -40 C
+before the start-up devices were added (11 nA in the unary source after 20 us). The `startup` bench
+now runs the extracted bias_check from a 2 us supply ramp. Its sink fades out below 30 mV on the pin,
+as a mirror's output would. The bench reports the lowest source current over its share at 20 us and
+the time until every source stays within 1 % of its end value.
+
+## Stack tile
+
+`wastile_stack_tile` has the unit tile's geometry. Its source fingers are joined on metal 2 and
+brought to the bottom edge at x = 10 um, and its drain (the source's tail bus) goes up on metal 2 to the
+top edge. Both ends stop 150 nm short of the edge, and the tiler joins them between two sites of one
+stack. The steering pair is tied to the drain, as a dummy's is tied to VSS. `wastile_stack_top` is the
+top tile of a stack: it takes its source from the tile below and keeps a working pair. A unary source
+is a stack top whose source the tiler ties to the VSS rail.
+
+## Sites in the tiler
+
+`wastile::array -sites LIST -gates {VB1 VB2 VB4 VB8 VB16}` builds an array from a list of sites
+`{row col kind nets}`, where kind is stack_top or stack_tile and nets maps the tile's ports (OUTP,
+OUTN, VB, S, and SWP and SWN or D) to nets. Every other place of the interior is a dummy, and the
+array keeps the dummy ring and the guard ring. Site tiles stop their rails and straps 150 nm short of
+their edges. The tiler joins neighbours that share a net, taps each site's gate on one of five metal-4
+gate lines that run through every column, and brings the outputs out at the bottom edge on their
+straps. The gate lines go up to five metal-3 buses above the array. The call refuses a site list whose
+stacks do not chain, whose switch nets repeat, or whose outputs cannot reach the edge in one piece
+(tests/tcl/sites.test). The 19 arrays are built by the old path and keep their layout: the .mag files
+of array_4x4 and array_4x4_cascode, and the unit tiles, were compared line by line with those of the
+previous commit.
+
+## bias_check
+
+The test structure places dac8_bias on the left and an array of one unary tile and one stack of each
+depth on the right, each source in its own column of 16 rows. The gate buses of both arrays are joined,
+every P switch is tied to VDD on a metal-3 bus beyond the guard ring, and every N switch is tied to the
+ring.
+
+| Pin | Direction | Function |
+|---|---|---|
+| IREF | analog | the user sinks 10 uA out of this pin to VSS; the pin sits between 0.24 V and 1.01 V (measured, below) |
+| VB1, VB2, VB4, VB8, VB16 | output | gate lines of dac8_bias, metal 3 at the block's right edge (inside bias_check) |
+| OUTP1, OUTN1 | output | the unary source's output pair (P switch on) |
+| OUTP2 ... OUTP16, OUTN2 ... OUTN16 | output | the output pairs of the 2- to 16-deep stacks |
+| VDD, VSS | supply | 1.2 V and ground |
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| wastile_stack_tile | 24.2 x 17.4 | 421 |
+| dac8_bias | | 68,464 |
+| bias_check | | 138,580 |
+
+The areas are the lvs figures of `signoff run signoff/bias.toml` at commit bfa1691.
+
+## Benches
+
+- **currents** (python/wastile/bias_bench.py): 10 uA sunk out of IREF and every output held 255 mV
+  below the supply, one operating point. It prints unary_error_pct (against 64 uA), stack_error_pct (the
+  stack furthest from its share, signed) with stack_worst_depth, fs_error_pct (15 unary sources and the
+  four stacks against 1.02 mA), idd_bias_ua (the supply current, IREF included), iref_v, and ratio_2 to
+  ratio_16 (the unary current over each stack's).
+  - The deck starts ngspice with IREF at half the supply. With no first guess, the ideal sink lets
+    ngspice settle at some points on a solution with IREF hundreds of volts below VSS.
+  - The bench refuses any IREF outside 0 V to the supply.
+- **startup** (python/wastile/bias_startup.py): the supply ramp described above.
+
+## Measured
+
+doc/bias_currents.md holds the table at the 20 points, generated by `make bias-figures`, with the
+commit that made it. The rows of signoff/bias.limits.toml are full scale within 5 %, the bias supply at
+most 150 uA, and the two start-up rows. The goal is full scale within 2 %.
+
+The project's targets for the unary and stack currents, within 1 % of their shares, are not met, so
+they are not rows. The unary source misses at one point (fs, 1.32 V, 125 C) and the stacks at three
+(that point, ss at 1.08 V and 125 C, and fs at 1.08 V and -40 C). doc/bias_currents.md gives the
+figures, and the section above gives the reasons and the variants tried.
+
+## Second methods
+
+- `make bias-study` runs the currents bench at tt, 27 C, 1.2 V on the extracted and on the schematic
+  bias_check, and python/wastile/bias_study.py fails when any current differs by more than 0.5 %.
+  Extraction here is capacitance only, so the two agree to 1e-6. This checks the bench and the
+  netlists, not wire drops.
+- `make bias-variants` also runs the drawn mirror in the sizing study's own deck, where the replicas
+  and sources are written by the sizing code and not by the tiler, at the same point. It compares the
+  currents with the extracted run within 0.5 % (doc/bias_variants.md).
+- The copy ratios are compared with the hand count of units. 32 units feed VB1 and 16, 8, 4 and 2
+  feed the stacks, so the unary current over each stack's must be 2, 4, 8 and 16. The extracted run at
+  tt, 27 C, 1.2 V printed ratio_2 = 2.0011, ratio_4 = 4.0031, ratio_8 = 8.0072 and ratio_16 = 16.0155
+  (`make bias-study` at commit bfa1691 plus the bench), all within 0.1 % of the count.
+
+## Not covered
+
+- Mismatch is not simulated here. The converter's yield rows cover it. The cascodes add their own
+  threshold mismatch to the copies' where the copies run near triode, which the sizing study did not
+  include.
+- The converter's rows and the pending list are unchanged.
+- The disturbance of the gate lines by the array's switching (the kickback study) is not measured.
