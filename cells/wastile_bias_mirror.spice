@@ -79,7 +79,7 @@ XUD_4 VDD VDD VDD VDD wastile_copy_unit
 XMB VCAS VCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=1
 XMK VCAS VB1 VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=1
 * start-up: VCAS is pulled down while VB1 is low
-XSP START VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42
+XSP START IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42
 XSN START VB1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
 XST VCAS START VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1
 * gate-line decoupling

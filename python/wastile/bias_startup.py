@@ -15,8 +15,8 @@ from wastile.switch_order import Failure  # noqa: E402
 DECK = "bias_startup.sp"
 RECORD = "bias_startup.txt"
 RAMP = 2e-6             # supply from 0 to VDD
-STOP = 20e-6
-STEP = 10e-9
+STOP = 12e-6
+STEP = 20e-9
 SETTLED = 0.01          # of the current at the end of the record
 TAIL = 1e-6             # the end value is the mean over the last microsecond
 # The user's sink: 10 uA that fades out below 30 mV on the pin, as a mirror's output would. An

@@ -325,7 +325,8 @@ proc wastile::draw_bias_mirror {cellname} {
     rect m1 20300 3200 20600 8975
     rect m1 19550 8625 21150 8975
 
-    # XSP, START to VDD, gate on VSS
+    # XSP, START to VDD, gate on IREF: about 1/76 of a copy unit's current once the
+    # reference runs, and fully on while the user's sink holds IREF low at start-up
     rect nwell 20400 8000 30300 10400
     rect pdiff 20700 8600 29900 9020
     rect poly 21300 8470 29300 9150
@@ -335,10 +336,14 @@ proc wastile::draw_bias_mirror {cellname} {
         rect li [expr {$xc - 85}] 8645 [expr {$xc + 85}] 8975
         rect mcon [expr {$xc - 85}] 8725 [expr {$xc + 85}] 8895
     }
-    rect poly 25050 8000 25550 8470
-    rect polycont 25215 8115 25385 8285
-    stack 25300 8200 m1
-    rect m1 25150 200 25450 8400
+    rect poly 23750 8000 24250 8470
+    rect polycont 23915 8115 24085 8285
+    stack 24000 8200 m2
+    rect m2 23850 8000 24150 10850
+    rect via2 23860 10460 24140 10740
+    rect m3 [expr {$iref_left - 300}] 10350 24300 10850
+    rect via2 [expr {$iref_left - 140}] 10460 [expr {$iref_left + 140}] 10740
+    rect m2 [expr {$iref_left - 300}] 10350 [expr {$iref_left + 300}] $array_bottom
     # tap and source to VDD
     rect nsubdiff 20800 9600 29800 9940
     rect nsubdiffcont 20950 9685 29650 9855

@@ -22,8 +22,8 @@ array of replicas built by the tiler from stack tiles (`dac8_bias_replicas`).
 - **Cascode bias.** VCAS is the gate of a pfet diode (W = 1 um, L = 2 um) that carries the current
   of a small nfet_01v8 (W = 1 um, L = 3 um) on VB1, about 2 uA. The copies then sit 0.1 to 0.3 V
   below the supply.
-- **Start-up.** A weak pfet (W = 0.42 um, L = 8 um, gate on VSS) pulls a node START up. An nfet on VB1
-  pulls it down once the gate lines are up, and while START is high an nfet pulls VCAS to VSS.
+- **Start-up.** A weak pfet (W = 0.42 um, L = 8 um, gate on IREF) pulls a node START up. An nfet on
+  VB1 pulls it down once the gate lines are up, and while START is high an nfet pulls VCAS to VSS.
 - **Decoupling.** Each gate line carries an nfet_01v8 capacitor of two fingers, W = 8 um, L = 4 um.
 
 The 67 copy units and 5 dummy units sit on a 9 x 8 grid in one nwell. The dummies are at the row ends,
@@ -58,11 +58,19 @@ IREF.
 
 The cascode bias has a state with no current. With VB1 at 0 V the VCAS diode carries nothing, so VCAS
 sits near the supply and every cascode is off. The user's sink then pulls IREF to VSS, and nothing
-leaves that state. A transient from a supply ramp on the schematic stayed there at tt, 1.08 V, -40 C
-before the start-up devices were added (11 nA in the unary source after 20 us). The `startup` bench
-now runs the extracted bias_check from a 2 us supply ramp. Its sink fades out below 30 mV on the pin,
-as a mirror's output would. The bench reports the lowest source current over its share at 20 us and
-the time until every source stays within 1 % of its end value.
+leaves that state. Before the start-up devices were added, the start-up bench
+(python/wastile/bias_startup.py, with a 20 us record then) was run by hand at tt, 1.08 V, -40 C on
+the schematic netlist of bias_check built at commit bfa1691. It found the lowest source at 5.3e-7 of
+its share at the end of the record.
+
+The start-up pull-up XSP has its gate on IREF. Once the reference runs it carries about 1/76 of a
+copy unit's current, and while the sink holds IREF low at start-up it is fully on. A first version
+with its gate on VSS drew up to 8 uA more from the supply at fs, 1.32 V, -40 C.
+
+The `startup` bench runs the extracted bias_check from a 2 us supply ramp to the end of a 12 us
+record. Its sink fades out below 30 mV on the pin, as a mirror's output would. The bench reports the
+lowest source current over its share, averaged over the last microsecond, and the time until every
+source stays within 1 % of that end value.
 
 ## Stack tile
 
