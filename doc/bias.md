@@ -34,11 +34,11 @@ sites inside a dummy ring and a p+ guard ring. The 16-deep replica fills the fir
 
 ### Why the copies are cascoded
 
-A copy's source-drain voltage is the supply less its gate line, 0.26 V to 0.61 V over the 20 points.
-A plain diode of copy units sits at its own Vsg, 0.31 V to 0.84 V. The pfet_01v8_lvt copy has a low
-output resistance (the currents move by about 8 % a volt near 0.5 V), so with a plain diode the
-mirror's gain error follows the supply. It reaches -3.1 % at ss, 1.08 V, -40 C and +2.2 % at fs,
-1.32 V, 125 C, and the stacks follow it. A cascode on every copy and on the reference gives them all one
+A copy's source-drain voltage is the supply less its gate line, about 0.27 V at 1.08 V. A plain
+diode of copy units sits at its own Vsg, 0.31 V to 0.84 V over the 20 points (the supply less the
+IREF column of doc/sizing.md). The pfet_01v8_lvt copy has a low output resistance, so with a plain
+diode the mirror's gain error follows the supply. It reaches -3.1 % at ss, 1.08 V, -40 C and +2.2 % at
+fs, 1.32 V, 125 C (doc/sizing.md), and the stacks follow it. A cascode on every copy and on the reference gives them all one
 source-drain voltage, set by VCAS, whatever their gate line. The cascode does not remove the error
 entirely, for two reasons:
 
@@ -51,8 +51,8 @@ doc/bias_variants.md (`make bias-variants`) compares the variants tried, all on 
 diode, cascodes on a common gate, and the drawn cascodes. Wider and longer cascodes (32/1.5) come closer
 but need a different unit diffusion, and an ideal amplifier that holds the reference's drain at VB1
 does hold 1 % everywhere. A real amplifier was not designed here. Its output must reach from 0.24 V to
-1.01 V with inputs at 0.71 V to 0.82 V, and its loop must stay stable against the 36 pF of copy gates on
-IREF.
+1.01 V with inputs near 0.8 V, and its loop must stay stable against the gates of 72 copy units on
+IREF (about 36 pF at 8 fF/um2, an estimate).
 
 ### Start-up
 
