@@ -20,8 +20,8 @@ array of replicas built by the tiler from stack tiles (`dac8_bias_replicas`).
   VDD) above a replica of its own source: one unit tile for VB1 and a stack of 2, 4, 8 or 16 stack
   tiles for the others. The replica's other switch is held off with its drain on the same line.
 - **Cascode bias.** VCAS is the gate of a pfet diode (W = 1 um, L = 2 um) that carries the current
-  of a small nfet_01v8 (W = 1 um, L = 3 um) on VB1, about 2 uA. The copies then sit 0.1 to 0.3 V
-  below the supply.
+  of a small nfet_01v8 (W = 1 um, L = 3 um) on VB1, about 2 uA. Its Vsg less a cascode's sets one
+  source-drain voltage for the reference and every copy.
 - **Start-up.** A weak pfet (W = 0.42 um, L = 8 um, gate on IREF) pulls a node START up. An nfet on
   VB1 pulls it down once the gate lines are up, and while START is high an nfet pulls VCAS to VSS.
 - **Decoupling.** Each gate line carries an nfet_01v8 capacitor of two fingers, W = 8 um, L = 4 um.
@@ -38,13 +38,13 @@ A copy's source-drain voltage is the supply less its gate line, about 0.27 V at 
 diode of copy units sits at its own Vsg, 0.31 V to 0.84 V over the 20 points (the supply less the
 IREF column of doc/sizing.md). The pfet_01v8_lvt copy has a low output resistance, so with a plain
 diode the mirror's gain error follows the supply. It reaches -3.1 % at ss, 1.08 V, -40 C and +2.2 % at
-fs, 1.32 V, 125 C (doc/sizing.md), and the stacks follow it. A cascode on every copy and on the reference gives them all one
-source-drain voltage, set by VCAS, whatever their gate line. The cascode does not remove the error
-entirely, for two reasons:
+fs, 1.32 V, 125 C (doc/sizing.md), and the stacks follow it. A cascode on every copy and on the
+reference gives them all one source-drain voltage, set by VCAS, whatever their gate line. The cascode
+does not remove the error entirely, for two reasons:
 
 - At 1.08 V there is not enough headroom for the copies and their cascodes to saturate at once.
-- At fs, 125 C the reference's gate sits within 0.31 V of the supply. The reference's cascode then
-  runs near triode, while the copies' cascodes do not.
+- At fs, 1.32 V, 125 C the reference's gate sits within 0.31 V of the supply (doc/bias_currents.md).
+  The reference's cascode then runs near triode, while the copies' cascodes do not.
 
 doc/bias_variants.md (`make bias-variants`) compares the variants tried, all on schematic decks at the
 20 points. None of the three drawable variants holds every source within 1 % at every point: the plain
@@ -91,9 +91,11 @@ their edges. The tiler joins neighbours that share a net, taps each site's gate 
 gate lines that run through every column, and brings the outputs out at the bottom edge on their
 straps. The gate lines go up to five metal-3 buses above the array. The call refuses a site list whose
 stacks do not chain, whose switch nets repeat, or whose outputs cannot reach the edge in one piece
-(tests/tcl/sites.test). The 19 arrays are built by the old path and keep their layout: the .mag files
-of array_4x4 and array_4x4_cascode, and the unit tiles, were compared line by line with those of the
-previous commit.
+(tests/tcl/sites.test). The 19 arrays are built by the old path and keep their layout. The .mag
+files of array_4x4, array_4x4_cascode and their four leaf tiles were compared, timestamps aside, with
+those built at commit 74cbe50. The arrays and the two active tiles are equal, and the two dummy tiles
+differ only in their checkpaint line, a header of Magic's own that is not written to GDS. The other
+17 arrays were not compared. All 19 pass DRC and LVS in the CI run named below.
 
 ## bias_check
 
@@ -102,12 +104,21 @@ depth on the right, each source in its own column of 16 rows. The gate buses of 
 every P switch is tied to VDD on a metal-3 bus beyond the guard ring, and every N switch is tied to the
 ring.
 
+Pins of dac8_bias:
+
 | Pin | Direction | Function |
 |---|---|---|
-| IREF | analog | the user sinks 10 uA out of this pin to VSS; the pin sits between 0.24 V and 1.01 V (measured, below) |
-| VB1, VB2, VB4, VB8, VB16 | output | gate lines of dac8_bias, metal 3 at the block's right edge (inside bias_check) |
+| IREF | analog | the user sinks 10 uA out of this pin to VSS; the pin sits between 0.24 V and 1.01 V (doc/bias_currents.md) |
+| VB1, VB2, VB4, VB8, VB16 | output | gate lines, on metal 3 at the block's right edge |
+| VDD, VSS | supply | 1.2 V and ground |
+
+Pins of bias_check:
+
+| Pin | Direction | Function |
+|---|---|---|
+| IREF | analog | as on dac8_bias |
 | OUTP1, OUTN1 | output | the unary source's output pair (P switch on) |
-| OUTP2 ... OUTP16, OUTN2 ... OUTN16 | output | the output pairs of the 2- to 16-deep stacks |
+| OUTP2 ... OUTP16, OUTN2 ... OUTN16 | output | the output pairs of the 2- to 16-deep stacks, named by depth |
 | VDD, VSS | supply | 1.2 V and ground |
 
 | Cell | Size (um) | Area (um2) |
@@ -116,7 +127,7 @@ ring.
 | dac8_bias | | 68,464 |
 | bias_check | | 138,580 |
 
-The areas are the lvs figures of `signoff run signoff/bias.toml` at commit bfa1691.
+The areas are the lvs figures of the CI run named below.
 
 ## Benches
 
@@ -136,6 +147,19 @@ doc/bias_currents.md holds the table at the 20 points, generated by `make bias-f
 commit that made it. The rows of signoff/bias.limits.toml are full scale within 5 %, the bias supply at
 most 150 uA, and the two start-up rows. The goal is full scale within 2 %.
 
+`CI=true bash .ci/run` on a clean clone of commit 2d19c9a (8 cores, 1354 s in all) ended with SIGNOFF
+PASS bias. The table gives its figures at the 20 points.
+
+| Row | Limit | Range at the 20 points | Worst point |
+|---|---|---|---|
+| full_scale (%) | -5 to 5 (goal -2 to 2) | -0.83 to +1.62 | fs, 1.32 V, 125 C |
+| supply (uA) | at most 150 | 134.3 to 137.5 | fs, 1.32 V, 125 C |
+| startup (ratio) | at least 0.98 | 0.988 to 1.015 | ss, 1.08 V, 125 C |
+| startup_time (us) | at most 10 | 4.3 to 6.0 | sf, 1.08 V, 125 C |
+
+Its drc took 56 s, lvs and pex 20 s, and spec 168 s for the 40 bench runs. The run folders' file
+times give 7 to 18 s for a currents run and 33 to 44 s for a start-up run, with eight runs at a time.
+
 The project's targets for the unary and stack currents, within 1 % of their shares, are not met, so
 they are not rows. The unary source misses at one point (fs, 1.32 V, 125 C) and the stacks at three
 (that point, ss at 1.08 V and 125 C, and fs at 1.08 V and -40 C). doc/bias_currents.md gives the
@@ -153,10 +177,13 @@ figures, and the section above gives the reasons and the variants tried.
 - The copy ratios are compared with the hand count of units. 32 units feed VB1 and 16, 8, 4 and 2
   feed the stacks, so the unary current over each stack's must be 2, 4, 8 and 16. The extracted run at
   tt, 27 C, 1.2 V printed ratio_2 = 2.0011, ratio_4 = 4.0031, ratio_8 = 8.0072 and ratio_16 = 16.0155
-  (`make bias-study` at commit bfa1691 plus the bench), all within 0.1 % of the count.
+  (`make bias-study` at commit 6d029d8), all within 0.1 % of the count.
 
 ## Not covered
 
+- A stack's tiles chain upward within one column of sites only. The converter's stacks, placed
+  symmetrically about the array centre, will need chains that turn between columns. The site list
+  refuses such a chain today, with an error that names the site.
 - Mismatch is not simulated here. The converter's yield rows cover it. The cascodes add their own
   threshold mismatch to the copies' where the copies run near triode, which the sizing study did not
   include.
