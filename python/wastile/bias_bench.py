@@ -40,6 +40,13 @@ def cell_ports(text):
     raise Failure(f"the netlist holds no subcircuit {CELL}")
 
 
+def netlist_ports(netlist):
+    try:
+        return cell_ports(Path(netlist).read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise Failure(f"netlist {netlist}: {getattr(error, 'strerror', None) or error}")
+
+
 def node_of(port):
     return "0" if port == "VSS" else port.lower()
 
@@ -178,10 +185,7 @@ def bench():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     vdd = supply_voltage()
-    try:
-        ports = cell_ports(Path(netlist).read_text())
-    except (OSError, UnicodeDecodeError) as error:
-        raise Failure(f"netlist {netlist}: {getattr(error, 'strerror', None) or error}")
+    ports = netlist_ports(netlist)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK).write_text(deck(header, netlist, ports, vdd))
     return figures(*pin_currents(read_values(run_ngspice(folder, DECK))), vdd)

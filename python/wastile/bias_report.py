@@ -2,11 +2,11 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from wastile.revision import commit  # noqa: E402
 from wastile.switch_order import Failure  # noqa: E402
 
 FIGURES = ("unary_error_pct", "stack_error_pct", "stack_worst_depth", "fs_error_pct", "idd_bias_ua", "iref_v")
@@ -86,15 +86,6 @@ def summary(runs):
     lines.append(f"| iref_v | {low:.3f} to {high:.3f} | | | |")
     return lines
 
-
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise Failure(f"git cannot name the commit: {error}")
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def document(runs, folder):

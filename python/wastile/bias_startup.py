@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.bias_bench import (CELL, NOMINAL, OUTPUT_DROP, REFERENCE, cell_ports, instance_line,  # noqa: E402
+from wastile.bias_bench import (CELL, NOMINAL, OUTPUT_DROP, REFERENCE, instance_line, netlist_ports,  # noqa: E402
                                 node_of, supply_voltage)
 from wastile.ngspice import run_ngspice  # noqa: E402
 from wastile.signoff_environment import environment  # noqa: E402
@@ -106,10 +106,7 @@ def bench():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     vdd = supply_voltage()
-    try:
-        ports = cell_ports(Path(netlist).read_text())
-    except (OSError, UnicodeDecodeError) as error:
-        raise Failure(f"netlist {netlist}: {getattr(error, 'strerror', None) or error}")
+    ports = netlist_ports(netlist)
     folder.mkdir(parents=True, exist_ok=True)
     record = folder / RECORD
     if record.exists():

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import bias_bench, bias_study, sizing  # noqa: E402
 from wastile.ngspice import run_ngspice  # noqa: E402
+from wastile.revision import commit  # noqa: E402
 from wastile.switch_order import Failure  # noqa: E402
 
 POINTS = [(c, v, t) for c in ("tt", "ss", "ff", "sf", "fs") for v in (1.08, 1.32) for t in (-40, 125)]
@@ -175,15 +175,6 @@ def check_against(results, extracted_folder):
         rows.append((name, extracted[name], drawn[depth], 100 * (extracted[name] / drawn[depth] - 1)))
     return bias_study.check(rows)
 
-
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise Failure(f"git cannot name the commit: {error}")
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def document(results, checked):

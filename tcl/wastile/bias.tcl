@@ -283,18 +283,25 @@ proc wastile::subckt_ports {path cell} {
     return [list $text $ports]
 }
 
-proc wastile::write_bias_netlist {path name replicas root build} {
-    lassign [subckt_ports $build/spice/$replicas.spice $replicas] text ports
+# Nets of a site array's ports in the level above, with its P switches on VDD
+# and its N switches on VSS.
+proc wastile::tied_switches {ports p_prefix n_prefix} {
     set pins {}
     foreach port $ports {
-        if {[string match RSWP* $port]} {
+        if {[string match $p_prefix* $port]} {
             lappend pins VDD
-        } elseif {[string match RSWN* $port]} {
+        } elseif {[string match $n_prefix* $port]} {
             lappend pins VSS
         } else {
             lappend pins $port
         }
     }
+    return $pins
+}
+
+proc wastile::write_bias_netlist {path name replicas root build} {
+    lassign [subckt_ports $build/spice/$replicas.spice $replicas] text ports
+    set pins [tied_switches $ports RSWP RSWN]
     set handle [open $path w]
     puts $handle "* $name: written by wastile::bias from the leaf netlists in cells/"
     foreach cell {wastile_copy_unit wastile_bias_mirror} {
@@ -387,16 +394,7 @@ proc wastile::bias_check {args} {
 proc wastile::write_check_netlist {path name bias tested outputs build} {
     lassign [subckt_ports $build/spice/$tested.spice $tested] tested_text tested_ports
     lassign [subckt_ports $build/spice/$bias.spice $bias] bias_text bias_ports
-    set pins {}
-    foreach port $tested_ports {
-        if {[string match SWP* $port]} {
-            lappend pins VDD
-        } elseif {[string match SWN* $port]} {
-            lappend pins VSS
-        } else {
-            lappend pins $port
-        }
-    }
+    set pins [tied_switches $tested_ports SWP SWN]
     set handle [open $path w]
     puts $handle "* $name: written by wastile::bias_check from the leaf netlists in cells/"
     # the tested array's leaves are already in the bias block's netlist

@@ -303,14 +303,7 @@ proc wastile::site_array {options} {
     }
 
     # guard ring
-    guard_ring [expr {-$ring_clearance - $ring_width}] [expr {-$ring_clearance - $ring_width}] \
-        [expr {$GW + $ring_clearance + $ring_width}] [expr {$GH + $ring_clearance + $ring_width}] $ring_width
-    for {set gr 0} {$gr < $grid_rows} {incr gr} {
-        set y0 [expr {$gr * $H + [dict get $g vss_y0]}]
-        set y1 [expr {$gr * $H + [dict get $g vss_y1]}]
-        rect m1 [expr {-$ring_clearance - 100}] $y0 0 $y1
-        rect m1 $GW $y0 [expr {$GW + $ring_clearance + 100}] $y1
-    }
+    ring_around $g $grid_rows $GW $GH
     variable port_count 0
     set ring_x0 [expr {-$ring_clearance - $ring_width}]
     dict set site_pins $name [dict create]

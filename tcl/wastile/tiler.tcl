@@ -116,14 +116,7 @@ proc wastile::array {args} {
     }
 
     # guard ring
-    guard_ring [expr {-$ring_clearance - $ring_width}] [expr {-$ring_clearance - $ring_width}] \
-        [expr {$GW + $ring_clearance + $ring_width}] [expr {$GH + $ring_clearance + $ring_width}] $ring_width
-    for {set gr 0} {$gr < $grid_rows} {incr gr} {
-        set y0 [expr {$gr * $H + [dict get $g vss_y0]}]
-        set y1 [expr {$gr * $H + [dict get $g vss_y1]}]
-        rect m1 [expr {-$ring_clearance - 100}] $y0 0 $y1
-        rect m1 $GW $y0 [expr {$GW + $ring_clearance + 100}] $y1
-    }
+    ring_around $g $grid_rows $GW $GH
 
     # pins of the strap mesh and the ring
     variable port_count 0
@@ -184,6 +177,22 @@ proc wastile::pin {text layer x1 y1 x2 y2} {
     label_at $text $layer $x1 $y1 $x2 $y2
     incr port_count
     port make $port_count
+}
+
+# The p+ guard ring around a grid of tiles, and the VSS rail of each row of
+# tiles brought out to it on both sides.
+proc wastile::ring_around {g grid_rows GW GH} {
+    variable ring_clearance
+    variable ring_width
+    set H [dict get $g height]
+    guard_ring [expr {-$ring_clearance - $ring_width}] [expr {-$ring_clearance - $ring_width}] \
+        [expr {$GW + $ring_clearance + $ring_width}] [expr {$GH + $ring_clearance + $ring_width}] $ring_width
+    for {set gr 0} {$gr < $grid_rows} {incr gr} {
+        set y0 [expr {$gr * $H + [dict get $g vss_y0]}]
+        set y1 [expr {$gr * $H + [dict get $g vss_y1]}]
+        rect m1 [expr {-$ring_clearance - 100}] $y0 0 $y1
+        rect m1 $GW $y0 [expr {$GW + $ring_clearance + 100}] $y1
+    }
 }
 
 proc wastile::guard_ring {x0 y0 x1 y1 width} {

@@ -59,9 +59,9 @@ IREF (about 36 pF at 8 fF/um2, an estimate).
 The cascode bias has a state with no current. With VB1 at 0 V the VCAS diode carries nothing, so VCAS
 sits near the supply and every cascode is off. The user's sink then pulls IREF to VSS, and nothing
 leaves that state. Before the start-up devices were added, the start-up bench
-(python/wastile/bias_startup.py, with a 20 us record then) was run by hand at tt, 1.08 V, -40 C on
-the schematic netlist of bias_check built at commit bfa1691. It found the lowest source at 5.3e-7 of
-its share at the end of the record.
+(python/wastile/bias_startup.py, with a 20 us record then) ran once outside sign-off, at tt, 1.08 V,
+-40 C on the schematic netlist of bias_check built at commit bfa1691. It found the lowest source at
+5.3e-7 of its share at the end of the record.
 
 The start-up pull-up XSP has its gate on IREF. Once the reference runs it carries about 1/76 of a
 copy unit's current, and while the sink holds IREF low at start-up it is fully on. A first version
