@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile.ngspice import logical_lines, number, run_ngspice, split_runs  # noqa: E402
-from wastile.signoff_environment import environment  # noqa: E402
+from wastile.signoff_environment import environment, supply_voltage  # noqa: E402
 from wastile.switch_order import Failure  # noqa: E402
 
 CELL = "bias_check"
@@ -169,22 +169,11 @@ def printout(result):
 
 # BENCH
 
-def supply_voltage():
-    text = environment("SIGNOFF_VDD")
-    try:
-        vdd = float(text)
-    except ValueError:
-        vdd = math.nan
-    if not math.isfinite(vdd) or vdd <= OUTPUT_DROP:
-        raise Failure(f"SIGNOFF_VDD '{text}' is not a supply above the {OUTPUT_DROP * 1e3:g} mV output drop")
-    return vdd
-
-
 def bench():
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    vdd = supply_voltage()
+    vdd = supply_voltage(OUTPUT_DROP)
     ports = netlist_ports(netlist)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK).write_text(deck(header, netlist, ports, vdd))

@@ -1,17 +1,16 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from wastile.bias_study import read_figures  # noqa: E402
 from wastile.revision import commit  # noqa: E402
 from wastile.switch_order import Failure  # noqa: E402
 
 FIGURES = ("unary_error_pct", "stack_error_pct", "stack_worst_depth", "fs_error_pct", "idd_bias_ua", "iref_v")
 POINT = re.compile(r"([a-z]+)_temp_(-?[0-9.]+)_vdd_([0-9.]+)")
-LINE = re.compile(r"([a-z0-9_]+) = (\S+)")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 POINTS = 20
 
@@ -20,19 +19,11 @@ TARGETS = {"unary_error_pct": 1.0, "stack_error_pct": 1.0, "fs_error_pct": 5.0, 
 
 
 def read_point(log):
-    values = {}
-    for line in log.read_text().splitlines():
-        match = LINE.fullmatch(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise Failure(f"{log}: '{line.strip()}' is garbled")
-        if not math.isfinite(value):
-            raise Failure(f"{log}: {name} is not finite")
-        values[name] = value
+    try:
+        text = log.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise Failure(f"{log} cannot be read: {error}")
+    values = read_figures(text, str(log))
     missing = [name for name in FIGURES if name not in values]
     if missing:
         raise Failure(f"{log} holds no {', '.join(missing)}")

@@ -7,9 +7,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile.bias_bench import (CELL, NOMINAL, OUTPUT_DROP, REFERENCE, instance_line, netlist_ports,  # noqa: E402
-                                node_of, supply_voltage)
+                                node_of, printout)
 from wastile.ngspice import run_ngspice  # noqa: E402
-from wastile.signoff_environment import environment  # noqa: E402
+from wastile.signoff_environment import environment, supply_voltage  # noqa: E402
 from wastile.switch_order import Failure  # noqa: E402
 
 DECK = "bias_startup.sp"
@@ -96,16 +96,11 @@ def figures(time, currents, iref):
             "startup_iref_v": float(iref[-1])}
 
 
-def printout(result):
-    return [f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}"
-            for name, value in result.items()]
-
-
 def bench():
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    vdd = supply_voltage()
+    vdd = supply_voltage(OUTPUT_DROP)
     ports = netlist_ports(netlist)
     folder.mkdir(parents=True, exist_ok=True)
     record = folder / RECORD

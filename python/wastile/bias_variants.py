@@ -2,13 +2,12 @@
 import argparse
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import bias_bench, bias_study, sizing  # noqa: E402
-from wastile.ngspice import run_ngspice  # noqa: E402
 from wastile.revision import commit  # noqa: E402
+from wastile.sizing_study import Runner  # noqa: E402
 from wastile.switch_order import Failure  # noqa: E402
 
 POINTS = [(c, v, t) for c in ("tt", "ss", "ff", "sf", "fs") for v in (1.08, 1.32) for t in (-40, 125)]
@@ -108,30 +107,11 @@ def valid(result, point):
     return 0 < result["iref_v"] < point[1]
 
 
-def run(folder, name, text):
-    path = Path(folder) / name
-    path.mkdir(parents=True, exist_ok=True)
-    (path / "deck.sp").write_text(text)
-    return figures(sizing.read_values(run_ngspice(path, "deck.sp"), ["base", "rout"]))
-
-
 def study(folder, root, jobs):
-    tasks = {}
-    for variant in VARIANTS:
-        for point in POINTS + [CHECK_POINT]:
-            tasks[(variant, point)] = deck(point, variant, root)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: pool.submit(run, folder, f"{key[0]}_{key[1][0]}_{key[1][1]}_{key[1][2]}", text)
-                   for key, text in tasks.items()}
-        results, errors = {}, []
-        for key, future in futures.items():
-            try:
-                results[key] = future.result()
-            except Failure as error:
-                errors.append(f"{key[0]} at {label(key[1])}: {error}")
-    if errors:
-        raise Failure("; ".join(errors))
-    return results
+    keys = [(variant, point) for variant in VARIANTS for point in POINTS + [CHECK_POINT]]
+    names = {key: f"{key[0]}_{key[1][0]}_{key[1][1]}_{key[1][2]}" for key in keys}
+    values = Runner(folder, jobs).many({names[key]: (deck(key[1], key[0], root), ["base", "rout"]) for key in keys})
+    return {key: figures(values[names[key]]) for key in keys}
 
 
 def label(point):

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile.ngspice import logical_lines, number, run_ngspice, split_runs  # noqa: E402
-from wastile.signoff_environment import environment  # noqa: E402
+from wastile.signoff_environment import environment, supply_voltage  # noqa: E402
 from wastile.strip_table import BINARY, INDICES, simulate_table  # noqa: E402
 from wastile.switch_order import Failure  # noqa: E402
 
@@ -335,17 +335,6 @@ def timing_figures(time, clock, swp, swn, supply, vdd, changes, table):
 
 
 # BENCH
-
-def supply_voltage():
-    text = environment("SIGNOFF_VDD")
-    try:
-        vdd = float(text)
-    except ValueError:
-        vdd = math.nan
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise Failure(f"SIGNOFF_VDD '{text}' is not a positive voltage")
-    return vdd
-
 
 def setting():
     folder = Path(environment("SIGNOFF_DIR"))
