@@ -12,7 +12,7 @@ SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 # a layout whose build failed half way must not look newer than its sources
 .DELETE_ON_ERROR:
 
-.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures characterise-strip bias-figures bias-study bias-variants clean
+.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures characterise-strip bias-figures bias-study bias-variants bias-loop clean
 
 all: $(GDS) $(STRIP_GDS) $(BIAS_GDS)
 
@@ -98,6 +98,10 @@ bias-study: $(BIAS_GDS)
 bias-variants: bias-study
 	$(PYTHON_EXE) python/wastile/bias_variants.py --folder build/bias-variants \
 		--extracted build/bias-study/extracted --doc doc/bias_variants.md
+
+# loop gain of the bias mirror's amplifier on schematic decks at the 20 points
+bias-loop:
+	$(PYTHON_EXE) python/wastile/bias_loop.py --folder build/bias-loop --doc doc/bias_loop.md
 
 signoff: $(GDS) $(STRIP_GDS) $(BIAS_GDS)
 	signoff run signoff/array.toml

@@ -18,11 +18,16 @@ TARGET_PCT = 1.0
 VARIANTS = {
     "diode": "copies and a diode of five copy units, as in the sizing study",
     "self_cascode": "each copy unit and diode unit with a cascode of W = 64 um, L = 1 um on the same gate",
-    "drawn": "the drawn mirror: copies and reference with cascodes of W = 16 um, L = 1 um on VCAS",
-    "wide_cascode": "the drawn mirror with cascodes of W = 32 um, L = 1.5 um and the VCAS diode W = 1.5 um",
+    "cascode": "copies and a diode of five copy units, all with cascodes of W = 16 um, L = 1 um on VCAS: the "
+               "drawn mirror without its amplifier",
+    "wide_cascode": "the cascode variant with cascodes of W = 32 um, L = 1.5 um and the VCAS diode W = 1.5 um",
     "amplifier": "the diode replaced by an ideal amplifier (gain 1000, output within VSS to VDD) that holds "
                  "the reference's drain at VB1",
+    "drawn": "the drawn mirror: the cascode variant with an amplifier that drives the copies' gate G so that "
+             "the reference's drain sits at VB4",
 }
+# lines of the drawn mirror that the cascode variant takes out or changes back to a diode
+AMPLIFIER_LINE = re.compile(r"^(XA\S*|XCC|XSG) .*\n", re.M)
 COPY_LINE = re.compile(r"(X(?:DIODE|C)\S*) (\S+) iref vdd vdd (\S+) W=(\S+) L=(\S+)")
 
 
@@ -40,6 +45,14 @@ def copy_unit(root):
 def mirror_text(root, variant):
     text = "\n".join((Path(root) / "cells" / f"{cell}.spice").read_text()
                      for cell in ("wastile_copy_unit", "wastile_bias_mirror"))
+    if variant in ("cascode", "wide_cascode"):
+        text, units = re.subn(r"^(XU\S+ \S+) G VCAS VDD wastile_copy_unit$", r"\1 IREF VCAS VDD wastile_copy_unit",
+                              text, flags=re.M)
+        text, parts = AMPLIFIER_LINE.subn("", text)
+        text, startup = re.subn(r"^XSN START IREF ", "XSN START VB1 ", text, flags=re.M)
+        if units != 67 or parts != 7 or startup != 1:
+            raise Failure("the drawn mirror's copies, amplifier or start-up are not the ones the cascode variant "
+                          "changes")
     if variant == "wide_cascode":
         before = text
         text = re.sub(r"^(XMK D GC mid VDD \S+) L=1 W=16$", r"\1 L=1.5 W=32", text, flags=re.M)
@@ -66,7 +79,7 @@ def deck(point, variant, root):
             out.append(f"{name} {drain} gate vdd vdd {model} W={w} L={l}")
         elif variant == "diode":
             out.append(line)
-    if variant in ("drawn", "wide_cascode"):
+    if variant in ("drawn", "cascode", "wide_cascode"):
         # the study's copies are gone, and with them their printed Vdsat
         out = [re.sub(r" @m\.xc\S+", "", line) if line.startswith("print ") else line for line in out]
         supply = next(k for k, line in enumerate(out) if line.startswith("VDD "))

@@ -10,7 +10,8 @@ POINT = ("tt", 1.2, 27)
 
 
 def copy_lines(text):
-    return [line for line in text.splitlines() if line.startswith(("XDIODE", "XC"))]
+    # the study's copies and diode units, XDIODE<n>F<k> and XC<n>F<k>; XCC is the mirror's capacitor
+    return [line for line in text.splitlines() if line.startswith(("XDIODE", "XC")) and not line.startswith("XCC ")]
 
 
 @pytest.fixture(autouse=True)
@@ -42,8 +43,32 @@ def test_the_drawn_variant_uses_the_mirror_netlist_and_drops_the_study_copies():
     assert "@m.xc" not in text
 
 
+def test_the_drawn_variant_keeps_the_amplifier_and_the_copies_on_g():
+    text = bias_variants.deck(POINT, "drawn", ROOT)
+    assert text.count(" G VCAS VDD wastile_copy_unit") == 67
+    assert "XA2 G VB4 TAIL VSS" in text
+    assert "XCC G IREF G G" in text
+
+
+def test_the_cascode_variant_takes_the_amplifier_out_and_makes_the_reference_a_diode_again():
+    text = bias_variants.mirror_text(ROOT, "cascode")
+    assert text.count(" IREF VCAS VDD wastile_copy_unit") == 67
+    assert " G VCAS " not in text
+    assert [line for line in text.splitlines() if line.startswith(("XA", "XCC", "XSG"))] == []
+    assert "XSN START VB1 VSS VSS" in text
+
+
+def test_the_cascode_variant_refuses_a_mirror_it_does_not_know(tmp_path):
+    for cell in ("wastile_copy_unit", "wastile_bias_mirror", "wastile_unit"):
+        text = (ROOT / "cells" / f"{cell}.spice").read_text()
+        (tmp_path / "cells").mkdir(exist_ok=True)
+        (tmp_path / "cells" / f"{cell}.spice").write_text(text.replace("XSG G START", "XSX G START"))
+    with pytest.raises(Failure, match="cascode variant"):
+        bias_variants.deck(POINT, "cascode", tmp_path)
+
+
 def test_the_wide_variant_changes_only_the_cascode_and_the_vcas_diode():
-    drawn = bias_variants.deck(POINT, "drawn", ROOT).splitlines()
+    drawn = bias_variants.deck(POINT, "cascode", ROOT).splitlines()
     wide = bias_variants.deck(POINT, "wide_cascode", ROOT).splitlines()
     changed = [(a, b) for a, b in zip(drawn, wide) if a != b]
     assert len(drawn) == len(wide)

@@ -111,13 +111,15 @@ writes doc/strip_timing.md.
 `make` also builds `dac8_bias`, the converter's bias block, the stack tile `wastile_stack_tile` and
 the test structure `bias_check`, which holds the bias block beside an array of one unary source and
 one stack of each depth. The block mirrors the 10 uA sunk out of IREF into the five gate lines through
-cascoded pfet copy units and replicas of each source. Its replicas and the test array are built by the
+cascoded pfet copy units and replicas of each source, with an amplifier that holds the reference's
+drain at VB4. Its replicas and the test array are built by the
 tiler from a site list (`wastile::array -sites ... -gates ...`). signoff/bias.toml runs two benches
 on the extracted bias_check: the source currents with the outputs held at the full-scale swing
 (python/wastile/bias_bench.py), and a start-up from a supply ramp (python/wastile/bias_startup.py).
 `make bias-figures` writes the table of doc/bias_currents.md, `make bias-study` compares the
-extracted and the schematic currents at tt, and `make bias-variants` writes doc/bias_variants.md, the
-mirror variants tried. doc/bias.md describes the circuit, the pins and the targets that are not met.
+extracted and the schematic currents at tt, `make bias-variants` writes doc/bias_variants.md, the
+mirror variants tried, and `make bias-loop` writes doc/bias_loop.md, the amplifier's loop gain at the
+20 points. doc/bias.md describes the circuit, the pins and the measured figures.
 
 ## Layout of the repository
 

@@ -10,20 +10,28 @@ the binary bits. It is signed off on its own, before the converter is assembled,
 The block has two parts: a pfet mirror (`wastile_bias_mirror`, cells/wastile_bias_mirror.spice) and an
 array of replicas built by the tiler from stack tiles (`dac8_bias_replicas`).
 
-- **Reference.** The user sinks 10 uA out of IREF. It flows through five copy units whose gates are
-  IREF, so the five units form a cascoded diode.
+- **Reference.** The user sinks 10 uA out of IREF. It flows through five copy units, the reference,
+  whose drain is IREF and whose gate is G, the gate of every copy.
 - **Copy units.** A copy unit (cells/wastile_copy_unit.spice) is the sizing study's pfet_01v8_lvt
   copy, W = 16 um, L = 4 um, in series with a cascode, W = 16 um, L = 1 um, in one diffusion. All
-  copies share the gate IREF and all cascodes the gate VCAS. 32, 16, 8, 4 and 2 units feed VB1, VB2,
+  copies share the gate G and all cascodes the gate VCAS. 32, 16, 8, 4 and 2 units feed VB1, VB2,
   VB4, VB8 and VB16.
+- **Amplifier.** A five-transistor amplifier drives G so that IREF, the reference's drain, sits at
+  VB4, in the middle of the copies' drains (VB1 to VB16). Its input pair is nfet_01v8, W = 4 um,
+  L = 1 um (XA1 on IREF, XA2 on VB4), its loads pfet_01v8_lvt, W = 8 um, L = 4 um, and its tail an
+  nfet_01v8, W = 0.42 um, L = 4 um, on VB1, about 0.5 uA. A Miller capacitor XCC from G to IREF,
+  eight pfet_01v8_lvt fingers of W = 12 um, L = 12.5 um in their own nwell on G with the gates on
+  IREF, sets the loop's dominant pole.
 - **Replicas.** Each gate line is the drain of a replica switch (nfet_01v8_lvt, 2 x 4/0.15, gate at
   VDD) above a replica of its own source: one unit tile for VB1 and a stack of 2, 4, 8 or 16 stack
   tiles for the others. The replica's other switch is held off with its drain on the same line.
 - **Cascode bias.** VCAS is the gate of a pfet diode (W = 1 um, L = 2 um) that carries the current
   of a small nfet_01v8 (W = 1 um, L = 3 um) on VB1, about 2 uA. Its Vsg less a cascode's sets one
   source-drain voltage for the reference and every copy.
-- **Start-up.** A weak pfet (W = 0.42 um, L = 8 um, gate on IREF) pulls a node START up. An nfet on
-  VB1 pulls it down once the gate lines are up, and while START is high an nfet pulls VCAS to VSS.
+- **Start-up.** A weak pfet (W = 0.42 um, L = 8 um) and an nfet (W = 0.42 um, L = 0.5 um), both with
+  their gates on IREF, make START the inverse of IREF. While the reference runs short of the user's
+  10 uA, the sink holds IREF low and START is high: an nfet pulls VCAS to VSS and another
+  (W = 0.42 um, L = 2 um) pulls G down.
 - **Decoupling.** Each gate line carries an nfet_01v8 capacitor of two fingers, W = 8 um, L = 4 um.
 
 The 67 copy units and 5 dummy units sit on a 9 x 8 grid in one nwell. The dummies are at the row ends,
@@ -31,6 +39,13 @@ and each group is placed in point-symmetric pairs about the grid centre (the ref
 13 um off in x, which is a gain error common to every output). The replica array has two columns of 16
 sites inside a dummy ring and a p+ guard ring. The 16-deep replica fills the first column. The 8-, 4- and
 2-deep replicas and the unary replica are stacked in the second, with one dummy site on top.
+
+The amplifier and the Miller capacitor sit in a band above the cascode bias, 21.8 um tall, with the
+amplifier at the left and the capacitor's nwell to its right. IREF, G, VB4 and VB1 reach the band on
+metal-3 buses along its bottom: IREF from a metal-4 spine at the block's left edge that joins the
+reference's drain tracks, G from the left gate spine, and VB1 and VB4 from their metal-4 strips. VSS
+comes up a metal-4 spine from the tap at the bottom edge, and VDD on the metal-2 spine. The start-up's
+pull-down on G sits at the bottom left, below the gate spine.
 
 ### Why the copies are cascoded
 
@@ -47,25 +62,58 @@ does not remove the error entirely, for two reasons:
   The reference's cascode then runs near triode, while the copies' cascodes do not.
 
 doc/bias_variants.md (`make bias-variants`) compares the variants tried, all on schematic decks at the
-20 points. None of the three drawable variants holds every source within 1 % at every point: the plain
-diode, cascodes on a common gate, and the drawn cascodes. Wider and longer cascodes (32/1.5) come closer
-but need a different unit diffusion, and an ideal amplifier that holds the reference's drain at VB1
-does hold 1 % everywhere. A real amplifier was not designed here. Its output must reach from 0.24 V to
-1.01 V with inputs near 0.8 V, and its loop must stay stable against the gates of 72 copy units on
-IREF (about 36 pF at 8 fF/um2, an estimate).
+20 points. The plain diode, cascodes on a common gate, and the cascoded copies with a cascoded diode
+(the cascode variant, the block as drawn before the amplifier) each miss 1 % somewhere. Wider and longer
+cascodes (32/1.5) come closer but need a different unit diffusion. An ideal amplifier that holds the
+reference's drain at VB1 holds 1 % everywhere, and so does the drawn amplifier.
+
+### Why the amplifier, and why VB4
+
+With the amplifier, the reference's drain sits where the copies' drains sit, so the reference and the
+copies see one source-drain voltage whatever the supply and the corner, cascodes in triode or not.
+Holding it at VB1 leaves the deepest stack low at 1.08 V and 125 C, because VB16 sits above VB1 and
+the copies that feed it have less headroom (-0.84 % at fs, 1.08 V, 125 C, on the variants study's deck
+in a trial run outside the repository). VB4 is in the middle of the gate lines and splits that
+difference between the unary source and the 16-deep stack. The trial decks of that choice (holding at
+VB1, VB2 or VB4) are not committed; doc/bias_variants.md gives the drawn one.
+
+The amplifier's output must reach from 0.24 V to 1.01 V (the copies' gate at sf, 1.08 V, -40 C and at
+fs, 1.32 V, 125 C) with its inputs near 0.75 V. The input pair is nfet_01v8, whose threshold is that
+of the sources, at a current density far below theirs, so the tail sits near 0.13 V to 0.27 V and the
+output can pull G down to 0.24 V.
+
+Every loop of the mirror passes through G: through the reference to IREF and XA1, through the copies
+to VB4 and XA2 (positive feedback, with a gain near 1.2), through the copies to VB1 and the tail, and
+through IREF to the start-up's pull-down. G carries the gates of 67 copy units, and IREF is the drain
+of a cascoded reference, so the loop has two high-impedance nodes. The Miller capacitor splits them:
+the loop's unity gain falls near gm1 / (2 pi Cc), and the second pole near the reference's gm over G's
+capacitance. doc/bias_loop.md (`make bias-loop`) breaks the loop at G by Tian's method on the variants
+study's schematic deck at the 20 points. The capacitor works in depletion and accumulation and gives
+2.5 pF to 5.2 pF over the points; the tail is small, so the amplifier's gm is 4 uS to 7 uS.
 
 ### Start-up
 
 The cascode bias has a state with no current. With VB1 at 0 V the VCAS diode carries nothing, so VCAS
 sits near the supply and every cascode is off. The user's sink then pulls IREF to VSS, and nothing
-leaves that state. Before the start-up devices were added, the start-up bench
+leaves that state. The amplifier adds its own: its tail runs from VB1, so with no current it does not
+drive G at all. Before the start-up devices were added, the start-up bench
 (python/wastile/bias_startup.py, with a 20 us record then) ran once outside sign-off, at tt, 1.08 V,
 -40 C on the schematic netlist of bias_check built at commit bfa1691. It found the lowest source at
 5.3e-7 of its share at the end of the record.
 
-The start-up pull-up XSP has its gate on IREF. Once the reference runs it carries about 1/76 of a
-copy unit's current, and while the sink holds IREF low at start-up it is fully on. A first version
-with its gate on VSS drew up to 8 uA more from the supply at fs, 1.32 V, -40 C.
+START is the inverse of IREF (XSP and XSN, both gates on IREF). While the sink holds IREF low at
+start-up, XSP is fully on and START is high; once the amplifier holds IREF at VB4, XSN holds START low.
+Earlier versions, each run once outside sign-off:
+
+- XSP with its gate on VSS drew up to 8 uA more from the supply at fs, 1.32 V, -40 C.
+- With the amplifier and XSN's gate still on VB1, START fell as soon as VB1 rose, long before the
+  reference reached 10 uA, and G crept down at the amplifier's slew rate. On the schematic at tt,
+  1.2 V, 27 C the sources had not settled by the end of the 12 us record (`signoff sim
+  signoff/bias.toml startup --schematic` on a configuration that pointed at the trial netlist).
+- A weaker pull-down on G (L = 4 um or 8 um instead of 2 um) settled later: up to 7.9 us and 10.2 us
+  at the eight schematic points tried. A smaller tail (L = 8 um) with half the Miller capacitor settled
+  in up to 8.4 us at the 20 schematic points; the drawn tail (L = 4 um) and capacitor, with the same
+  gm over Cc, settled in up to 7.0 us at the six points tried.
 
 The `startup` bench runs the extracted bias_check from a 2 us supply ramp to the end of a 12 us
 record. Its sink fades out below 30 mV on the pin, as a mirror's output would. The bench reports the
@@ -108,7 +156,7 @@ Pins of dac8_bias:
 
 | Pin | Direction | Function |
 |---|---|---|
-| IREF | analog | the user sinks 10 uA out of this pin to VSS; the pin sits between 0.24 V and 1.01 V (doc/bias_currents.md) |
+| IREF | analog | the user sinks 10 uA out of this pin to VSS; the pin sits at VB4, between 0.73 V and 0.82 V (doc/bias_currents.md) |
 | VB1, VB2, VB4, VB8, VB16 | output | gate lines, on metal 3 at the block's right edge |
 | VDD, VSS | supply | 1.2 V and ground |
 

@@ -5,20 +5,22 @@ design review table) and bind the converter's cells, benches and views when they
 
 ## Reference input
 
-The bias block takes its reference through a diode of five pfet_01v8_lvt copy units to VDD. The user
-sinks 10 uA out of IREF to VSS. A current pushed into IREF lifts the pin above the supply and turns
+The bias block takes its reference through five pfet_01v8_lvt copy units from VDD, the reference,
+whose drain is IREF. The user sinks 10 uA out of IREF to VSS. A current pushed into IREF lifts the pin above the supply and turns
 every copy off (benches/review/iref_polarity.sp, with copy units of W = 2 um, L = 1 um). The pin table,
 the xschem symbol and the datasheet describe IREF as a current sink pin, and the step bench draws the
 reference out of the pin.
 
-With the copy units that the sizing study chose (W = 16 um, L = 4 um), the pin sits between 0.25 V
-(sf, 1.08 V, -40 C) and 1.01 V (fs, 1.32 V, 125 C) on the schematic (doc/sizing.md). The drawn bias
-block, whose copies and reference have cascodes (doc/bias.md), puts it between 0.24 V and 1.01 V on
-the extracted bias_check (doc/bias_currents.md), so the user's sink must work down to 0.24 V.
+With a plain diode of the copy units that the sizing study chose (W = 16 um, L = 4 um), the pin would
+sit at the diode's gate voltage, between 0.25 V (sf, 1.08 V, -40 C) and 1.01 V (fs, 1.32 V, 125 C) on
+the schematic (doc/sizing.md). The drawn bias block holds the reference's drain at VB4 with an
+amplifier that drives the copies' gate (doc/bias.md), so IREF sits at VB4, between 0.73 V and 0.82 V on
+the extracted bias_check (doc/bias_currents.md). The user's sink must work down to 0.73 V less its own
+margin, and a sink that needs more than 0.73 V is not served.
 
 | Pin | Direction | Function |
 |---|---|---|
-| IREF | analog | the user sinks 10 uA out of this pin to VSS; the pin sits between 0.24 V and 1.01 V |
+| IREF | analog | the user sinks 10 uA out of this pin to VSS; the pin sits at VB4, between 0.73 V and 0.82 V |
 
 ## Sizes
 
