@@ -22,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import bias_variants  # noqa: E402
 from wastile.ngspice import run_ngspice  # noqa: E402
 from wastile.revision import commit  # noqa: E402
+from wastile.sizing_study import Runner  # noqa: E402
 from wastile.switch_order import Failure  # noqa: E402
 
 POINTS = bias_variants.POINTS
@@ -184,33 +185,27 @@ def lowest_margin(results):
 
 # RUNS
 
-def run_point(folder, point, root):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck(point, root))
-    (folder / DATA).unlink(missing_ok=True)
-    text = run_ngspice(folder, "deck.sp")
-    data = folder / DATA
-    if not data.exists():
-        raise Failure(f"ngspice wrote no {DATA} in {folder}")
-    result = margins(read_loop(data.read_text()))
-    result.update(read_operating_point(text))
-    return result
+class LoopRunner(Runner):
+    """The sizing study's runner, reading each run's loop data and operating point."""
+
+    def run(self, name, deck_text, labels):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(deck_text)
+        (folder / DATA).unlink(missing_ok=True)
+        text = run_ngspice(folder, "deck.sp")
+        data = folder / DATA
+        if not data.exists():
+            raise Failure(f"ngspice wrote no {DATA} in {folder}")
+        result = margins(read_loop(data.read_text()))
+        result.update(read_operating_point(text))
+        return result
 
 
 def study(folder, root, jobs):
-    from concurrent.futures import ThreadPoolExecutor
-    points = POINTS + [CHECK_POINT]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {p: pool.submit(run_point, Path(folder) / f"{p[0]}_{p[1]}_{p[2]}", p, root) for p in points}
-        results, errors = {}, []
-        for p, future in futures.items():
-            try:
-                results[p] = future.result()
-            except Failure as error:
-                errors.append(f"{bias_variants.label(p)}: {error}")
-    if errors:
-        raise Failure("; ".join(errors))
-    return results
+    names = {p: f"{p[0]}_{p[1]}_{p[2]}" for p in POINTS + [CHECK_POINT]}
+    results = LoopRunner(folder, jobs).many({names[p]: (deck(p, root), []) for p in names})
+    return {p: results[names[p]] for p in names}
 
 
 def check_hand(result):

@@ -9,6 +9,18 @@ KNOWN_MISSES = ROOT / "tests" / "known_misses"
 sys.path.insert(0, str(ROOT / "python"))
 
 
+@pytest.fixture
+def edited_cells(tmp_path):
+    """A root whose cells/ holds the unit, the copy unit and the bias mirror with one text replaced."""
+    def edit(old, new):
+        (tmp_path / "cells").mkdir(exist_ok=True)
+        for cell in ("wastile_copy_unit", "wastile_bias_mirror", "wastile_unit"):
+            text = (ROOT / "cells" / f"{cell}.spice").read_text()
+            (tmp_path / "cells" / f"{cell}.spice").write_text(text.replace(old, new))
+        return tmp_path
+    return edit
+
+
 def python_misses(path=KNOWN_MISSES):
     misses = {}
     for number, row in enumerate(path.read_text(encoding="utf-8").split("\n"), start=1):

@@ -189,10 +189,7 @@ def test_the_deck_breaks_the_loop_at_g(kit):
     assert text.index("VTIAN") < text.index(".ends", text.index(".subckt wastile_bias_mirror"))
 
 
-def test_the_deck_refuses_a_mirror_without_the_drivers_of_g(kit, tmp_path):
-    for cell in ("wastile_copy_unit", "wastile_bias_mirror", "wastile_unit"):
-        text = (ROOT / "cells" / f"{cell}.spice").read_text()
-        (tmp_path / "cells").mkdir(exist_ok=True)
-        (tmp_path / "cells" / f"{cell}.spice").write_text(text.replace("XA4 G AD", "XA4 H AD"))
+def test_the_deck_refuses_a_mirror_without_the_drivers_of_g(kit, edited_cells):
+    root = edited_cells("XA4 G AD", "XA4 H AD")
     with pytest.raises(Failure, match="driving G"):
-        bias_loop.deck(POINT, tmp_path)
+        bias_loop.deck(POINT, root)

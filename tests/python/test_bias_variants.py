@@ -58,13 +58,10 @@ def test_the_cascode_variant_takes_the_amplifier_out_and_makes_the_reference_a_d
     assert "XSN START VB1 VSS VSS" in text
 
 
-def test_the_cascode_variant_refuses_a_mirror_it_does_not_know(tmp_path):
-    for cell in ("wastile_copy_unit", "wastile_bias_mirror", "wastile_unit"):
-        text = (ROOT / "cells" / f"{cell}.spice").read_text()
-        (tmp_path / "cells").mkdir(exist_ok=True)
-        (tmp_path / "cells" / f"{cell}.spice").write_text(text.replace("XSG G START", "XSX G START"))
+def test_the_cascode_variant_refuses_a_mirror_it_does_not_know(edited_cells):
+    root = edited_cells("XSG G START", "XSX G START")
     with pytest.raises(Failure, match="cascode variant"):
-        bias_variants.deck(POINT, "cascode", tmp_path)
+        bias_variants.deck(POINT, "cascode", root)
 
 
 def test_the_wide_variant_changes_only_the_cascode_and_the_vcas_diode():
@@ -76,13 +73,10 @@ def test_the_wide_variant_changes_only_the_cascode_and_the_vcas_diode():
                                        "XMB VCAS VCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=1.5"]
 
 
-def test_the_wide_variant_refuses_a_mirror_it_does_not_know(tmp_path):
-    for cell in ("wastile_copy_unit", "wastile_bias_mirror", "wastile_unit"):
-        text = (ROOT / "cells" / f"{cell}.spice").read_text()
-        (tmp_path / "cells").mkdir(exist_ok=True)
-        (tmp_path / "cells" / f"{cell}.spice").write_text(text.replace("L=1 W=16", "L=1 W=20"))
+def test_the_wide_variant_refuses_a_mirror_it_does_not_know(edited_cells):
+    root = edited_cells("L=1 W=16", "L=1 W=20")
     with pytest.raises(Failure, match="wide variant"):
-        bias_variants.deck(POINT, "wide_cascode", tmp_path)
+        bias_variants.deck(POINT, "wide_cascode", root)
 
 
 def test_the_amplifier_holds_the_reference_drain_at_vb1():
