@@ -29,20 +29,22 @@ First review
        4-, 8- and 16-deep stacks, each on its own gate line from its replica, at all 20 corner
        points, and every weight is within 1 % of its share of full scale. The bias block's test
        structure bias_check (signoff/bias.toml, doc/bias.md) measures each stack against its
-       absolute share on the extracted layout, where the worst stack is 1.55 % off at one point and
-       over 1 % at three. The rows dac8:spec:inl_nominal and dac8:spec:dnl_nominal will cover it on
-       the extracted converter.
+       absolute share on the extracted layout. With the amplifier that holds the reference's drain at
+       VB4, the worst stack is -0.31 % off and the unary source +0.58 % (signoff/bias.toml rows unary
+       and stack, within 1 % at the 20 points). The rows dac8:spec:inl_nominal and
+       dac8:spec:dnl_nominal will cover it on the extracted converter.
    * - R2
      - high
      - A 6.4:1 reference built from series units overshoots full scale by 16 to 26 % and pushes the
        supply to 1.45 mA at 125 C.
-     - IREF feeds a pfet diode of 5 copy units, and 32, 16, 8, 4 and 2 parallel copy units feed the
+     - IREF feeds a reference of 5 copy units, and 32, 16, 8, 4 and 2 parallel copy units feed the
        replicas, so every ratio is a count of parallel devices.
      - The fix holds on the schematic with copy units of pfet_01v8_lvt W = 16 um, L = 4 um: the
        sizing study gives full scale within 5 % of 1.02 mA at all 20 corner points (-3.1 % to
        +2.2 %) and a bias current of 130 to 137 uA (doc/sizing.md). The drawn bias block cascodes
-       its copies, and the extracted bias_check holds full scale within -0.83 % to +1.62 % with a
-       bias current of 134 to 138 uA (signoff/bias.toml rows full_scale and supply, doc/bias.md). The
+       its copies and holds the reference's drain at VB4 with an amplifier, and the extracted
+       bias_check holds full scale within +0.06 % to +0.54 % with a bias current of 135.7 to
+       136.6 uA (signoff/bias.toml rows full_scale and supply, doc/bias.md). The
        rows dac8:spec:full_scale and dac8:spec:supply will cover it on the extracted converter. See
        B1, B3 and B4 below.
    * - R3
