@@ -11,15 +11,13 @@ return ratio is found by Tian's method: one AC run with a voltage injected in se
 and one with a current injected into the load side, which keeps both sides loaded as in the
 circuit. A loop of negative feedback starts at a phase near 0.
 """
-import argparse
 import cmath
 import math
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile import bias_variants  # noqa: E402
+from wastile import bias_variants, sizing  # noqa: E402
 from wastile.ngspice import run_ngspice  # noqa: E402
 from wastile.revision import commit  # noqa: E402
 from wastile.sizing_study import Runner  # noqa: E402
@@ -37,7 +35,6 @@ VECTORS = ["v(xmirror.g)", "i(v.xmirror.vtian)"]
 DATA = "loop.txt"
 OP_VALUES = {"gm1": "@m.xmirror.xa1.msky130_fd_pr__nfet_01v8[gm]",
              "cc": "@m.xmirror.xcc.msky130_fd_pr__pfet_01v8_lvt[cgg]"}
-VALUE_LINE = re.compile(r"(@m\S+)\s*=\s*(\S+)")
 
 
 # DECK
@@ -56,7 +53,7 @@ def deck(point, root):
     columns = []
     for plot in ("ac1", "ac2"):
         columns += [f"{part}({plot}.{vector})" for vector in VECTORS for part in ("real", "imag")]
-    body = ["set wr_singlescale", "op", "print " + " ".join(OP_VALUES.values()),
+    body = ["set wr_singlescale", "op", "echo run op $curplot", "print " + " ".join(OP_VALUES.values()),
             "alter @v.xmirror.vtian[acmag] = 1", "ac dec 20 1 1e9",
             "alter @v.xmirror.vtian[acmag] = 0", "alter @i.xmirror.itian[acmag] = 1", "ac dec 20 1 1e9",
             f"wrdata {DATA} " + " ".join(columns)]
@@ -153,21 +150,12 @@ def margins(rows):
 
 
 def read_operating_point(text):
-    values = {}
-    for line in text.splitlines():
-        match = VALUE_LINE.fullmatch(line.strip())
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise Failure(f"operating point line is garbled: '{line.strip()}'")
+    """gm of XA1 and the Miller capacitor's gate capacitance from the deck's 'run op' section."""
+    values = sizing.read_values(text, ["op"])["op"]
     result = {}
-    for name, vector in OP_VALUES.items():
-        if vector.lower() not in values:
-            raise Failure(f"ngspice printed no {vector}")
-        value = values[vector.lower()]
-        if not math.isfinite(value) or value <= 0:
-            raise Failure(f"{vector} is {value}, not a positive number")
+    for name, value in zip(OP_VALUES, sizing.need(values, [v.lower() for v in OP_VALUES.values()], "loop deck")):
+        if value <= 0:
+            raise Failure(f"{OP_VALUES[name]} is {value}, not a positive number")
         result[name] = value
     return result
 
@@ -246,11 +234,7 @@ def document(results, hand, ratio):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="loop gain of the bias mirror's amplifier at the 20 points")
-    parser.add_argument("--folder", required=True)
-    parser.add_argument("--doc", required=True)
-    parser.add_argument("--jobs", type=int, default=8)
-    arguments = parser.parse_args(argv)
+    arguments = bias_variants.study_arguments("loop gain of the bias mirror's amplifier at the 20 points", argv)
     root = Path(__file__).resolve().parents[2]
     try:
         results = study(arguments.folder, root, arguments.jobs)

@@ -189,13 +189,20 @@ def document(results, checked):
     return "\n".join(lines) + "\n"
 
 
-def main(argv):
-    parser = argparse.ArgumentParser(description="bias mirror variants at the 20 points")
+def study_arguments(description, argv, extracted=False):
+    """Arguments of a schematic study at the 20 points: its run folder, the document it writes and
+    the runs at a time, and for a study checked against it the extracted tt run of make bias-study."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--folder", required=True)
-    parser.add_argument("--extracted", required=True, help="the extracted tt run of make bias-study")
+    if extracted:
+        parser.add_argument("--extracted", required=True, help="the extracted tt run of make bias-study")
     parser.add_argument("--doc", required=True)
     parser.add_argument("--jobs", type=int, default=8)
-    arguments = parser.parse_args(argv)
+    return parser.parse_args(argv)
+
+
+def main(argv):
+    arguments = study_arguments("bias mirror variants at the 20 points", argv, extracted=True)
     root = Path(__file__).resolve().parents[2]
     try:
         results = study(arguments.folder, root, arguments.jobs)

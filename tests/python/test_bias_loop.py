@@ -141,8 +141,10 @@ def test_falling_frequencies_fail():
         bias_loop.read_loop(data_text(lines))
 
 
-OP_TEXT = ("@m.xmirror.xa1.msky130_fd_pr__nfet_01v8[gm] = 5.8e-06\n"
-           "@m.xmirror.xcc.msky130_fd_pr__pfet_01v8_lvt[cgg] = 2.8e-12\n")
+OP_TEXT = ("run op op1\n"
+           "@m.xmirror.xa1.msky130_fd_pr__nfet_01v8[gm] = 5.8e-06\n"
+           "@m.xmirror.xcc.msky130_fd_pr__pfet_01v8_lvt[cgg] = 2.8e-12\n"
+           "No. of Data Rows : 181\n")
 
 
 def test_the_operating_point_gives_gm_and_the_capacitor():
@@ -152,9 +154,10 @@ def test_the_operating_point_gives_gm_and_the_capacitor():
 
 
 @pytest.mark.parametrize("text, message", [
-    (OP_TEXT.splitlines()[0], "printed no"),
+    ("\n".join(OP_TEXT.splitlines()[:2]), "printed no"),
+    (OP_TEXT.replace("run op op1", "run dc dc1"), "no run op"),
     (OP_TEXT.replace("2.8e-12", "-2.8e-12"), "not a positive"),
-    (OP_TEXT.replace("5.8e-06", "nan"), "not a positive"),
+    (OP_TEXT.replace("5.8e-06", "nan"), "not finite"),
     (OP_TEXT.replace("5.8e-06", "5.8e-0x"), "garbled"),
 ])
 def test_a_missing_or_garbled_operating_point_fails(text, message):
