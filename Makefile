@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIZES = 2 3 15 16
 ARRAYS = $(foreach r,$(SIZES),$(foreach c,$(SIZES),array_$(r)x$(c))) array_4x4 array_8x8 array_4x4_cascode
 GDS = $(ARRAYS:%=build/gds/%.gds)
-STRIP_LEAVES = wastile_clock_buffer wastile_latch wastile_cell_logic wastile_decoder wastile_delay
+STRIP_LEAVES = wastile_clock_buffer wastile_flop wastile_latch wastile_cell_logic wastile_decoder wastile_delay
 STRIP_GDS = $(STRIP_LEAVES:%=build/gds/%.gds) build/gds/dac8_strip.gds
 BIAS_GDS = build/gds/wastile_stack_tile.gds build/gds/dac8_bias.gds build/gds/bias_check.gds
 SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
@@ -78,7 +78,8 @@ sizing:
 strip-figures: $(STRIP_GDS)
 	signoff sim signoff/strip.toml timing --at vdd=1.08,1.32 --at temp=-40,125 --out build/strip-figures
 
-# earliest and latest D change at tt, ss and ff on the extracted strip, and a hand estimate of clk_to_switch
+# setup, hold and least CLK high time at tt, ss and ff on the extracted strip, the hold margin, the CLK
+# pin's capacitance and a hand estimate of clk_to_switch
 characterise-strip: build/gds/dac8_strip.gds
 	signoff extract signoff/strip.toml dac8_strip
 	$(PYTHON_EXE) python/wastile/strip_characterise.py --folder build/characterise-strip --doc doc/strip_timing.md

@@ -3,31 +3,35 @@
 
 .subckt wastile_latch D DB CKB SWP SWN VDD VSS
 * set gate
-XPS S D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
-XPS3 S NSP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
+XPS S E VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
 XPS2 S CKB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
-XNS s1 D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15
-XNS2 s2 NSP s1 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15
-XNS3 S CKB s2 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15
+XNS s1 E VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15
+XNS2 S CKB s1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15
 * reset gate
-XPR R DB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
-XPR3 R NSN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
+XPR R F VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
 XPR2 R CKB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
-XNR r1 DB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15
-XNR2 r2 NSN r1 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15
-XNR3 R CKB r2 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15
-* The set and reset conditions come from inverters that switch well above half the supply, so
-* that an output stuck near mid-supply still counts as not set. Taken from the other output, the
-* condition let the loop settle at mid-supply at -40 C.
-XPC1 NSP SWP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.5
-XPC2 NSN SWN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.5
-XNC1 NSP SWP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.6
-XNC2 NSN SWN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.6
+XNR r1 F VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15
+XNR2 R CKB r1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15
+* E = D and not SWP, F = DB and not SWN, precomputed while CKB is low so that the set and reset
+* gates have two devices in series. The long nfet on the output keeps the condition true until
+* that output is well above half the supply, because a condition that fell earlier let the loop
+* settle at mid-supply at -40 C.
+XPE1 e1 DB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
+XPE2 E SWP e1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
+XNE1 E DB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XNE2 E SWP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.6
+XPF1 f1 D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
+XPF2 F SWN f1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
+XNF1 F D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XNF2 F SWN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.6
 * output pair
 XPQa SWP S VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
 XPQb SWP S VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
 XPQc SWP S VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
 XPQd SWP S VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XPQe SWP S VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XPQf SWP S VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XPQg SWP S VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
 XNQ q1 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15
 XNQ2 SWP SWN q1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15
 XPQ2 SWP SWN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
@@ -36,6 +40,9 @@ XPBa SWN R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
 XPBb SWN R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
 XPBc SWN R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
 XPBd SWN R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XPBe SWN R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XPBf SWN R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
+XPBg SWN R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5
 XNB b1 R VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15
 XNB2 SWN SWP b1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15
 .ends

@@ -193,3 +193,60 @@ Observations from the runs
        source.
      - Mismatch runs use the extracted netlists, where every finger is its own device, and the
        sizing study draws every finger as its own instance.
+
+Review of the strip repair
+--------------------------
+
+The repair registers D on the rising CLK edge. One reviewer read it against the plan, the strip's
+note, its bench and the converter's rows. The findings R8 to R11 are covered in the strip as drawn
+now; R12 belongs to the strip's supply current and is taken with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R8
+     - high
+     - With a register, no DC operating point is combinational from D to the switches, so a plain
+       operating point reads a register state that Newton's method picked, possibly mid-supply.
+     - The static benches set the register through ``.ic`` on its outputs and slave nodes, one
+       ngspice load for all codes (``alterparam`` and ``reset`` for each code), and read the
+       operating point as the first point of a one-step transient. ``.nodeset`` with ``op`` was
+       tried first and lost the state whenever ngspice fell back on gmin stepping.
+     - The truth row at the 20 points (signoff/strip.toml), which compares every switch state and
+       every register output with the Verilog table. The method's cost is in doc/converter.md.
+   * - R9
+     - high
+     - After the register, a change made after rising edge k is switched at falling edge k, but a
+       bench that pairs it with the next falling edge reads every change a period late.
+     - The latency is stated once (doc/strip.md). The timing bench times each change from its
+       capturing edge, negative times allowed, pairs it with the falling edge after that edge,
+       opens with a loading period and ends a period after the last capturing edge.
+     - The code row at the 20 points, and tests of the pairing on synthetic records in which the
+       switches move one period late and one period early, which must fail
+       (tests/python/test_strip_bench.py).
+   * - R10
+     - high
+     - At ss, 1.08 V, -40 C the register and the decoders use most of the high phase, so a clock
+       of less than 50 % duty or a slower register eats the slack, and a setup search on code
+       errors alone accepts it.
+     - The datasheet states the least CLK high and low times. The timing bench runs at the least
+       stated high time, and a setup, hold or high time passes the characterisation only when
+       code_errors is 0 and the skew and clk_to_switch rows are met.
+     - `make characterise-strip` (doc/strip_timing.md) and the rows skew and clk_to_switch at the
+       20 points.
+   * - R11
+     - medium
+     - The register launches on the rising edge while the latches close only after the clock
+       buffer, so a binary bit, which passes no decoder, can reach an open latch at the fast point.
+     - The register is clocked from the buffered clock CKB, the same line that closes the latches,
+       so a new code leaves the register only after the latches have closed. The binary delays
+       are cut to two inverters, which give the latch its two inputs.
+     - `make characterise-strip` reports the hold margin at ff, 1.32 V, -40 C, and the timing
+       bench counts every crossing and every excursion of a pair while CLK is high, so a partial
+       leak fails the code row.

@@ -3,6 +3,7 @@ import argparse
 import math
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +14,12 @@ from wastile.signoff_environment import environment, supply_voltage  # noqa: E40
 from wastile.strip_table import BINARY, INDICES, simulate_table  # noqa: E402
 from wastile.switch_order import Failure  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[2]
 CELL = "dac8_strip"
 BITS = 8
+DRIVER = ROOT / "benches" / "strip_clock_driver.spice"
+DRIVER_CELL = "strip_clock_driver"
+DRIVER_PORTS = ["IN", "OUT", "VDD", "VSS"]
 
 # 39.5 fF is the largest wiring capacitance of a switch track (SWP[178]) in the extracted
 # array_16x16, and 7.5 fF the gate charge of one steering pair (nfet_01v8_lvt, 2 x 4/0.15) over a
@@ -24,21 +29,39 @@ LOAD = 47e-15
 HIGH = 0.9              # of VDD
 LOW = 0.1
 PERIOD = 10e-9
-EDGE = 50e-12           # CLK and D edges, 0 to 100 %
+EDGE = 50e-12           # ideal CLK and D edges, 0 to 100 %
 SAMPLE_LEAD = 100e-12   # state samples ahead of a CLK edge
 BEFORE = 0x7F           # either side of the major carry
 AFTER = 0x80
-LATEST_CHANGE = PERIOD / 2 - SAMPLE_LEAD - EDGE / 2     # D settled before the falling-edge sample
+# The clock runs one period before the loading edge, as the first rising edge after the operating
+# point comes early when the low time is short (92 ps at ss, 1.08 V, -40 C with 1 ns low).
+FIRST_EDGE = 2e-9       # nominal 50 % point of that first rising edge at the CLK pin
+# The record runs this far past the rising edge that closes the last window, so that the edge is whole.
+MARGIN = 0.5e-9
+# The calibration runs end this long after the falling pin edge that they measure, before D first moves.
+CALIBRATION_TAIL = 0.3e-9
+TOLERANCE = 5e-12       # pin edges and high times against their nominal values
+CALIBRATION_RUNS = 4
+CALIBRATION_MISS = 2e-12     # summed over the rising edge and the high time
+SHORTEST_PHASE = 0.2e-9
 # Each clock period of the mean current starts and ends a quarter period before a rising edge, where
-# neither CLK nor D moves.
-CURRENT_START = PERIOD / 4
+# CLK does not move and D only moves for a setup beyond 2.5 ns.
+CURRENT_LEAD = PERIOD / 4
 # Largest time step. At 2 ps the crossings move by less than 0.4 ps and the run takes three and a
 # half times as long.
 STEP = 10e-12
+TRUTH_STEP = 1e-12       # the truth run's transient, whose first point is its operating point
 
+RECORD = "strip_timing.txt"
 INDEX = re.compile(r"\[([0-9]+)\]")
-VALUE_LINE = re.compile(r"v\(sw([pn])([0-9]+)\)\s*=\s*(\S+)", re.I)
+VALUE_LINE = re.compile(r"v\(([a-z0-9_.]+)\)(?:\[0\])?\s*=\s*(\S+)", re.I)
+ELAPSED_LINE = re.compile(r"Total elapsed time \(seconds\) = (\S+)")
 FINISHED = "strip timing finished"
+CALIBRATION = "strip clock calibration"
+ELAPSED = "strip truth elapsed"
+
+# capturing edge counts from the loading edge 0; kind is "setup" or "hold"
+Change = namedtuple("Change", "time old new edge kind")
 
 
 # CODES
@@ -51,26 +74,51 @@ def truth_codes():
     return codes
 
 
-def schedule(earliest, latest):
-    """(time, old code, new code) of each D change, in seconds. The first rising CLK edge is at half
-    a period and the record starts with CLK low, so BEFORE is taken before it."""
+def rising_edge(k):
+    """Nominal time of rising pin edge k; edge 0 loads the first code, and edge -1 is the first."""
+    return FIRST_EDGE + (k + 1) * PERIOD
+
+
+def schedule(setup, hold):
+    """D changes across the major carry, in seconds: two at setup before their capturing edges 1 and
+    2, then two at hold after edges 2 and 3, captured by edges 3 and 4. D holds BEFORE from the
+    start, and edge 0 loads it."""
     codes = (BEFORE, AFTER, BEFORE, AFTER, BEFORE)
-    offsets = (earliest, earliest, latest, latest)
-    return [(PERIOD / 2 + k * PERIOD + offset, codes[k], codes[k + 1]) for k, offset in enumerate(offsets)]
+    times = (rising_edge(1) - setup, rising_edge(2) - setup, rising_edge(2) + hold, rising_edge(3) + hold)
+    kinds = ("setup", "setup", "hold", "hold")
+    return [Change(moment, codes[k], codes[k + 1], k + 1, kind)
+            for k, (moment, kind) in enumerate(zip(times, kinds))]
 
 
 def stop_time(changes):
-    # a whole period after the last window closes
-    return PERIOD / 2 + (len(changes) + 1) * PERIOD
+    # one period after the last capturing edge
+    return rising_edge(changes[-1].edge + 1) + MARGIN
 
 
-def check_times(earliest, latest):
-    for name, value in (("earliest", earliest), ("latest", latest)):
-        if not math.isfinite(value) or not 0 <= value <= LATEST_CHANGE:
-            raise Failure(f"--{name} {value * 1e9:g} ns is not in 0 to {LATEST_CHANGE * 1e9:g} ns "
-                          "after the rising edge")
-    if earliest > latest:
-        raise Failure(f"--earliest {earliest * 1e9:g} ns is after --latest {latest * 1e9:g} ns")
+def window_problem(setup, hold):
+    """Why D cannot hold the code of edge 2 between its setup and hold changes, or None."""
+    if setup + hold < EDGE:
+        return (f"--setup {setup * 1e9:g} ns and --hold {hold * 1e9:g} ns leave D at one code for "
+                f"{(setup + hold) * 1e9:g} ns, less than its {EDGE * 1e9:g} ns edge")
+    return None
+
+
+def check_times(setup, hold, high):
+    for name, value in (("setup", setup), ("hold", hold), ("high", high)):
+        if not math.isfinite(value):
+            raise Failure(f"--{name} {value * 1e9:g} ns is not a time")
+    if not SHORTEST_PHASE <= high <= PERIOD - SHORTEST_PHASE:
+        raise Failure(f"--high {high * 1e9:g} ns is not in {SHORTEST_PHASE * 1e9:g} to "
+                      f"{(PERIOD - SHORTEST_PHASE) * 1e9:g} ns")
+    latest = PERIOD - high - CALIBRATION_TAIL - EDGE / 2
+    if setup > latest:
+        raise Failure(f"--setup {setup * 1e9:g} ns moves D before the clock calibration ends; at "
+                      f"--high {high * 1e9:g} ns it may be at most {latest * 1e9:g} ns")
+    if hold > PERIOD - EDGE:
+        raise Failure(f"--hold {hold * 1e9:g} ns moves D after the next rising edge")
+    problem = window_problem(setup, hold)
+    if problem:
+        raise Failure(problem)
 
 
 # NETLIST
@@ -81,6 +129,90 @@ def strip_ports(text):
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == CELL:
             return [field for field in fields[2:] if "=" not in field]
     raise Failure(f"the netlist holds no subcircuit {CELL}")
+
+
+def subcircuits(text):
+    """Ports and element lines (as fields) of each subcircuit, by lower-case name."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word = fields[0].lower()
+        if word == ".subckt" and len(fields) >= 2:
+            current = fields[1].lower()
+            found[current] = ([field for field in fields[2:] if "=" not in field], [])
+        elif word.startswith(".ends"):
+            current = None
+        elif current is not None and not word.startswith("."):
+            found[current][1].append(fields)
+    return found
+
+
+def net_names(ports, elements):
+    names = {port.lower() for port in ports}
+    for fields in elements:
+        names.update(field.lower() for field in fields[1:] if "=" not in field)
+    return names
+
+
+def register_nodes(text):
+    """(output, slave node) of each register bit inside the strip, as ngspice names them under its
+    instance: q<k> and xreg<k>_s in the flat extraction, q<k> and xreg<k>.s in the hierarchical
+    schematic netlist."""
+    cells = subcircuits(text)
+    if CELL.lower() not in cells:
+        raise Failure(f"the netlist holds no subcircuit {CELL}")
+    ports, elements = cells[CELL.lower()]
+    names = net_names(ports, elements)
+    instances = {fields[0].lower(): fields for fields in elements if fields[0][0] in "Xx"}
+    found, missing = [], []
+    for bit in range(BITS):
+        slave = None
+        if f"xreg{bit}_s" in names:
+            slave = f"xreg{bit}_s"
+        elif f"xreg{bit}" in instances:
+            model = [field for field in instances[f"xreg{bit}"][1:] if "=" not in field][-1].lower()
+            if model in cells and "s" in net_names(*cells[model]):
+                slave = f"xreg{bit}.s"
+        if slave and f"q{bit}" in names:
+            found.append((f"q{bit}", slave))
+        else:
+            missing.append(bit)
+    if len(missing) == BITS:
+        raise Failure(f"the netlist holds no register nodes in {CELL}: no net q<k> with a node xreg<k>_s "
+                      "or an instance xreg<k> with a node s, for any bit k")
+    if missing:
+        raise Failure(f"the netlist holds no register nodes for bit {missing[0]} of {CELL} "
+                      f"({len(missing)} bits missing)")
+    return found
+
+
+def register_lines(directive, registers, vdd, code=None):
+    """.nodeset or .ic lines that set each register bit to code, or to the parameters b<k> when code
+    is None."""
+    settings = []
+    for bit, (output, slave) in enumerate(registers):
+        if code is None:
+            level, inverse = f"{{b{bit}*{vdd:g}}}", f"{{(1-b{bit})*{vdd:g}}}"
+        else:
+            on = (code >> bit) & 1
+            level, inverse = f"{vdd * on:g}", f"{vdd * (1 - on):g}"
+        settings += [f"v(x1.{output})={level}", f"v(x1.{slave})={inverse}"]
+    return [f"{directive} " + " ".join(settings[i:i + 4]) for i in range(0, len(settings), 4)]
+
+
+def read_driver(path=DRIVER):
+    """Lines of the clock driver's netlist, which must define strip_clock_driver IN OUT VDD VSS."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise Failure(f"clock driver {path}: {error.strerror or error}")
+    ports = subcircuits(text).get(DRIVER_CELL)
+    if ports is None or ports[0] != DRIVER_PORTS:
+        raise Failure(f"{path} defines no subcircuit {DRIVER_CELL} {' '.join(DRIVER_PORTS)}")
+    return text.splitlines()
 
 
 def strip_port_names():
@@ -123,15 +255,23 @@ def print_lines(names, width=16):
 
 # DECKS
 
-def truth_deck(header, netlist, ports, vdd, codes):
+def truth_deck(header, netlist, ports, vdd, codes, registers):
+    """One load for all codes: alterparam and reset set the D sources and the register's .ic for each
+    code. The operating point is the first point of a transient of one step, as .ic holds the register
+    throughout it, whereas .nodeset with op loses the register state whenever ngspice falls back on
+    gmin stepping (code 144 at ss, 1.08 V, -40 C with a register in front of the strip)."""
     lines = circuit(f"{CELL} truth table, CLK low", header, netlist, ports, vdd)
-    lines += ["Vclk clk 0 0"] + [f"Vd{k} d{k} 0 0" for k in range(BITS)]
-    lines += [".control", "set numdgt=8"]
-    names = [f"v({node})" for node in output_nodes()]
+    lines.append(".param " + " ".join(f"b{k}=0" for k in range(BITS)))
+    lines += ["Vclk clk 0 0"] + [f"Vd{k} d{k} 0 {{b{k}*{vdd:g}}}" for k in range(BITS)]
+    lines += register_lines(".ic", registers, vdd)
+    lines.append(".option noinit")
+    lines += [".control", "set numdgt=8", f"echo {ELAPSED} loaded", "rusage"]
+    names = [f"v({node})[0]" for node in output_nodes()] + [f"v(x1.{output})[0]" for output, _ in registers]
     for code in codes:
-        lines += [f"alter vd{k} dc = {vdd if (code >> k) & 1 else 0}" for k in range(BITS)]
-        lines += ["op", f"echo run code{code} $curplot"] + print_lines(names)
-    lines += [".endc", ".end", ""]
+        lines += [f"alterparam b{k}={(code >> k) & 1}" for k in range(BITS)]
+        lines += ["reset", f"tran {nanoseconds(TRUTH_STEP)} {nanoseconds(TRUTH_STEP)}",
+                  f"echo run code{code} $curplot"] + print_lines(names)
+    lines += [f"echo {ELAPSED} end", "rusage", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -143,30 +283,72 @@ def data_source(bit, changes, vdd):
     def level(code):
         return f"{vdd:g}" if (code >> bit) & 1 else "0"
 
-    points = [f"0 {level(changes[0][1])}"]
-    for time, old, new in changes:
-        if level(old) != level(new):
-            points += [f"{nanoseconds(time - EDGE / 2)} {level(old)}", f"{nanoseconds(time + EDGE / 2)} {level(new)}"]
+    points = [f"0 {level(changes[0].old)}"]
+    for change in changes:
+        if level(change.old) != level(change.new):
+            points += [f"{nanoseconds(change.time - EDGE / 2)} {level(change.old)}",
+                       f"{nanoseconds(change.time + EDGE / 2)} {level(change.new)}"]
     return f"Vd{bit} d{bit} 0 pwl({' '.join(points)})"
 
 
-def timing_deck(header, netlist, ports, vdd, changes, record):
+def record_names(probes=()):
+    return (["time", "v(clk)"] + [f"v(d{k})" for k in range(BITS)] + [f"v({node})" for node in output_nodes()]
+            + ["i(vdd)", "i(vpin)"] + list(probes))
+
+
+def timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, driver, record, probes=()):
+    """The transient across the major carry. The ideal clock source drives the CLK pin through the
+    inverter of the clock driver and the ammeter Vpin. A short run through the first rising and
+    falling pin edges, with D held, calibrates the source's delay and width so that the pin rises at
+    the nominal times and stays high for high; the full run is measured at the loading edge and run
+    again after a finer calibration when it misses."""
+    changes = schedule(setup, hold)
     lines = circuit(f"{CELL} timing across the major carry", header, netlist, ports, vdd)
-    # 50 % points: rising at half a period, falling at whole periods
-    lines.append(f"Vclk clk 0 pulse(0 {vdd} {nanoseconds(PERIOD / 2 - EDGE / 2)} {nanoseconds(EDGE)} "
-                 f"{nanoseconds(EDGE)} {nanoseconds(PERIOD / 2 - EDGE)} {nanoseconds(PERIOD)})")
+    lines += driver
+    lines += ["Xdriver clkin clkdrive vdd 0 strip_clock_driver", "Vpin clkdrive clk 0"]
+    # the source is inverted: its 50 % points before calibration are the nominal pin times
+    delay, width = rising_edge(-1) - EDGE / 2, high - EDGE
+    lines.append(f"Vclk clkin 0 pulse({vdd:g} 0 {nanoseconds(delay)} {nanoseconds(EDGE)} {nanoseconds(EDGE)} "
+                 f"{nanoseconds(width)} {nanoseconds(PERIOD)})")
     lines += [data_source(bit, changes, vdd) for bit in range(BITS)]
-    names = ["v(clk)"] + [f"v({node})" for node in output_nodes()] + ["i(vdd)"]
+    lines += register_lines(".nodeset", registers, vdd, BEFORE)
+    lines.append(".option klu noinit")
+    source = (f"alter @vclk[pulse] = [ {vdd:g} 0 $clock_delay {nanoseconds(EDGE)} {nanoseconds(EDGE)} "
+              f"$clock_width {nanoseconds(PERIOD)} ]")
+
+    def measured(stop, k):
+        # run to stop, then correct the source by the pin's rising edge k and its high time
+        nominal, pin_high = nanoseconds(rising_edge(k - 2)), nanoseconds(high)
+        return [source, f"tran {nanoseconds(STEP)} {nanoseconds(stop)}",
+                f"meas tran pin_rise when v(clk)={vdd / 2:g} rise={k}",
+                f"meas tran pin_fall when v(clk)={vdd / 2:g} fall={k}",
+                f"let clock_miss = abs({nominal} - pin_rise) + abs({pin_high} - (pin_fall - pin_rise))",
+                f"let next_delay = $clock_delay + ({nominal} - pin_rise)",
+                f"let next_width = $clock_width + ({pin_high} - (pin_fall - pin_rise))",
+                'set clock_delay = "$&next_delay"', 'set clock_width = "$&next_width"',
+                f"echo {CALIBRATION} $&clock_miss $clock_delay $clock_width"]
+
+    short = rising_edge(0) + high + CALIBRATION_TAIL
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"tran {nanoseconds(STEP)} {nanoseconds(stop_time(changes))}",
-              f"wrdata {record} " + " ".join(names), f"echo {FINISHED}", ".endc", ".end", ""]
+              "save " + " ".join(record_names(probes)[1:]),
+              f"set clock_delay = {delay:.6e}", f"set clock_width = {width:.6e}"]
+    lines += measured(rising_edge(-1) + high + CALIBRATION_TAIL, 1)
+    lines += measured(stop_time(changes), 2)
+    # the first edge follows the operating point, not a low phase; when the loading edge misses, short
+    # runs through it with D held correct the source, whose width moves the edge again
+    lines += [f"if clock_miss > {CALIBRATION_MISS * 1e12:g}p", f"repeat {CALIBRATION_RUNS}"]
+    lines += measured(short, 2)
+    lines += [f"if clock_miss < {CALIBRATION_MISS * 1e12:g}p", "break", "end", "end",
+              source, f"tran {nanoseconds(STEP)} {nanoseconds(stop_time(changes))}", "end"]
+    lines += [f"wrdata {record} " + " ".join(record_names(probes)[1:]), f"echo {FINISHED}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 # NGSPICE OUTPUT
 
-def read_truth(text, codes):
-    """Output voltages of each code's operating point: code -> (SWP, SWN) arrays."""
+def read_truth(text, codes, registers=(), vdd=None):
+    """Output voltages of each code's operating point: code -> (SWP, SWN) arrays. With registers, the
+    register outputs that the run printed must hold each code."""
     found = {}
     for label, lines in split_runs(text).items():
         values = {}
@@ -176,7 +358,7 @@ def read_truth(text, codes):
             match = VALUE_LINE.fullmatch(line)
             if not match or label is None:
                 raise Failure(f"ngspice output line is garbled: '{line}'")
-            values[match.group(1).lower(), int(match.group(2))] = number(match.group(3), line, "voltage")
+            values[match.group(1).lower()] = number(match.group(2), line, "voltage")
         if label is not None:
             found[label] = values
     levels = {}
@@ -184,17 +366,66 @@ def read_truth(text, codes):
         values = found.get(f"code{code}")
         if values is None:
             raise Failure(f"ngspice output holds no operating point for code {code}")
-        missing = [f"v(sw{side}{i})" for side in "pn" for i in range(INDICES) if (side, i) not in values]
+        missing = [f"v({node})" for node in output_nodes() if node not in values]
         if missing:
             raise Failure(f"the operating point of code {code} has no {missing[0]} ({len(missing)} values missing)")
-        levels[code] = (np.array([values["p", i] for i in range(INDICES)]),
-                        np.array([values["n", i] for i in range(INDICES)]))
+        levels[code] = (np.array([values[f"swp{i}"] for i in range(INDICES)]),
+                        np.array([values[f"swn{i}"] for i in range(INDICES)]))
+        for bit, (output, _) in enumerate(registers):
+            value = values.get(f"x1.{output}")
+            if value is None:
+                raise Failure(f"the operating point of code {code} has no v(x1.{output})")
+            wanted = (code >> bit) & 1
+            if not (value > HIGH * vdd if wanted else value < LOW * vdd):
+                raise Failure(f"the register output {output} is at {value:g} V at the operating point of code "
+                              f"{code}, not at {wanted}")
     return levels
+
+
+def seconds_per_code(text, count):
+    """Wall time of the truth run after ngspice loaded the deck and its models, per code, from the
+    elapsed times that rusage printed after each mark."""
+    marks = {}
+    pending = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith(ELAPSED + " "):
+            pending = line[len(ELAPSED) + 1:]
+            continue
+        match = ELAPSED_LINE.fullmatch(line)
+        if match and pending is not None:
+            marks[pending] = number(match.group(1), line, "time")
+            pending = None
+    for mark in ("loaded", "end"):
+        if mark not in marks:
+            raise Failure(f"ngspice printed no elapsed time at the mark '{mark}' of the truth run")
+    spent = marks["end"] - marks["loaded"]
+    if spent <= 0:
+        raise Failure(f"the truth run's elapsed time does not grow from {marks['loaded']:g} to {marks['end']:g} s")
+    return spent / count
 
 
 def check_finished(text):
     if FINISHED not in text.splitlines():
         raise Failure("ngspice stopped before the end of the timing run")
+
+
+def check_calibration(text):
+    """Misses (s) of the clock calibration runs: the pin's rising edge and high time off their
+    nominal values, summed."""
+    misses = []
+    for line in text.splitlines():
+        if line.startswith(CALIBRATION + " "):
+            fields = line[len(CALIBRATION) + 1:].split()
+            if len(fields) != 3:
+                raise Failure(f"the clock calibration line is garbled: '{line}'")
+            miss, delay, width = (number(field, line, "time") for field in fields)
+            if miss < 0 or delay <= 0 or width <= 0:
+                raise Failure(f"the clock calibration gives no delay and width: '{line}'")
+            misses.append(miss)
+    if not misses:
+        raise Failure("ngspice printed no calibration of the clock source")
+    return misses
 
 
 def read_record(path, names, minimum):
@@ -230,6 +461,14 @@ def read_record(path, names, minimum):
     return columns
 
 
+def read_timing_record(path, setup, hold, probes=()):
+    stop = stop_time(schedule(setup, hold))
+    columns = read_record(path, record_names(probes), int(stop / STEP))
+    if columns["time"][-1] < stop * (1 - 1e-9):
+        raise Failure(f"the record ends at {columns['time'][-1] * 1e9:g} ns, before {stop * 1e9:g} ns")
+    return columns
+
+
 # FIGURES
 
 def truth_errors(levels, table, vdd):
@@ -244,14 +483,60 @@ def truth_errors(levels, table, vdd):
     return errors
 
 
-def clock_edges(time, clock, vdd):
-    """Times of the 50 % points of the rising and of the falling CLK edges."""
-    above = clock >= vdd / 2
+def half_crossings(time, wave, level):
+    """Times at which a waveform rises through level and at which it falls through it."""
+    above = wave >= level
     rising, falling = [], []
     for i in np.flatnonzero(above[1:] != above[:-1]):
-        moment = time[i] + (vdd / 2 - clock[i]) / (clock[i + 1] - clock[i]) * (time[i + 1] - time[i])
+        moment = time[i] + (level - wave[i]) / (wave[i + 1] - wave[i]) * (time[i + 1] - time[i])
         (rising if above[i + 1] else falling).append(moment)
     return np.array(rising), np.array(falling)
+
+
+def pin_edges(time, clock, vdd, high, count):
+    """The 50 % times of the rising pin edges 0 to count - 1 and of the falling edge after each but
+    the last, each checked against its nominal time and the high time. The first rising edge, before
+    edge 0, must be there but is not checked."""
+    rising, falling = half_crossings(time, clock, vdd / 2)
+    if len(rising) != count + 1:
+        raise Failure(f"CLK rises {len(rising)} times in the record, not {count + 1}")
+    if np.any(falling < rising[0]):
+        raise Failure("CLK falls before its first rising edge")
+    if np.sum(falling < rising[1]) != 1:
+        raise Failure("CLK does not fall once between its first rising edge and edge 0")
+    rising = rising[1:]
+    for k, moment in enumerate(rising):
+        off = moment - rising_edge(k)
+        if abs(off) > TOLERANCE:
+            raise Failure(f"rising CLK edge {k} is at {moment * 1e9:.4f} ns, {off * 1e12:+.1f} ps from its "
+                          f"nominal {rising_edge(k) * 1e9:g} ns")
+    falls = []
+    for k in range(count - 1):
+        inside = falling[(falling > rising[k]) & (falling < rising[k + 1])]
+        if len(inside) != 1:
+            raise Failure(f"CLK falls {len(inside)} times between rising edges {k} and {k + 1}")
+        off = inside[0] - rising[k] - high
+        if abs(off) > TOLERANCE:
+            raise Failure(f"CLK is high for {(inside[0] - rising[k]) * 1e9:.4f} ns after rising edge {k}, "
+                          f"{off * 1e12:+.1f} ps from --high {high * 1e9:g} ns")
+        falls.append(inside[0])
+    return rising, np.array(falls)
+
+
+def data_crossings(time, columns, vdd, changes):
+    """50 % times of the D pins that move at each change."""
+    moments = [[] for _ in changes]
+    for bit in range(BITS):
+        rising, falling = half_crossings(time, columns[f"v(d{bit})"], vdd / 2)
+        found = np.sort(np.concatenate((rising, falling)))
+        flips = [index for index, change in enumerate(changes) if ((change.old ^ change.new) >> bit) & 1]
+        if len(found) != len(flips):
+            raise Failure(f"v(d{bit}) crosses half VDD {len(found)} times, not {len(flips)}")
+        for index, moment in zip(flips, found):
+            moments[index].append(moment)
+    if any(not found for found in moments):
+        raise Failure("a change of the schedule moves no D pin")
+    return moments
 
 
 def pair_states(time, swp, swn, moment, vdd):
@@ -269,6 +554,19 @@ def pair_states(time, swp, swn, moment, vdd):
     return states
 
 
+def excursions(time, swp, swn, start, stop, states, vdd):
+    """Pairs that leave the levels of their states at any moment from start to stop."""
+    inside = (time > start) & (time < stop)
+    count = 0
+    for p, n, state in zip(swp, swn, states):
+        high, low = (p, n) if state else (n, p)
+        highs = np.concatenate((np.interp([start, stop], time, high), high[inside]))
+        lows = np.concatenate((np.interp([start, stop], time, low), low[inside]))
+        if np.any(highs <= HIGH * vdd) or np.any(lows >= LOW * vdd):
+            count += 1
+    return count
+
+
 def crossings(time, swp, swn, start, stop):
     """(time, level) of each point where SWP and SWN cross between start and stop."""
     inside = np.flatnonzero((time >= start) & (time <= stop))
@@ -283,55 +581,66 @@ def crossings(time, swp, swn, start, stop):
     return found
 
 
+def charge(time, current, start, stop):
+    """Integral of a current from start to stop."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise Failure(f"the record does not hold {start * 1e9:g} to {stop * 1e9:g} ns")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
+
+
 def mean_current(time, current, start):
     """Mean of a current over the whole clock periods of the record from start."""
     periods = math.floor((time[-1] - start) / PERIOD + 1e-9)
     if periods < 1 or start < time[0]:
         raise Failure("the record holds no whole clock period for the mean current")
     stop = start + periods * PERIOD
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
-    return float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)) / (stop - start))
+    return charge(time, current, start, stop) / (stop - start)
 
 
-def timing_figures(time, clock, swp, swn, supply, vdd, changes, table):
-    """Figures of the timing run. supply is the current through the supply source, negative when
-    it delivers. The crossing figures are None when no pair crosses at any edge."""
-    rising, falling = clock_edges(time, clock, vdd)
+def timing_figures(columns, vdd, setup, hold, high, table):
+    """Figures of a timing record. Each change is judged over the window from its capturing rising
+    edge to the next: while CLK is high every pair must hold the old code, before the next edge it
+    must show the new one, and only the pairs that change may cross, once each. The crossing figures
+    are None when no pair crosses in any window."""
+    time = columns["time"]
+    changes = schedule(setup, hold)
+    rising, falling = pin_edges(time, columns["v(clk)"], vdd, high, changes[-1].edge + 2)
+    swp = np.array([columns[f"v(swp{i})"] for i in range(INDICES)])
+    swn = np.array([columns[f"v(swn{i})"] for i in range(INDICES)])
     errors = 0
     delays, skews, levels = [], [], []
-    for moment, old, new in changes:
-        later = falling[falling > moment]
-        if not later.size:
-            raise Failure(f"no falling CLK edge follows the change at {moment * 1e9:g} ns")
-        fall = later[0]
-        after = rising[rising > fall]
-        if not after.size:
-            raise Failure(f"no rising CLK edge follows the falling edge at {fall * 1e9:g} ns")
-        rise = after[0]
-        before_states = pair_states(time, swp, swn, fall - SAMPLE_LEAD, vdd)
-        after_states = pair_states(time, swp, swn, rise - SAMPLE_LEAD, vdd)
-        errors += sum(state != wanted for state, wanted in zip(before_states, table[old]))
-        errors += sum(state != wanted for state, wanted in zip(after_states, table[new]))
+    for change in changes:
+        start, fall, stop = rising[change.edge], falling[change.edge], rising[change.edge + 1]
+        old, new = table[change.old], table[change.new]
+        errors += excursions(time, swp, swn, start, fall - SAMPLE_LEAD, old, vdd)
+        after = pair_states(time, swp, swn, stop - SAMPLE_LEAD, vdd)
+        errors += sum(state != wanted for state, wanted in zip(after, new))
         times = []
-        for pair in range(len(swp)):
-            found = crossings(time, swp[pair], swn[pair], fall, rise)
-            # a pair that keeps its state and crosses has glitched
-            expected = 1 if table[old][pair] != table[new][pair] else 0
+        for pair in range(INDICES):
+            found = crossings(time, swp[pair], swn[pair], start, stop)
+            expected = int(old[pair] != new[pair])
             if len(found) != expected:
                 errors += 1
             if expected:
-                times += [t for t, _ in found]
+                times += [moment for moment, _ in found]
                 levels += [level / vdd for _, level in found]
         if times:
             delays.append(max(times) - fall)
             skews.append(max(times) - min(times))
+    moments = data_crossings(time, columns, vdd, changes)
+    setups = [rising[change.edge] - max(found) for change, found in zip(changes, moments) if change.kind == "setup"]
+    holds = [min(found) - rising[change.edge - 1] for change, found in zip(changes, moments) if change.kind == "hold"]
     return {"code_errors": errors,
             "clk_to_switch_ns": max(delays) * 1e9 if delays else None,
             "skew_ps": max(skews) * 1e12 if skews else None,
             "crossing": min(levels) if levels else None,
-            "idd_ua": -mean_current(time, supply, CURRENT_START) * 1e6}
+            "idd_ua": -mean_current(time, columns["i(vdd)"], rising_edge(1) - CURRENT_LEAD) * 1e6,
+            "high_ns": float(np.min(falling - rising[:-1])) * 1e9,
+            "setup_ns": min(setups) * 1e9,
+            "hold_ns": min(holds) * 1e9}
 
 
 # BENCH
@@ -342,38 +651,46 @@ def setting():
     netlist = environment("SIGNOFF_NETLIST")
     vdd = supply_voltage()
     try:
-        ports = strip_ports(Path(netlist).read_text())
+        text = Path(netlist).read_text()
     except OSError as error:
         raise Failure(f"netlist {netlist}: {error.strerror or error}")
+    ports = strip_ports(text)
+    registers = register_nodes(text)
     folder.mkdir(parents=True, exist_ok=True)
-    return folder, header, netlist, ports, vdd
+    return folder, header, netlist, ports, registers, vdd
 
 
 def truth():
-    folder, header, netlist, ports, vdd = setting()
+    folder, header, netlist, ports, registers, vdd = setting()
     table = simulate_table()
     codes = truth_codes()
-    (folder / "strip_truth.sp").write_text(truth_deck(header, netlist, ports, vdd, codes))
-    levels = read_truth(run_ngspice(folder, "strip_truth.sp"), codes)
-    return {"truth_errors": truth_errors(levels, table, vdd), "truth_codes": len(codes)}
+    (folder / "strip_truth.sp").write_text(truth_deck(header, netlist, ports, vdd, codes, registers))
+    text = run_ngspice(folder, "strip_truth.sp")
+    levels = read_truth(text, codes, registers, vdd)
+    return {"truth_errors": truth_errors(levels, table, vdd), "truth_codes": len(codes),
+            "truth_seconds_per_code": seconds_per_code(text, len(codes))}
 
 
-def timing(earliest, latest):
-    check_times(earliest, latest)
-    folder, header, netlist, ports, vdd = setting()
-    table = simulate_table()
-    changes = schedule(earliest, latest)
-    record = "strip_timing.txt"
-    (folder / record).unlink(missing_ok=True)
-    (folder / "strip_timing.sp").write_text(timing_deck(header, netlist, ports, vdd, changes, record))
-    check_finished(run_ngspice(folder, "strip_timing.sp"))
-    names = ["time", "v(clk)"] + [f"v({node})" for node in output_nodes()] + ["i(vdd)"]
-    columns = read_record(folder / record, names, int(stop_time(changes) / STEP))
-    if columns["time"][-1] < stop_time(changes) * (1 - 1e-9):
-        raise Failure(f"the record ends at {columns['time'][-1] * 1e9:g} ns, before {stop_time(changes) * 1e9:g} ns")
-    swp = np.array([columns[f"v(swp{i})"] for i in range(INDICES)])
-    swn = np.array([columns[f"v(swn{i})"] for i in range(INDICES)])
-    return timing_figures(columns["time"], columns["v(clk)"], swp, swn, columns["i(vdd)"], vdd, changes, table)
+def run_timing(folder, header, netlist, ports, registers, vdd, setup, hold, high, table, probes=(),
+               ngspice=run_ngspice):
+    """Figures and record columns of one timing run in folder."""
+    check_times(setup, hold, high)
+    driver = read_driver()
+    (folder / RECORD).unlink(missing_ok=True)
+    deck = timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, driver, RECORD, probes)
+    (folder / "strip_timing.sp").write_text(deck)
+    text = ngspice(folder, "strip_timing.sp")
+    check_calibration(text)
+    check_finished(text)
+    columns = read_timing_record(folder / RECORD, setup, hold, probes)
+    return timing_figures(columns, vdd, setup, hold, high, table), columns
+
+
+def timing(setup, hold, high):
+    check_times(setup, hold, high)
+    folder, header, netlist, ports, registers, vdd = setting()
+    figures, _ = run_timing(folder, header, netlist, ports, registers, vdd, setup, hold, high, simulate_table())
+    return figures
 
 
 def main(argv):
@@ -381,14 +698,17 @@ def main(argv):
     modes = parser.add_subparsers(dest="mode", required=True)
     modes.add_parser("truth", help="operating points with CLK low against the Verilog table")
     timed = modes.add_parser("timing", help="one transient across the major carry")
-    timed.add_argument("--earliest", type=float, required=True, help="earliest D change after a rising CLK edge (ns)")
-    timed.add_argument("--latest", type=float, required=True, help="latest D change after a rising CLK edge (ns)")
+    timed.add_argument("--setup", type=float, required=True,
+                       help="D change before its capturing rising edge at the pins (ns, may be negative)")
+    timed.add_argument("--hold", type=float, required=True,
+                       help="D change after the rising edge before its capturing one (ns, may be negative)")
+    timed.add_argument("--high", type=float, required=True, help="CLK high time at the pin (ns)")
     arguments = parser.parse_args(argv)
     try:
         if arguments.mode == "truth":
             result = truth()
         else:
-            result = timing(arguments.earliest * 1e-9, arguments.latest * 1e-9)
+            result = timing(arguments.setup * 1e-9, arguments.hold * 1e-9, arguments.high * 1e-9)
     except Failure as error:
         print(f"strip_bench: {error}", file=sys.stderr)
         return 1

@@ -28,19 +28,18 @@ NS = 1e-9
 # (process, VDD, temperature): typical, slowest, fastest
 POINTS = (("tt", 1.2, 27), ("ss", 1.08, -40), ("ff", 1.32, -40))
 TYPICAL = POINTS[0]
+FASTEST = POINTS[2]
 
-# Brackets in ns after the rising CLK edge. Each search moves one change time and keeps the other
-# at SAFE. The latest bracket ends past the falling edge, where a change reaches the open latch a
-# period early, because a change before it may pass at a fast point.
-SEARCHES = {"earliest": {"bracket": (-4.0, 1.0), "failing": "low"},
-            "latest": {"bracket": (0.0, 6.0), "failing": "high"}}
-SAFE = 0.5
-STEPS = 7
-# A late change can leave every sampled state right and still make its pairs cross late, so the
-# latest change must also keep the pairs within the strip's skew target.
-SKEW_TARGET_PS = 100.0
+# Brackets in ns. Each search moves one time and keeps the other two at the values that the timing
+# bench's command states.
+TIMES = ("setup", "hold", "high")
+SEARCHES = {"setup": {"bracket": (-1.5, 1.5), "failing": "low", "title": "Setup", "steps": 5},
+            "hold": {"bracket": (-1.5, 1.5), "failing": "low", "title": "Hold", "steps": 5},
+            "high": {"bracket": (1.0, 6.0), "failing": "low", "title": "Least high", "steps": 6}}
+# A passing run must also meet these rows of the strip's limits, named by row and figure.
+LIMIT_ROWS = {"skew_ps": ("skew", "timing.skew_ps"), "clk_to_switch_ns": ("clk_to_switch", "timing.clk_to_switch_ns")}
 JOBS = 6
-RECORD = "strip_timing.txt"
+CLOCK_LINE = "v(x1.ckb)"
 
 CLOCK_PIN = "CLK"
 SWITCH_OUTPUTS = ("SWP", "SWN")
@@ -63,6 +62,10 @@ def label(point):
 def folder_name(point):
     process, vdd, temp = point
     return f"{process}_{vdd:.2f}V_{temp:+d}C"
+
+
+def latch_inputs():
+    return [f"v(x1.on{i})" for i in range(INDICES)] + [f"v(x1.onb{i})" for i in range(INDICES)]
 
 
 # RUNS
@@ -132,14 +135,15 @@ def header_file(folder, point):
 # BISECTION
 
 def bisect(passes, bracket, failing, steps):
-    """(last passing, first failing) time after steps halvings of the bracket; failing names the end
-    that must fail, "low" or "high", and the other end must pass."""
+    """(last passing, first failing) value after steps halvings of the bracket, or None when neither
+    end passes; failing names the end that must fail, "low" or "high"."""
     low, high = bracket
     good, bad = (high, low) if failing == "low" else (low, high)
     good_passes, bad_passes = passes(good), passes(bad)
+    if not good_passes and not bad_passes:
+        return None
     if not good_passes or bad_passes:
-        found = {(True, True): "both pass", (False, False): "both fail"}.get(
-            (good_passes, bad_passes), f"{bad:g} passes and {good:g} fails")
+        found = "both pass" if good_passes else f"{bad:g} passes and {good:g} fails"
         raise Failure(f"the bracket [{low:g}, {high:g}] ns does not straddle pass and fail: {found}")
     for _ in range(steps):
         middle = (good + bad) / 2
@@ -154,69 +158,88 @@ def resolution(bracket, steps):
     return (bracket[1] - bracket[0]) / 2 ** steps
 
 
-# SEARCH DECKS
-
-def search_changes(kind, moment):
-    """Changes of one search run, in seconds; moment (ns) is the time under test."""
-    if kind == "earliest":
-        changes = bench.schedule(moment * NS, SAFE * NS)
-    else:
-        changes = bench.schedule(SAFE * NS, moment * NS)
-    times = [change[0] for change in changes]
-    if times[0] < bench.EDGE or any(b - a < bench.EDGE for a, b in zip(times, times[1:])):
-        raise Failure(f"the {kind} change at {moment:g} ns does not keep the D edges apart and in order")
-    return changes
-
-
-def search_deck(header, netlist, ports, vdd, changes):
-    """The bench's timing deck with one quiet period more, and its stop time. The bench counts a change
-    past a falling edge in the next period, whose edges the bench's own record does not reach."""
-    quiet = (changes[-1][0] + bench.PERIOD, changes[-1][2], changes[-1][2])
-    padded = changes + [quiet]
-    return bench.timing_deck(header, netlist, ports, vdd, padded, RECORD), bench.stop_time(padded)
-
-
-def search_errors(runner, folder, point, netlist, ports, table, kind, moment):
-    folder.mkdir(parents=True, exist_ok=True)
-    changes = search_changes(kind, moment)
-    deck, stop = search_deck(header_file(folder, point), netlist, ports, point[1], changes)
-    (folder / RECORD).unlink(missing_ok=True)
-    (folder / "strip_timing.sp").write_text(deck)
-    bench.check_finished(runner.ngspice(folder, "strip_timing.sp"))
-    names = ["time", "v(clk)"] + [f"v({node})" for node in bench.output_nodes()] + ["i(vdd)"]
-    columns = bench.read_record(folder / RECORD, names, int(stop / bench.STEP))
-    if columns["time"][-1] < stop * (1 - 1e-9):
-        raise Failure(f"the record ends at {columns['time'][-1] * 1e9:g} ns, before {stop * 1e9:g} ns")
-    swp = np.array([columns[f"v(swp{i})"] for i in range(INDICES)])
-    swn = np.array([columns[f"v(swn{i})"] for i in range(INDICES)])
-    figures = bench.timing_figures(columns["time"], columns["v(clk)"], swp, swn, columns["i(vdd)"],
-                                   point[1], changes, table)
-    return figures
-
-
-def change_passes(name, figures, where):
+def judge(figures, limits):
+    """Whether a run passes: no code error, and each figure named in limits at most its maximum.
+    figures is None for times that leave no data window, which fail."""
+    if figures is None:
+        return False
     errors = figures.get("code_errors")
-    skew = figures.get("skew_ps")
-    if errors is None or (name == "latest" and skew is None):
-        raise Failure(f"{where}: the run gives no code_errors or skew_ps")
-    print(f"{where}: {errors:g} code errors, skew {skew if skew is None else f'{skew:.0f} ps'}", flush=True)
-    if name == "latest":
-        return errors == 0 and skew <= SKEW_TARGET_PS
-    return errors == 0
+    if errors is None:
+        raise Failure("the run gives no code_errors")
+    if errors != 0:
+        return False
+    for name, maximum in limits.items():
+        value = figures.get(name)
+        if value is None:
+            raise Failure(f"the run gives no {name}")
+        if value > maximum:
+            return False
+    return True
 
 
-def search(runner, folder, point, netlist, ports, table, name):
+def best_run(runs, limits):
+    """(value, figures) of the run with the fewest code errors, then the least worst figure over its
+    limit; the first of equals."""
+    def key(run):
+        figures = run[1]
+        ratios = [math.inf if figures.get(name) is None else figures[name] / maximum
+                  for name, maximum in limits.items()]
+        return figures["code_errors"], max(ratios, default=0.0)
+
+    done = [run for run in runs if run[1] is not None]
+    if not done:
+        raise Failure("no run of the search gave figures")
+    return min(done, key=key)
+
+
+def search(run, name, stated, limits, where):
+    """Bisection of one time (ns) with the others at stated. run(times) gives the figures of one
+    run, or None when the times leave no data window."""
     settings = SEARCHES[name]
+    runs = []
+
+    def passes(value):
+        times = dict(stated, **{name: value})
+        figures = run(times)
+        runs.append((value, figures))
+        verdict = judge(figures, limits)
+        if figures is None:
+            said = "no data window"
+        else:
+            said = ", ".join(f"{figure} {'none' if figures.get(figure) is None else f'{figures[figure]:.4g}'}"
+                             for figure in ("code_errors", *limits))
+        print(f"{where} {value:+.4f} ns: {said}: {'pass' if verdict else 'fail'}", flush=True)
+        return verdict
+
+    found = bisect(passes, settings["bracket"], settings["failing"], settings["steps"])
+    if found is None:
+        return {"passing": None, "failing": None, "best": best_run(runs, limits), "runs": len(runs)}
+    return {"passing": found[0], "failing": found[1], "best": None, "runs": len(runs)}
+
+
+# TIMING RUNS
+
+def timing_run(runner, folder, point, netlist, ports, registers, table, times, probes=()):
+    """(figures, columns) of one run of the bench's timing deck at times (ns by name), or (None, None)
+    when they leave no data window."""
+    setup, hold, high = (times[name] * NS for name in TIMES)
+    if bench.window_problem(setup, hold):
+        return None, None
+    header = header_file(folder, point)
+    return bench.run_timing(folder, header, netlist, ports, registers, point[1], setup, hold, high, table,
+                            probes, ngspice=runner.ngspice)
+
+
+def point_search(runner, folder, point, netlist, ports, registers, table, stated, limits, name):
     count = 0
 
-    def passes(moment):
+    def run(times):
         nonlocal count
         count += 1
-        run = folder / folder_name(point) / name / f"{count:02d}_{moment:+.4f}ns"
-        figures = search_errors(runner, run, point, netlist, ports, table, name, moment)
-        return change_passes(name, figures, f"{label(point)} {name} {moment:+.4f} ns")
+        where = folder / folder_name(point) / name / f"{count:02d}_{times[name]:+.4f}ns"
+        return timing_run(runner, where, point, netlist, ports, registers, table, times)[0]
 
-    return bisect(passes, settings["bracket"], settings["failing"], STEPS)
+    return search(run, name, stated, limits, f"{label(point)} {name}")
 
 
 # STAGES
@@ -405,7 +428,7 @@ def inverter_run(runner, folder, finger, point):
 # REFERENCE RUN
 
 def stated_times(config):
-    """--earliest and --latest (ns) of the timing bench of a signoff configuration."""
+    """--setup, --hold and --high (ns) of the timing bench of a signoff configuration, by name."""
     try:
         with open(config, "rb") as file:
             settings = tomllib.load(file)
@@ -414,13 +437,35 @@ def stated_times(config):
     commands = [entry.get("command", "") for entry in settings.get("bench", []) if entry.get("name") == "timing"]
     if len(commands) != 1:
         raise Failure(f"{config} does not hold one bench named timing")
-    times = []
-    for option in ("--earliest", "--latest"):
-        match = re.search(rf"{option}[ =](\S+)", commands[0])
+    times = {}
+    for name in TIMES:
+        match = re.search(rf"--{name}[ =](\S+)", commands[0])
         if not match:
-            raise Failure(f"{config}: the timing bench states no {option}")
-        times.append(number(match.group(1), commands[0], "time"))
-    return tuple(times)
+            raise Failure(f"{config}: the timing bench states no --{name}")
+        times[name] = number(match.group(1), commands[0], "time")
+    return times
+
+
+def row_limits(path):
+    """Maximum of each figure of LIMIT_ROWS, from the rows of a limits file."""
+    try:
+        with open(path, "rb") as file:
+            settings = tomllib.load(file)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise Failure(f"{path}: {error}")
+    limits = {}
+    for figure, (name, full) in LIMIT_ROWS.items():
+        rows = [row for row in settings.get("spec", []) if row.get("name") == name]
+        if len(rows) != 1:
+            raise Failure(f"{path} holds {len(rows)} rows named {name}, not one")
+        row = rows[0]
+        if row.get("figure") != full:
+            raise Failure(f"{path}: the row {name} is of figure {row.get('figure')}, not {full}")
+        maximum = row.get("max")
+        if isinstance(maximum, bool) or not isinstance(maximum, (int, float)) or not math.isfinite(maximum):
+            raise Failure(f"{path}: the row {name} states no finite max")
+        limits[figure] = float(maximum)
+    return limits
 
 
 def bench_figures(text):
@@ -439,17 +484,65 @@ def bench_figures(text):
     return figures
 
 
-def reference_run(runner, folder, point, netlist, earliest, latest):
-    """The bench's own timing mode, as signoff runs it, at one point."""
+def reference_run(runner, folder, point, netlist, stated):
+    """The bench's own timing mode, as signoff runs it, at one point: its figures and its record."""
     header = header_file(folder, point)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD=f"{point[1]:g}")
-    result = runner.command([sys.executable, str(BENCH), "timing", "--earliest", f"{earliest:g}",
-                             "--latest", f"{latest:g}"], environment)
+    arguments = [sys.executable, str(BENCH), "timing"]
+    for name in TIMES:
+        arguments += [f"--{name}", f"{stated[name]:g}"]
+    result = runner.command(arguments, environment)
     if result.returncode != 0:
         said = [line for line in result.stderr.splitlines() if line.strip()]
         raise Failure(said[-1] if said else f"strip_bench exited with {result.returncode}")
-    return bench_figures(result.stdout)
+    figures = bench_figures(result.stdout)
+    columns = bench.read_timing_record(folder / bench.RECORD, stated["setup"] * NS, stated["hold"] * NS)
+    return figures, columns
+
+
+# HOLD MARGIN AND CLK PIN
+
+def hold_margin(columns, vdd, setup, hold, high):
+    """Least time (s) from the fall of the latches' clock line after each capturing rising edge to the
+    first 50 % crossing of any latch data input after that edge; positive when the new code reaches
+    the latches after they closed."""
+    time = columns["time"]
+    changes = bench.schedule(setup, hold)
+    rising, _ = bench.pin_edges(time, columns["v(clk)"], vdd, high, changes[-1].edge + 2)
+    _, closing = bench.half_crossings(time, columns[CLOCK_LINE], vdd / 2)
+    moves = np.concatenate([np.concatenate(bench.half_crossings(time, columns[name], vdd / 2))
+                            for name in latch_inputs()])
+    margins = []
+    for change in changes:
+        start, stop = rising[change.edge], rising[change.edge + 1]
+        after = closing[(closing > start) & (closing < stop)]
+        if not after.size:
+            raise Failure(f"{CLOCK_LINE} does not fall between rising edges {change.edge} and {change.edge + 1}")
+        moved = moves[(moves > start) & (moves < stop)]
+        if moved.size:
+            margins.append(float(moved.min() - after[0]))
+    if not margins:
+        raise Failure("no latch data input moves after any capturing edge")
+    return min(margins)
+
+
+def margin_run(runner, folder, point, netlist, ports, registers, table, stated):
+    figures, columns = timing_run(runner, folder, point, netlist, ports, registers, table, stated,
+                                  [CLOCK_LINE] + latch_inputs())
+    if figures is None:
+        raise Failure("the stated setup and hold leave no data window")
+    return hold_margin(columns, point[1], *(stated[name] * NS for name in TIMES))
+
+
+def clock_capacitance(columns, vdd, high):
+    """Charge into the CLK pin over its first rising edge, from half way to it from the start of the
+    record to half the high time after it, over VDD (F)."""
+    start, stop = bench.FIRST_EDGE / 2, bench.FIRST_EDGE + high / 2
+    charge = bench.charge(columns["time"], columns["i(vpin)"], start, stop)
+    if charge <= 0:
+        raise Failure(f"the CLK pin takes a charge of {charge:g} C over its first rising edge")
+    return charge / vdd
 
 
 # COMPARISON
@@ -471,42 +564,82 @@ def commit_line():
     return f"{commit}, with a work tree that did not differ from it"
 
 
+def unfound(result):
+    """(point, name) of each search in which no value passes."""
+    return [(point, name) for point in POINTS for name in SEARCHES
+            if result["searches"][point][name]["passing"] is None]
+
+
 def document(result):
-    falling = bench.PERIOD / 2 / NS
     searches = result["searches"]
+    stated = result["stated"]
+    limits = result["limits"]
+    kept = ", ".join(f"{name} {stated[name]:g} ns" for name in TIMES)
     lines = [
         "# Timing of the digital strip",
         "",
         f"Generated by `make characterise-strip` (python/wastile/strip_characterise.py) at commit {result['commit']}.",
         "Change the generator, not this file.",
         "",
-        f"We bisect the time at which D may change after the rising CLK edge on {result['netlist']}, with the deck of",
-        "the strip bench's timing mode at 100 MHz across the major carry. An earliest change passes when code_errors is 0,",
-        f"and a latest change when code_errors is 0 and skew_ps is at most {SKEW_TARGET_PS:g}.",
-        f"Each search moves one change time and keeps the other at {SAFE:g} ns. It first runs both ends of its",
-        "bracket, which must pass at one end and fail at the other, and then halves the bracket.",
+        f"We bisect the setup time, the hold time and the least CLK high time of {result['netlist']}, with the",
+        "deck of the strip bench's timing mode at 100 MHz across the major carry. All times are at the pins: the",
+        "bench calibrates its clock source so that the CLK pin rises at the nominal times and stays high for the",
+        "high time. A setup time is the time by which D changes before the rising edge that captures it, and a hold",
+        "time the time by which the next change follows that edge.",
+        f"Each search moves one time and keeps the other two at the values of the timing bench in signoff/strip.toml ({kept}).",
+        f"A run passes when code_errors is 0, skew_ps is at most {limits['skew_ps']:g} and clk_to_switch_ns at most "
+        f"{limits['clk_to_switch_ns']:g}, the",
+        "rows skew and clk_to_switch of signoff/strip.limits.toml. A setup and hold that leave D at one code for less",
+        "than its edge are not run, and fail. Each search first runs both ends of its bracket, which must pass at the",
+        "high end and fail at the low one, and then halves the bracket. Where the high end fails too, no value passes,",
+        "and the table below gives the figures of the search's best run.",
         f"The {result['runs']} ngspice runs, {result['jobs']} at a time with one thread each, took "
         f"{result['seconds']:.0f} s of wall time.",
         "",
-        "## Earliest and latest D change",
+        "## Setup, hold and least high time",
         "",
-        "| Point | Earliest (ns) | Fails at (ns) | Latest (ns) | Fails at (ns) |",
-        "|---|---|---|---|---|",
+        "| Point | " + " | ".join(f"{SEARCHES[name]['title']} (ns) | Fails at (ns)" for name in SEARCHES) + " |",
+        "|---|" + "---|---|" * len(SEARCHES),
     ]
     for point in POINTS:
-        found = searches[point]
-        lines.append(f"| {label(point)} | {found['earliest'][0]:+.3f} | {found['earliest'][1]:+.3f} "
-                     f"| {found['latest'][0]:+.3f} | {found['latest'][1]:+.3f} |")
+        cells = []
+        for name in SEARCHES:
+            found = searches[point][name]
+            if found["passing"] is None:
+                cells += ["none passes", "-"]
+            else:
+                cells += [f"{found['passing']:+.3f}", f"{found['failing']:+.3f}"]
+        lines.append(f"| {label(point)} | " + " | ".join(cells) + " |")
     lines += ["", "| Search | Bracket (ns) | Failing end | Steps | Resolution (ps) |", "|---|---|---|---|---|"]
     for name, settings in SEARCHES.items():
         low, high = settings["bracket"]
-        lines.append(f"| {name} | {low:g} to {high:g} | {settings['failing']} | {STEPS} "
-                     f"| {resolution(settings['bracket'], STEPS) * 1e3:.0f} |")
-    at_edge = [label(point) for point in POINTS if searches[point]["latest"][1] > falling >= searches[point]["latest"][0]]
-    if at_edge:
-        lines += ["", f"At {' and '.join(at_edge)} the latest change is the falling CLK edge at {falling:g} ns. "
-                      "The latch is open after it,",
-                  "so a later change reaches the switches a period early."]
+        lines.append(f"| {name} | {low:g} to {high:g} | {settings['failing']} | {settings['steps']} "
+                     f"| {resolution(settings['bracket'], settings['steps']) * 1e3:.1f} |")
+    missing = unfound(result)
+    if missing:
+        lines += ["", "Searches in which no value passes, with their best run:", "",
+                  "| Point | Search | Best run at (ns) | code_errors | clk_to_switch_ns | skew_ps |",
+                  "|---|---|---|---|---|---|"]
+        for point, name in missing:
+            value, figures = searches[point][name]["best"]
+            shown = [figures.get(figure) for figure in ("code_errors", "clk_to_switch_ns", "skew_ps")]
+            lines.append(f"| {label(point)} | {name} | {value:+.3f} | "
+                         + " | ".join("none" if figure is None else f"{figure:g}" for figure in shown) + " |")
+    lines += [
+        "",
+        "## Hold margin and CLK pin",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| Hold margin at {label(FASTEST)} (ps) | {result['margin'] * 1e12:.0f} |",
+        f"| CLK input capacitance at {label(TYPICAL)} (fF) | {result['capacitance'] * 1e15:.1f} |",
+        "",
+        f"The hold margin is the least time, in the run at the stated times at {label(FASTEST)}, from the fall of",
+        "the latches' clock line CKB after each capturing rising edge to the first 50 % crossing of any latch data",
+        "input (ON and ONB of the 19 cells) after that edge. It is positive when the new code reaches the latches",
+        "only after they closed. The capacitance is the charge through the ammeter into the CLK pin over the",
+        f"first rising edge of the bench's reference run at {label(TYPICAL)}, over VDD.",
+    ]
     stages = result["stages"]
     inverter = result["inverter"]
     mean = (inverter["rise"] + inverter["fall"]) / 2
@@ -535,8 +668,7 @@ def document(result):
         f"| Mean delay (ps) | {mean * 1e12:.1f} |",
         f"| Stages | {stages['count']} |",
         f"| Hand estimate (ns) | {result['estimate']:.3f} |",
-        f"| clk_to_switch_ns of the bench at earliest {result['stated'][0]:g} ns and latest {result['stated'][1]:g} ns "
-        f"| {result['simulated']:.3f} |",
+        f"| clk_to_switch_ns of the bench at {kept} | {result['simulated']:.3f} |",
         f"| Simulated over estimate | {result['ratio']:.2f} |",
         "",
         f"The ratio {verdict} {RATIO_LIMITS[0]:g} to {RATIO_LIMITS[1]:g}, where we take the hand estimate to agree.",
@@ -547,7 +679,7 @@ def document(result):
 
 # MAIN
 
-def characterise(folder, netlist, cells, config, jobs):
+def characterise(folder, netlist, cells, config, limits_path, jobs):
     folder = Path(folder).resolve()
     commit = commit_line()
     # a copy, as the extraction may be written again while the runs go on
@@ -556,6 +688,7 @@ def characterise(folder, netlist, cells, config, jobs):
     except OSError as error:
         raise Failure(f"netlist {netlist}: {error.strerror or error}")
     ports = bench.strip_ports(text)
+    registers = bench.register_nodes(text)
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / Path(netlist).name
     copy.write_text(text)
@@ -563,54 +696,67 @@ def characterise(folder, netlist, cells, config, jobs):
     rows, count = clock_stages(buffer_path, Path(cells) / "wastile_latch.spice")
     finger = clock_finger(buffer_path)
     stated = stated_times(config)
+    limits = row_limits(limits_path)
     table = simulate_table()
     runner = Runner(jobs)
     tasks = {"inverter": lambda: inverter_run(runner, folder / "inverter", finger, TYPICAL),
              "reference": lambda: reference_run(runner, folder / folder_name(TYPICAL) / "reference", TYPICAL,
-                                                copy, *stated)}
+                                                copy, stated),
+             "margin": lambda: margin_run(runner, folder / folder_name(FASTEST) / "margin", FASTEST, copy, ports,
+                                          registers, table, stated)}
     for point in POINTS:
         for name in SEARCHES:
             tasks[f"{label(point)} {name}"] = (lambda point=point, name=name:
-                                               search(runner, folder, point, copy, ports, table, name))
+                                               point_search(runner, folder, point, copy, ports, registers, table,
+                                                            stated, limits, name))
     start = time.monotonic()
     found = runner.all(tasks)
     seconds = time.monotonic() - start
     inverter = found["inverter"]
     estimate = count * (inverter["rise"] + inverter["fall"]) / 2 / NS
-    simulated = found["reference"]["clk_to_switch_ns"]
+    figures, columns = found["reference"]
+    simulated = figures["clk_to_switch_ns"]
     ratio, agreement = agrees(simulated, estimate)
     return {"commit": commit, "netlist": str(netlist), "runs": runner.runs, "jobs": jobs,
             "seconds": seconds, "finger": finger, "inverter": inverter,
             "stages": {"rows": rows, "count": count}, "estimate": estimate, "simulated": simulated,
-            "stated": stated, "ratio": ratio, "agrees": agreement,
+            "stated": stated, "limits": limits, "ratio": ratio, "agrees": agreement, "margin": found["margin"],
+            "capacitance": clock_capacitance(columns, TYPICAL[1], stated["high"] * NS),
             "searches": {point: {name: found[f"{label(point)} {name}"] for name in SEARCHES} for point in POINTS}}
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="earliest and latest D change of dac8_strip, and a hand "
-                                                 "estimate of its CLK to switch delay")
+    parser = argparse.ArgumentParser(description="setup, hold and least CLK high time of dac8_strip, its hold "
+                                                 "margin and CLK capacitance, and a hand estimate of its CLK to "
+                                                 "switch delay")
     parser.add_argument("--folder", required=True, help="folder for the decks and records")
     parser.add_argument("--doc", required=True, help="markdown file to write")
     parser.add_argument("--netlist", default="build/extracted/dac8_strip.spice", help="extracted strip")
     parser.add_argument("--cells", default="cells", help="folder of the leaf netlists")
     parser.add_argument("--config", default="signoff/strip.toml", help="signoff configuration of the strip")
+    parser.add_argument("--limits", default="signoff/strip.limits.toml", help="limits of the strip")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time")
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.jobs <= JOBS:
         print(f"strip_characterise: --jobs must be 1 to {JOBS}", file=sys.stderr)
         return 1
     try:
-        result = characterise(arguments.folder, arguments.netlist, arguments.cells, arguments.config, arguments.jobs)
+        result = characterise(arguments.folder, arguments.netlist, arguments.cells, arguments.config,
+                              arguments.limits, arguments.jobs)
     except Failure as error:
         print(f"strip_characterise: {error}", file=sys.stderr)
         return 1
     Path(arguments.doc).write_text(document(result))
     print(f"strip_characterise: wrote {arguments.doc}")
+    status = 0
+    for point, name in unfound(result):
+        print(f"strip_characterise: no {name} in its bracket passes at {label(point)}", file=sys.stderr)
+        status = 1
     if not result["agrees"]:
         print(f"strip_characterise: the simulated clk_to_switch_ns is {result['ratio']:.2f} times the hand "
               f"estimate, outside {RATIO_LIMITS[0]:g} to {RATIO_LIMITS[1]:g}", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -2,15 +2,24 @@ namespace eval wastile {
     # gate columns of each leaf of the strip, {pdevice ndevice} each
     variable strip_leaves [dict create \
         wastile_clock_buffer {
-            {{XP0 XN0} {XP1 XN1} {XP2 XN2} {XP3 XN3} {XP4 XN4} {XP5 XN5} {XP6 XN6} {XP7 XN7} {XP8 XN8} {XP9 XN9}}
+            {{XP0 XN0} {XP1 XN1} {XP2 XN2} {XP3 XN3} {XP4 XN4} {XP5 XN5} {XP6 XN6} {XP7 XN7} {XP8 XN8} {XP9 XN9} {XP10 XN10} {XP11 XN11} {XP12 XN12} {XP13 XN13} {XP14 XN14} {XP15 XN15} {XP16 XN16} {XP17 XN17} {XP18 XN18} {XP19 XN19} {XP20 XN20} {XP21 XN21} {XP22 XN22} {XP23 XN23} {XP24 XN24} {XP25 XN25} {XP26 XN26} {XP27 XN27} {XP28 XN28} {XP29 XN29} {XP30 XN30} {XP31 XN31} {XP32 XN32} {XP33 XN33}}
         } \
         wastile_latch {
-            {{XPS XNS} {XPS3 XNS2} {XPS2 XNS3}}
-            {{XPQa -} {XPQb -} {XPQc -} {XPQd XNQ} {- XNQ2}}
+            {{XPS XNS} {XPS2 XNS2}}
+            {{XPQa -} {XPQb -} {XPQc -} {XPQd -} {XPQe -} {XPQf -} {XPQg XNQ} {- XNQ2}}
             {{XPQ2 -} {XPB2 -}}
-            {{XPC1 XNC1} {XPC2 XNC2}}
-            {{XPBa -} {XPBb -} {XPBc -} {XPBd XNB} {- XNB2}}
-            {{XPR XNR} {XPR3 XNR2} {XPR2 XNR3}}
+            {{XPE1 XNE1} {XPE2 XNE2}}
+            {{XPF1 XNF1} {XPF2 XNF2}}
+            {{XPBa -} {XPBb -} {XPBc -} {XPBd -} {XPBe -} {XPBf -} {XPBg XNB} {- XNB2}}
+            {{XPR XNR} {XPR2 XNR2}}
+        } \
+        wastile_flop {
+            {{XPK XNK}}
+            {{XPT1 -} {XPT2 XNT1} {- XNT2}}
+            {{XPI1 XNI1} {XPF1 XNF1}}
+            {{XPT4 -} {XPT3 XNT4} {- XNT3}}
+            {{XPF2 XNF2}}
+            {{XPI2a XNI2} {XPI2b -}}
         } \
         wastile_cell_logic {
             {{XPA XNA} {XPB XNB} {XPC XNC}}
@@ -18,15 +27,15 @@ namespace eval wastile {
         } \
         wastile_decoder {
             {{XP1 XN1} {XP2 XN2}}
-            {{XP3 XN3}}
+            {{XP3a XN3} {XP3b -}}
             {{XP4 XN4}}
-            {{XP5 XN5}}
+            {{XP5a XN5} {XP5b -}}
             {{XP6 XN6} {XP7 XN7}}
-            {{XP8 XN8}}
+            {{XP8a XN8} {XP8b -}}
         } \
         wastile_delay {
-            {{XP1 XN1} {XP2 XN2}}
-            {{XP3 XN3} {XP4 XN4}}
+            {{XP1 XN1}}
+            {{XP2 XN2}}
         }]
     variable channel_pitch 600
 }
@@ -52,8 +61,12 @@ proc wastile::strip_instances {} {
     set column {C0 C1 C2 VSS}
     set instances {}
     lappend instances [list Xclock wastile_clock_buffer {CLK CLK CKB CKB}]
-    lappend instances [list Xrow wastile_decoder {A D[7] B D[6] Y1 T1 Y2 T2 Y3 T3}]
-    lappend instances [list Xcolumn wastile_decoder {A D[5] B D[4] Y1 C0 Y2 C1 Y3 C2}]
+    # each register bit sits beside the gates that its output drives
+    for {set k 7} {$k >= 4} {incr k -1} {
+        lappend instances [list Xreg$k wastile_flop [list D D\[$k\] CKB CKB Q Q$k]]
+    }
+    lappend instances [list Xrow wastile_decoder {A Q7 B Q6 Y1 T1 Y2 T2 Y3 T3}]
+    lappend instances [list Xcolumn wastile_decoder {A Q5 B Q4 Y1 C0 Y2 C1 Y3 C2}]
     for {set i 0} {$i < 15} {incr i} {
         set r [expr {$i / 4}]
         set c [expr {$i % 4}]
@@ -64,7 +77,8 @@ proc wastile::strip_instances {} {
     }
     for {set k 0} {$k < 4} {incr k} {
         set i [expr {15 + $k}]
-        lappend instances [list Xdelay$k wastile_delay [list A D\[$k\] Y ON$i YB ONB$i]]
+        lappend instances [list Xreg$k wastile_flop [list D D\[$k\] CKB CKB Q Q$k]]
+        lappend instances [list Xdelay$k wastile_delay [list A Q$k Y ON$i YB ONB$i]]
         lappend instances [list Xlatch$i wastile_latch [list \
             D ON$i DB ONB$i CKB CKB SWP SWP\[$i\] SWN SWN\[$i\]]]
     }

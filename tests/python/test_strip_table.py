@@ -3,12 +3,13 @@ from pathlib import Path
 
 import pytest
 
-from wastile.strip_table import CODES, SOURCES, bits, closed_form, parse_table, simulate_table
+from wastile.strip_table import CODES, SOURCES, bits, closed_form, parse_table, run, simulate_table
 from wastile.switch_order import Failure
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL, BENCH = SOURCES
-ROW_ONE = "assign row[1] = D[7:6] >= 2'd1;"
+ROW_ONE = "assign row[1] = q[7:6] >= 2'd1;"
+REGISTER = "always @(posedge CLK) q <= D;"
 
 
 def table_lines():
@@ -19,14 +20,23 @@ def text_of(lines):
     return "".join(line + "\n" for line in lines)
 
 
-def patched_root(folder, old, new):
-    """A copy of the strip and its bench under folder, with one line of the model replaced."""
+def patched_root(folder, old, new, bug):
+    """A copy of the strip and its bench under folder, with one line of the model replaced
+    and the model's first line naming the bug."""
     model = (ROOT / MODEL).read_text()
     assert model.count(old) == 1
+    first, rest = model.replace(old, new).split("\n", 1)
+    assert first.startswith("// ")
     (folder / "verilog").mkdir()
-    (folder / MODEL).write_text(model.replace(old, new))
+    (folder / MODEL).write_text(f"// Deliberate test bug: {bug}.\n{rest}")
     shutil.copy(ROOT / BENCH, folder / BENCH)
     return folder
+
+
+def bench_output(root, folder):
+    sources = [str(root / name) for name in SOURCES]
+    run(["iverilog", "-g2005", "-o", "strip.vvp", *sources], folder)
+    return run(["vvp", "-n", "strip.vvp"], folder)
 
 
 # CLOSED FORM
@@ -65,7 +75,7 @@ def test_simulated_table_matches_closed_form():
 
 def test_row_decoder_fault_changes_the_table(tmp_path):
     # with T[1] = (m div 4 > 1), codes 64 to 127 turn on only the row 0 cells of their column code
-    root = patched_root(tmp_path, ROW_ONE, ROW_ONE.replace(">=", ">"))
+    root = patched_root(tmp_path, ROW_ONE, ROW_ONE.replace(">=", ">"), "T[1] is on only from m = 8")
     table = simulate_table(root)
     differing = {code for code in range(CODES) if table[code] != closed_form(code)}
     assert differing == set(range(64, 128))
@@ -73,19 +83,33 @@ def test_row_decoder_fault_changes_the_table(tmp_path):
     assert bits(table[127]) == "111000000000000" "1111"
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("assign SWN = ~state;", "assign SWN = state;", "is not the complement"),
-    ("if (!CLK)", "if (1'b1)", "held at code"),
-    ("if (!CLK)", "if (CLK)", "hold x or z"),
+@pytest.mark.parametrize("old, new, bug, message", [
+    ("assign SWN = ~state;", "assign SWN = state;", "SWN copies SWP", "is not the complement"),
+    ("if (!CLK)", "if (1'b1)", "the latches never hold", "after rising edge: .*expected code"),
+    ("if (!CLK)", "if (CLK)", "the latches open while CLK is high", "after rising edge: .*expected code"),
+    (REGISTER, REGISTER.replace("D;", "8'bx;"), "the register holds x", "hold x or z"),
 ])
-def test_bench_reports_latch_faults(tmp_path, old, new, message):
-    root = patched_root(tmp_path, old, new)
+def test_bench_reports_latch_faults(tmp_path, old, new, bug, message):
+    root = patched_root(tmp_path, old, new, bug)
     with pytest.raises(Failure, match=f"testbench: ERROR .*{message}"):
         simulate_table(root)
 
 
+@pytest.mark.parametrize("new, bug, caught", [
+    ("always @* q = D;", "the input register is removed, so D reaches the decoders", "rising edge"),
+    (REGISTER.replace("posedge", "negedge"), "the input register samples on the falling edge", "falling edge"),
+])
+def test_bench_reports_register_faults(tmp_path, new, bug, caught):
+    lines = bench_output(patched_root(tmp_path, REGISTER, new, bug), tmp_path).splitlines()
+    errors = [line for line in lines if line.startswith("ERROR")]
+    # D is held across each clock of the table, so only the checks after it see the fault
+    table = parse_table(text_of(line for line in lines if line not in errors))
+    assert table == {code: closed_form(code) for code in range(CODES)}
+    assert any(line.startswith(f"ERROR after {caught}: ") for line in errors)
+
+
 def test_model_that_does_not_compile_fails(tmp_path):
-    root = patched_root(tmp_path, "endmodule", "")
+    root = patched_root(tmp_path, "endmodule", "", "the model has no end")
     with pytest.raises(Failure, match="iverilog exited with"):
         simulate_table(root)
 
@@ -153,8 +177,9 @@ def test_parse_refuses_code_past_the_last():
 
 def test_parse_refuses_error_line():
     lines = table_lines()
-    lines.insert(100, "ERROR held at code 99: SWP 0000000000000000000, expected 1100000000000000011")
-    with pytest.raises(Failure, match="testbench: ERROR held at code 99"):
+    lines.insert(100, "ERROR after rising edge: D 99, SWP 0000000000000000000, expected code 156 "
+                      "1111111111000000011")
+    with pytest.raises(Failure, match="testbench: ERROR after rising edge: D 99"):
         parse_table(text_of(lines))
 
 

@@ -112,7 +112,7 @@ test strip-3.4 {every leaf of the strip is placed and routed within the row's tr
         lappend counts $cell [expr {[llength $order] <= [dict get $wastile::row tracks]}]
     }
     set counts
-} {wastile_clock_buffer 1 wastile_latch 1 wastile_cell_logic 1 wastile_decoder 1 wastile_delay 1}
+} {wastile_clock_buffer 1 wastile_latch 1 wastile_flop 1 wastile_cell_logic 1 wastile_decoder 1 wastile_delay 1}
 test strip-3.5 {pins keep two columns apart} {
     set first [wastile::pin_column cell A {2 6} 10 {}]
     set second [wastile::pin_column cell B {2 6} 10 [list $first]]
@@ -167,7 +167,7 @@ test strip-4.2 {each latch drives its own pair from its own logic or delay} {
     }
     list [llength $pairs] [lsort -unique $pairs]
 } {19 1}
-test strip-4.3 {the binary bits reach latches 15 to 18 in order} {
+test strip-4.3 {the registered binary bits reach latches 15 to 18 in order} {
     set inputs {}
     foreach instance [wastile::strip_instances] {
         lassign $instance label cell connections
@@ -176,7 +176,19 @@ test strip-4.3 {the binary bits reach latches 15 to 18 in order} {
         }
     }
     join $inputs
-} {D[0] ON15 D[1] ON16 D[2] ON17 D[3] ON18}
+} {Q0 ON15 Q1 ON16 Q2 ON17 Q3 ON18}
+test strip-4.3b {each input bit passes its own register, clocked by CKB, and the decoders take the registered bits} {
+    set found {}
+    foreach instance [wastile::strip_instances] {
+        lassign $instance label cell connections
+        if {$cell eq "wastile_flop"} {
+            lappend found "$label:[dict get $connections D]>[dict get $connections Q]/[dict get $connections CKB]"
+        } elseif {$cell eq "wastile_decoder"} {
+            lappend found "$label:[dict get $connections A][dict get $connections B]"
+        }
+    }
+    join [lsort $found]
+} {Xcolumn:Q5Q4 Xreg0:D[0]>Q0/CKB Xreg1:D[1]>Q1/CKB Xreg2:D[2]>Q2/CKB Xreg3:D[3]>Q3/CKB Xreg4:D[4]>Q4/CKB Xreg5:D[5]>Q5/CKB Xreg6:D[6]>Q6/CKB Xreg7:D[7]>Q7/CKB Xrow:Q7Q6}
 test strip-4.4 {the strip's ports} {
     set ports [wastile::strip_ports]
     join [list [llength $ports] [join [lrange $ports 0 8]] [lindex $ports 9] [lindex $ports 28] [lrange $ports end-1 end]] |
@@ -189,8 +201,9 @@ test strip-4.5 {the strip netlist holds every instance with the leaf's port orde
     set text [read $handle]
     close $handle
     list [regexp -all -line {^Xlatch[0-9]+ } $text] [regexp -all -line {^Xlogic[0-9]+ } $text] \
-        [regexp -all -line {^Xdelay[0-9]+ } $text] [regexp -line {^Xlogic12 .*$} $text line] $line
-} {19 15 4 1 {Xlogic12 VSS T3 C0 ON12 ONB12 VDD VSS wastile_cell_logic}}
+        [regexp -all -line {^Xdelay[0-9]+ } $text] [regexp -all -line {^Xreg[0-9]+ } $text] \
+        [regexp -line {^Xlogic12 .*$} $text line] $line
+} {19 15 4 8 1 {Xlogic12 VSS T3 C0 ON12 ONB12 VDD VSS wastile_cell_logic}}
 
 # REFUSALS
 test strip-5.1 {the kit nokit is refused before anything is drawn} {

@@ -41,10 +41,30 @@ into a small common error (doc/sizing.md, every weight within 1 % of its share).
 
 ## Timing of D
 
-The converter states the earliest and the latest change of D[7:0] after the rising edge of CLK. The
-binary bits D[3:0] reach their latches with no decoder in between, so they are delayed where needed
-to meet the earliest change with every latch closed at every corner. The step and dynamic benches
-run at both limits in every corner.
+D[7:0] is registered on the rising edge of CLK, and the latency is stated here and in doc/strip.md
+alone: a code held on D from the setup time before rising edge k to the hold time after it is
+switched at falling edge k. The datasheet states setup and hold of D at the pins and the least CLK
+high and low times (doc/strip.md). The register is clocked from the buffered clock CKB, which also
+closes the latches, so a new code reaches no open latch at any corner. The step and dynamic benches
+drive CLK through the strip benches' clock driver (benches/strip_clock_driver.spice), change D at
+the stated setup and hold, and pair each change with the falling edge after its capturing edge.
+
+## Codes of the static benches
+
+With the register, no operating point is combinational from D to the switches. The linearity
+bench and the DC points of the step bench will set each code as the strip's truth bench does: the
+register's outputs and slave nodes (q<k> and xreg<k>_s in the extracted netlist) carry `.ic` values
+given by parameters, one ngspice load holds every code, and `alterparam` with `reset` sets the next
+code before a one-step transient whose first point is the operating point. `.nodeset` with `op`
+is not used, because it lost the register state at code 144 at ss, 1.08 V, -40 C whenever ngspice
+fell back on gmin stepping.
+
+The method's cost is the `reset`, which loads the netlist again. On the extracted strip it takes
+4.1 to 5.8 s a code (truth_seconds_per_code of the truth bench, 24 codes a run). The linearity
+bench needs about 25 codes at transistor level (0, 1, 2, 4, 8, every multiple of 16, 255 and the
+codes on both sides of each major carry), so it will spend about 100 to 150 s a run on the codes
+alone, against its budget of 10 s a run. That budget cannot hold with this method, and issue 16 must
+either accept the cost in CI time or find a cheaper way to set the register.
 
 ## Dynamic figures
 
