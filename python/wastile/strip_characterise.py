@@ -427,13 +427,17 @@ def inverter_run(runner, folder, finger, point):
 
 # REFERENCE RUN
 
+def read_toml(path):
+    try:
+        with open(path, "rb") as file:
+            return tomllib.load(file)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise Failure(f"{path}: {error}")
+
+
 def stated_times(config):
     """--setup, --hold and --high (ns) of the timing bench of a signoff configuration, by name."""
-    try:
-        with open(config, "rb") as file:
-            settings = tomllib.load(file)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise Failure(f"{config}: {error}")
+    settings = read_toml(config)
     commands = [entry.get("command", "") for entry in settings.get("bench", []) if entry.get("name") == "timing"]
     if len(commands) != 1:
         raise Failure(f"{config} does not hold one bench named timing")
@@ -448,11 +452,7 @@ def stated_times(config):
 
 def row_limits(path):
     """Maximum of each figure of LIMIT_ROWS, from the rows of a limits file."""
-    try:
-        with open(path, "rb") as file:
-            settings = tomllib.load(file)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise Failure(f"{path}: {error}")
+    settings = read_toml(path)
     limits = {}
     for figure, (name, full) in LIMIT_ROWS.items():
         rows = [row for row in settings.get("spec", []) if row.get("name") == name]

@@ -95,16 +95,21 @@ build/sizing, one ngspice thread each, with fixed seeds and sample counts.
 
 ## The digital strip
 
-`make` also builds `dac8_strip`, the digital half of the 8-bit converter, and its five leaf cells
-(wastile_clock_buffer, wastile_latch, wastile_cell_logic, wastile_decoder and wastile_delay) into
-build/gds, with the strip's schematic netlist in build/spice. The leaves are drawn by a row-cell
-generator from their netlists in cells/. verilog/dac8_strip.v is the behavioural model, and
-`python3 python/wastile/strip_table.py` prints its table of 256 codes. signoff/strip.toml runs two
-benches (python/wastile/strip_bench.py) on the extracted strip: a static truth table against the
-Verilog model, and a transient across the major carry. doc/strip.md describes the circuits, the pins
-and the measured figures, and says which targets of the strip are not met yet.
-`make characterise-strip` finds the earliest and latest change of D at three corner points and
-writes doc/strip_timing.md.
+`make` also builds `dac8_strip`, the digital half of the 8-bit converter, and its six leaf cells
+(wastile_clock_buffer, wastile_flop, wastile_latch, wastile_cell_logic, wastile_decoder and
+wastile_delay) into build/gds, with the strip's schematic netlist in build/spice. The leaves are
+drawn by a row-cell generator from their netlists in cells/. D[7:0] is registered on the rising
+edge of CLK, and a code held from the setup time before rising edge k to the hold time after it is
+switched at falling edge k. verilog/dac8_strip.v is the behavioural model with that latency, and
+`python3 python/wastile/strip_table.py` prints its table of 256 codes, made by clocking the model.
+signoff/strip.toml runs two benches (python/wastile/strip_bench.py) on the extracted strip: a static
+truth table against the Verilog model, which sets the register through `.ic`, and a transient across
+the major carry with D at the stated setup and hold and CLK, driven through the inverter of
+benches/strip_clock_driver.spice, high for the least stated time. doc/strip.md describes the
+circuits, the pins and the measured figures, and says which targets of the strip are not met yet.
+`make characterise-strip` bisects setup, hold and the least CLK high time at three corner points,
+reports the hold margin at the fast point and the CLK pin's capacitance, and writes
+doc/strip_timing.md.
 
 ## The bias block
 
