@@ -60,10 +60,10 @@ is not used, because it lost the register state at code 144 at ss, 1.08 V, -40 C
 fell back on gmin stepping.
 
 The method's cost is the `reset`, which loads the netlist again. On the extracted strip it takes
-4.1 to 5.8 s a code (truth_seconds_per_code of the truth bench, 24 codes a run). The linearity
-bench needs about 25 codes at transistor level (0, 1, 2, 4, 8, every multiple of 16, 255 and the
-codes on both sides of each major carry), so it will spend about 100 to 150 s a run on the codes
-alone, against its budget of 10 s a run. That budget cannot hold with this method, and issue 16 must
+4.1 to 7.7 s a code (truth_seconds_per_code of the truth bench, 24 codes a run, in the CI run of
+0d97a15 with eight runs at once on 8 cores). The linearity bench needs about 25 codes at transistor
+level (0, 1, 2, 4, 8, every multiple of 16, 255 and the codes on both sides of each major carry), so
+it will spend about 100 to 190 s a run on the codes alone, against its budget of 10 s a run. That budget cannot hold with this method, and issue 16 must
 either accept the cost in CI time or find a cheaper way to set the register.
 
 ## Dynamic figures

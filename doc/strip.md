@@ -27,14 +27,18 @@ L = 0.15 um, from VDD):
 
 | Parameter | Stated | Basis |
 |---|---|---|
-| setup of D before the rising CLK edge | 0.5 ns | doc/strip_timing.md |
-| hold of D after the rising CLK edge | 0.5 ns | doc/strip_timing.md |
-| least CLK high time | 4.5 ns | doc/strip_timing.md; clk_to_switch at ss, 1.08 V needs it |
-| least CLK low time | 4.5 ns | doc/strip_timing.md; the high search's passing end is 6 ns high, 4 ns low |
+| setup of D before the rising CLK edge | 0.5 ns | bisected 0.000, 0.094 and 0.000 ns at tt, ss and ff |
+| hold of D after the rising CLK edge | 0.5 ns | bisected 0.188, 0.375 and 0.094 ns |
+| least CLK high time | 4.5 ns | bisected 2.09, 3.97 and 1.31 ns; clk_to_switch at ss, 1.08 V, -40 C sets it |
+| least CLK low time | 4.5 ns | the high searches' passing end, 6 ns high and 4 ns low, passed at the three points |
+| CLK input capacitance | 338 fF | charge into the pin over a rising edge at tt, 1.2 V, 27 C |
 
-The timing bench of every sign-off run holds D at exactly the stated setup and hold and CLK high
-for exactly the least stated high time, at the pins. The CLK pin's input capacitance is given in
-doc/strip_timing.md.
+The bisections and the capacitance come from `make characterise-strip` at commit 7950ac4
+(doc/strip_timing.md), at tt, 1.2 V, 27 C, ss, 1.08 V, -40 C and ff, 1.32 V, -40 C, each with a
+resolution of 94 ps (setup and hold) or 78 ps (high time). The stated hold leaves 125 ps over the
+bisected value at ss, 1.08 V, -40 C. The timing bench of every sign-off run holds D at exactly the
+stated setup and hold and CLK high for exactly the least stated high time, at the pins, so each
+stated value is checked at the 20 points.
 
 ## Circuits as drawn
 
@@ -59,11 +63,11 @@ high phase there.
 ### Register
 
 Each flip-flop is clocked from CKB, the same line that closes the latches, and not from the CLK
-pin. A new code therefore leaves the register only after CKB has fallen, and reaches no open latch
-at any corner (design review, R11). The binary bits, which pass no decoder, need no delay for this,
+pin. A new code therefore leaves the register only after CKB has fallen, when the latches have
+closed (design review, R11), and the code row checks this at the 20 points. The binary bits, which pass no decoder, need no delay for this,
 so the four-inverter delays of the first strip are now two-inverter buffers. `make
 characterise-strip` reports the margin at ff, 1.32 V, -40 C, from the falling CKB edge to the first
-change at any latch input.
+change at any latch input: 416 ps.
 
 In the master, D reaches node M through a transmission gate while CKB is high. When CKB falls, the
 master holds M through a second transmission gate from its loop, and the slave passes MB to S,
@@ -95,8 +99,8 @@ Each leaf is drawn by `wastile::draw_row_cell` (tcl/wastile/rowcell.tcl) from it
 and an ordered list of gate columns in tcl/wastile/strip.tcl. The devices' sizes are read from the
 netlist, so a size is written once. All leaves share one row: a VSS rail and p+ tap at the bottom,
 the nfets, a band of ten metal-2 tracks, the pfets in an n-well, and an n+ tap under the VDD rail at
-the top. Every net of a leaf has its own track. The transmission gates of the register take a column
-each, because their two gates carry opposite clock phases.
+the top. Every net of a leaf has its own track. The two devices of each transmission gate of the register
+sit in different gate columns, because their gates carry opposite clock phases.
 
 `wastile::strip` places the leaves in one row: the clock buffer, register bits 7 to 4, the row and
 column decoders, logic and latch of cells 0 to 14, then register bit, buffer and latch of cells 15 to
@@ -163,10 +167,39 @@ crosses.
 
 ## Measured figures
 
-The 20-point figures of the timing and truth benches are those of the sign-off run named in the
-closing note of the strip repair; `make strip-figures` prints every figure of the timing bench at
-the 20 points. A truth run took 4.1 to 5.8 s a code (truth_seconds_per_code) and a timing run
-about 190 s at tt, from the runs named above.
+The figures of both benches at the 20 points come from the CI run of commit 0d97a15 (`CI=true bash
+.ci/run` on a clean clone, 8 cores, 1692 s in all, with `make characterise-strip` running beside it
+for its first twelve minutes). signoff/strip.toml ended SIGNOFF OPEN: drc, lvs and pex passed on the
+7 cells, and the spec rows truth, code, crossing, clk_to_switch and skew were met at every point,
+while idd and idd_budget were missed at every point and are on signoff/pending. A truth run took
+103 to 190 s (4 to 8 s a code) and a timing run 182 to 206 s, from the file times of their folders,
+with eight runs at once on 8 cores.
+
+| Process | VDD (V) | T (C) | truth_errors | code_errors | clk_to_switch_ns | skew_ps | crossing | idd_ua |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.08 | -40 | 0 | 0 | 0.742 | 20.3 | 0.889 | 317 |
+| tt | 1.08 | 125 | 0 | 0 | 0.785 | 21.6 | 0.869 | 399 |
+| tt | 1.32 | -40 | 0 | 0 | 0.447 | 10.3 | 0.863 | 402 |
+| tt | 1.32 | 125 | 0 | 0 | 0.532 | 12.3 | 0.843 | 499 |
+| ss | 1.08 | -40 | 0 | 0 | 0.983 | 29.9 | 0.901 | 308 |
+| ss | 1.08 | 125 | 0 | 0 | 0.974 | 30.1 | 0.886 | 354 |
+| ss | 1.32 | -40 | 0 | 0 | 0.546 | 13.0 | 0.874 | 392 |
+| ss | 1.32 | 125 | 0 | 0 | 0.631 | 15.8 | 0.858 | 444 |
+| ff | 1.08 | -40 | 0 | 0 | 0.582 | 14.8 | 0.872 | 327 |
+| ff | 1.08 | 125 | 0 | 0 | 0.640 | 15.7 | 0.848 | 538 |
+| ff | 1.32 | -40 | 0 | 0 | 0.371 | 8.2 | 0.847 | 415 |
+| ff | 1.32 | 125 | 0 | 0 | 0.450 | 9.9 | 0.824 | 660 |
+| sf | 1.08 | -40 | 0 | 0 | 0.878 | 20.8 | 0.843 | 301 |
+| sf | 1.08 | 125 | 0 | 0 | 0.814 | 21.6 | 0.844 | 343 |
+| sf | 1.32 | -40 | 0 | 0 | 0.493 | 10.7 | 0.831 | 384 |
+| sf | 1.32 | 125 | 0 | 0 | 0.550 | 12.6 | 0.822 | 434 |
+| fs | 1.08 | -40 | 0 | 0 | 0.733 | 22.2 | 0.915 | 335 |
+| fs | 1.08 | 125 | 0 | 0 | 0.795 | 22.0 | 0.889 | 656 |
+| fs | 1.32 | -40 | 0 | 0 | 0.436 | 10.5 | 0.883 | 422 |
+| fs | 1.32 | 125 | 0 | 0 | 0.531 | 12.3 | 0.860 | 791 |
+
+The delay is worst at ss, 1.08 V, -40 C (0.983 ns, 17 ps inside the row) and the skew at ss, 1.08 V,
+125 C (30.1 ps). The supply current is worst at fs, 1.32 V, 125 C (791 uA).
 
 ## Targets not met
 
