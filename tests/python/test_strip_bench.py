@@ -620,6 +620,8 @@ def test_truth_printout_against_a_wrong_table():
     assert bench.truth_errors(levels, table, VDD) == 2
 
 
+# ngspice printout of the truth bench on the extracted strip at tt, 1.2 V, 27 C, from
+# `signoff sim signoff/strip.toml truth --corner tt --at vdd=1.2 --at temp=27` at commit 8a18714
 REGISTER_PRINTOUT = CASES / "strip_truth_register_tt.txt"
 
 
