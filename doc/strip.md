@@ -161,9 +161,9 @@ temp=-40` on the same work trees, with D at 0.5 ns setup and hold.
 The path has four stages, and at 1.08 V and -40 C every stage switches late in its input's swing.
 CKB reaches half the supply about 240 ps after CLK, S falls about 220 ps later, SWP rises through
 its seven pfets, and SWN starts to fall only once SWP is at about 0.55 VDD, the threshold of its
-nfet, so the pair crosses near 0.9 VDD. The extracted wiring adds about 230 ps to the schematic's
-figure, half of it on CKB, whose 390 fF of wiring is 150 fF to VSS and the rest to the lines it
-crosses.
+nfet, so the pair crosses near 0.9 VDD. In the one-off decks, the extracted strip of an earlier
+variant was about 230 ps slower than its schematic with lumped loads. CKB alone carries 390 fF of
+extracted wiring as drawn, 150 fF of it to VSS and the rest to the lines it crosses.
 
 ## Measured figures
 
