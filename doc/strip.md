@@ -39,8 +39,7 @@ resolution of 94 ps (setup and hold) or 78 ps (high time). The stated hold leave
 bisected value at ss, 1.08 V, -40 C. As a hand check of the capacitance, the clock buffer's 34
 fingers have 41.8 um2 of gate, about 355 fF at the 8.4 fF/um2 of a 4.1 nm oxide, and the extracted
 CLK net carries 43 fF of wiring, so about 400 fF against the 338 fF measured, within a factor
-rising edge sees the pfets' gates only partly inverted. The timing bench of every sign-off run holds D at exactly the
-stated setup and hold and CLK high for exactly the least stated high time, at the pins, so each
+of 2. The timing bench of every sign-off run holds D at exactly the stated setup and hold and CLK high for exactly the least stated high time, at the pins, so each
 stated value is checked at the 20 points.
 
 ## Circuits as drawn
