@@ -16,12 +16,14 @@ XNR2 R CKB r1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15
 * gates have two devices in series. The long nfet on the output keeps the condition true until
 * that output is well above half the supply, because a condition that fell earlier let the loop
 * settle at mid-supply at -40 C.
-XPE1 e1 DB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
-XPE2 E SWP e1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
+* Their pfets are 0.45 um long, which cuts the leakage of each one that is off at fs, 125 C to
+* under a third of L = 0.35 um. At L = 0.6 um, F rose too late at ss, 1.08 V, -40 C.
+XPE1 e1 DB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.45
+XPE2 E SWP e1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.45
 XNE1 E DB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XNE2 E SWP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.6
-XPF1 f1 D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
-XPF2 F SWN f1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
+XPF1 f1 D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.45
+XPF2 F SWN f1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.45
 XNF1 F D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XNF2 F SWN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.6
 * output pair

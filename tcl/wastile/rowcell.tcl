@@ -41,14 +41,16 @@ proc wastile::leaf_devices {root cell} {
         set w [expr {round($w * 1000)}]
         set l [expr {round($l * 1000)}]
         switch -- $model {
-            sky130_fd_pr__nfet_01v8_lvt {set type n}
-            sky130_fd_pr__pfet_01v8_lvt {set type p}
-            default {error "leaf netlist of $cell: device $name is a $model; the strip uses the lvt fets only"}
+            sky130_fd_pr__nfet_01v8_lvt {lassign {n nfetlvt} type layer}
+            sky130_fd_pr__pfet_01v8_lvt {lassign {p pfetlvt} type layer}
+            sky130_fd_pr__nfet_01v8 {lassign {n nfet} type layer}
+            sky130_fd_pr__pfet_01v8 {lassign {p pfet} type layer}
+            default {error "leaf netlist of $cell: device $name is a $model; the strip uses the 1.8 V lvt and standard fets only"}
         }
         if {[dict exists $devices $name]} {
             error "leaf netlist of $cell: device $name appears twice"
         }
-        dict set devices $name [dict create drain $drain gate $gate source $source bulk $bulk type $type w $w l $l]
+        dict set devices $name [dict create drain $drain gate $gate source $source bulk $bulk type $type layer $layer w $w l $l]
     }
     if {[llength $ports] == 0} {
         error "leaf netlist of $cell has no subckt line"
@@ -340,10 +342,10 @@ proc wastile::draw_row_cell {cellname root groups} {
         set a [expr {$l / 2}]
         if {$side eq "n"} {
             rect poly [expr {$xc - $a}] [expr {$n0 - 130}] [expr {$xc + $a}] [expr {$gate_y - 165}]
-            rect nfetlvt [expr {$xc - $a}] $n0 [expr {$xc + $a}] [expr {$n0 + $w}]
+            rect [dict get $devices $name layer] [expr {$xc - $a}] $n0 [expr {$xc + $a}] [expr {$n0 + $w}]
         } else {
             rect poly [expr {$xc - $a}] [expr {$gate_y + 165}] [expr {$xc + $a}] [expr {$p0 + $w + 130}]
-            rect pfetlvt [expr {$xc - $a}] $p0 [expr {$xc + $a}] [expr {$p0 + $w}]
+            rect [dict get $devices $name layer] [expr {$xc - $a}] $p0 [expr {$xc + $a}] [expr {$p0 + $w}]
         }
     }
     dict for {j net} $gates {

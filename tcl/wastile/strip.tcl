@@ -5,25 +5,25 @@ namespace eval wastile {
             {{XP0 XN0} {XP1 XN1} {XP2 XN2} {XP3 XN3} {XP4 XN4} {XP5 XN5} {XP6 XN6} {XP7 XN7} {XP8 XN8} {XP9 XN9} {XP10 XN10} {XP11 XN11} {XP12 XN12} {XP13 XN13} {XP14 XN14} {XP15 XN15} {XP16 XN16} {XP17 XN17} {XP18 XN18} {XP19 XN19} {XP20 XN20} {XP21 XN21} {XP22 XN22} {XP23 XN23} {XP24 XN24} {XP25 XN25} {XP26 XN26} {XP27 XN27} {XP28 XN28} {XP29 XN29} {XP30 XN30} {XP31 XN31} {XP32 XN32} {XP33 XN33}}
         } \
         wastile_latch {
-            {{XPS XNS} {XPS2 XNS2}}
-            {{XPQa -} {XPQb -} {XPQc -} {XPQd -} {XPQe -} {XPQf -} {XPQg XNQ} {- XNQ2}}
-            {{XPQ2 -} {XPB2 -}}
             {{XPE1 XNE1} {XPE2 XNE2}}
-            {{XPF1 XNF1} {XPF2 XNF2}}
+            {{XPQa -} {XPQb -} {XPQc -} {XPQd -} {XPQe -} {XPQf -} {XPQg XNQ} {- XNQ2}}
+            {{XPS XNS} {XPS2 XNS2}}
+            {{XPR2 XNR2} {XPR XNR}}
             {{XPBa -} {XPBb -} {XPBc -} {XPBd -} {XPBe -} {XPBf -} {XPBg XNB} {- XNB2}}
-            {{XPR XNR} {XPR2 XNR2}}
+            {{XPF1 XNF1} {XPF2 XNF2}}
+            {{XPQ2 -} {XPB2 -}}
         } \
         wastile_flop {
-            {{XPK XNK}}
-            {{XPT1 -} {XPT2 XNT1} {- XNT2}}
             {{XPI1 XNI1} {XPF1 XNF1}}
+            {{XPT1 -} {XPT2 XNT1} {- XNT2}}
+            {{XPK XNK}}
             {{XPT4 -} {XPT3 XNT4} {- XNT3}}
             {{XPF2 XNF2}}
             {{XPI2a XNI2} {XPI2b -}}
         } \
         wastile_cell_logic {
             {{XPA XNA} {XPB XNB} {XPC XNC}}
-            {{XPI XNI} {XPJ XNJ}}
+            {{XPI XNI}}
         } \
         wastile_decoder {
             {{XP1 XN1} {XP2 XN2}}

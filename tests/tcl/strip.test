@@ -43,9 +43,17 @@ test strip-1.1 {an inverter is read with sizes in nm} {
 test strip-1.2 {a device line with a missing terminal is refused} {
     string match {*is not a device of the form*} [error_of {wastile::leaf_devices $cases case_garbled}]
 } 1
-test strip-1.3 {a standard-threshold device is refused} {
-    error_of {wastile::leaf_devices $cases case_standard_fet}
-} {leaf netlist of case_standard_fet: device XP is a sky130_fd_pr__pfet_01v8; the strip uses the lvt fets only}
+test strip-1.3 {a high-threshold device is refused} {
+    error_of {wastile::leaf_devices $cases case_high_threshold_fet}
+} {leaf netlist of case_high_threshold_fet: device XP is a sky130_fd_pr__pfet_01v8_hvt; the strip uses the 1.8 V lvt and standard fets only}
+test strip-1.3a {standard and lvt devices are drawn on their own layers} {
+    lassign [wastile::leaf_devices $cases case_standard_fet] ports devices
+    list [dict get $devices XP layer] [dict get $devices XN layer]
+} {pfet nfetlvt}
+test strip-1.3b {the switch latch is drawn of lvt devices only} {
+    lassign [wastile::leaf_devices $repo wastile_latch] ports devices
+    lsort -unique [lmap name [dict keys $devices] {dict get $devices $name layer}]
+} {nfetlvt pfetlvt}
 test strip-1.4 {a missing leaf netlist is refused} {
     string match {*is missing} [error_of {wastile::leaf_devices $cases case_none}]
 } 1
@@ -94,8 +102,8 @@ test strip-3.1 {a nand's output is reached in columns 0 and 4 and its series nod
 test strip-3.1b {an n-row net sits below the p-row net of its contact column} {
     lassign [routes_of $repo wastile_cell_logic [dict get $wastile::strip_leaves wastile_cell_logic]] \
         contacts gates points order
-    list [dict get $contacts p,6] [dict get $contacts n,6] [expr {[lsearch $order ONI] < [lsearch $order m]}]
-} {m ONI 1}
+    list [dict get $contacts p,6] [dict get $contacts n,6] [expr {[lsearch $order ONB] < [lsearch $order m]}]
+} {m ONB 1}
 test strip-3.1c {a series node split over two groups is refused rather than left open} {
     error_of {routes_of $cases case_nand {{{XPA XNA}} {{XPB XNB}}}}
 } {cell case_nand: net n1 has two terminals but does not join the devices beside column 2}

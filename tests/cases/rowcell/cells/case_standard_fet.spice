@@ -1,4 +1,4 @@
-* a standard-threshold device where the strip uses lvt only
+* an inverter with a standard-threshold pfet
 
 .subckt case_standard_fet A Y VDD VSS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
