@@ -12,7 +12,7 @@ SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 # a layout whose build failed half way must not look newer than its sources
 .DELETE_ON_ERROR:
 
-.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures characterise-strip bias-figures bias-study bias-variants bias-loop clean
+.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures characterise-strip strip-step-study strip-power strip-attempts bias-figures bias-study bias-variants bias-loop device-figures clean
 
 all: $(GDS) $(STRIP_GDS) $(BIAS_GDS)
 
@@ -84,6 +84,27 @@ characterise-strip: build/gds/dac8_strip.gds
 	signoff extract signoff/strip.toml dac8_strip
 	$(PYTHON_EXE) python/wastile/strip_characterise.py --folder build/characterise-strip --doc doc/strip_timing.md
 
+# the timing bench at the 10 ps and the chosen largest step, and the truth bench before and after its
+# operating-point settings, at tt on the extracted strip
+strip-step-study: build/gds/dac8_strip.gds
+	signoff extract signoff/strip.toml dac8_strip
+	$(PYTHON_EXE) python/wastile/strip_step_study.py --folder build/strip-step-study --doc doc/strip_step.md
+
+# idd of the extracted strip at fs, 1.32 V, 125 C split into leakage, clock and data switching, with a
+# hand estimate of the clock lines
+strip-power: build/gds/dac8_strip.gds
+	signoff extract signoff/strip.toml dac8_strip
+	$(PYTHON_EXE) python/wastile/strip_power.py --folder build/strip-power --doc doc/strip_power.md
+
+# idd of a schematic strip with the extracted wiring of its top-level nets, split by leaf group, as drawn
+# and with each patch of benches/strip_attempts
+strip-attempts: build/gds/dac8_strip.gds
+	signoff extract signoff/strip.toml dac8_strip
+	$(PYTHON_EXE) python/wastile/strip_groups.py --top build/spice/dac8_strip.spice \
+		--extracted build/extracted/dac8_strip.spice --point ss,1.08,-40 --point fs,1.32,125 \
+		$(foreach patch,$(sort $(wildcard benches/strip_attempts/*.patch)),--patch $(patch)) \
+		--folder build/strip-attempts --doc doc/strip_attempts.md --jobs 2
+
 # every figure of the bias bench at the 20 points, rows or not, and the table of doc/bias_currents.md
 bias-figures: $(BIAS_GDS)
 	signoff sim signoff/bias.toml currents --at vdd=1.08,1.32 --at temp=-40,125 --out build/bias-figures
@@ -103,6 +124,11 @@ bias-variants: bias-study
 # loop gain of the bias mirror's amplifier on schematic decks at the 20 points
 bias-loop:
 	$(PYTHON_EXE) python/wastile/bias_loop.py --folder build/bias-loop --doc doc/bias_loop.md
+
+# on- and off-current per micron, gate capacitance and the steering switch's gate charge, on the decks of
+# benches/device_figures
+device-figures:
+	$(PYTHON_EXE) python/wastile/device_figures.py --folder build/device-figures --doc doc/device_figures.md --jobs 2
 
 signoff: $(GDS) $(STRIP_GDS) $(BIAS_GDS)
 	signoff run signoff/array.toml

@@ -198,8 +198,9 @@ Review of the strip repair
 --------------------------
 
 The repair registers D on the rising CLK edge. One reviewer read it against the plan, the strip's
-note, its bench and the converter's rows. The findings R8 to R11 are covered in the strip as drawn
-now; R12 belongs to the strip's supply current and is taken with it.
+note, its bench and the converter's rows. The findings R8 to R11 are covered in the strip as drawn.
+R12 belongs to the strip's supply current: its bench and rows are built, and both rows are still
+missed (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -250,3 +251,16 @@ now; R12 belongs to the strip's supply current and is taken with it.
      - `make characterise-strip` reports the hold margin at ff, 1.32 V, -40 C, and the timing
        bench counts every crossing and every excursion of a pair while CLK is high, so a partial
        leak fails the code row.
+   * - R12
+     - medium
+     - An ideal CLK source at the pin supplies the charge of the clock buffer's input from outside
+       the strip's supply, so a larger buffer lowers idd as measured while it raises the current
+       that the converter draws. At fs, 1.32 V, 125 C the strip already draws more than the 242 uA
+       that the converter's supply row leaves it.
+     - The timing bench drives CLK through the fixed inverter of benches/strip_clock_driver.spice,
+       powered from the bench's VDD, and idd includes it. The rows idd (at most 150 uA, the
+       strip's target) and idd_budget (at most 242 uA) run at the 20 points. doc/strip.md states
+       the CLK pin's input capacitance from `make characterise-strip`.
+     - The rows idd and idd_budget of signoff/strip.limits.toml at the 20 points. Both are missed
+       and stay on signoff/pending with their worst figure; doc/strip.md gives the attempts and
+       the split of idd into leakage and switching (`make strip-power`).

@@ -33,6 +33,7 @@ EDGE = 50e-12           # ideal CLK and D edges, 0 to 100 %
 SAMPLE_LEAD = 100e-12   # state samples ahead of a CLK edge
 BEFORE = 0x7F           # either side of the major carry
 AFTER = 0x80
+CARRY = (BEFORE, AFTER, BEFORE, AFTER, BEFORE)
 # The clock runs one period before the loading edge, as the first rising edge after the operating
 # point comes early when the low time is short (92 ps at ss, 1.08 V, -40 C with 1 ns low).
 FIRST_EDGE = 2e-9       # nominal 50 % point of that first rising edge at the CLK pin
@@ -41,20 +42,26 @@ MARGIN = 0.5e-9
 # The calibration runs end this long after the falling pin edge that they measure, before D first moves.
 CALIBRATION_TAIL = 0.3e-9
 TOLERANCE = 5e-12       # pin edges and high times against their nominal values
-CALIBRATION_RUNS = 4
-CALIBRATION_MISS = 2e-12     # summed over the rising edge and the high time
 SHORTEST_PHASE = 0.2e-9
 # Each clock period of the mean current starts and ends a quarter period before a rising edge, where
 # CLK does not move and D only moves for a setup beyond 2.5 ns.
 CURRENT_LEAD = PERIOD / 4
-# Largest time step. At 2 ps the crossings move by less than 0.4 ps and the run takes three and a
-# half times as long.
-STEP = 10e-12
-TRUTH_STEP = 1e-12       # the truth run's transient, whose first point is its operating point
+# Largest time step of the timing runs, checked by `make strip-step-study` against 10 ps. The
+# truncation error tolerance trtol of 0.5 (default 7) keeps the steps short on every edge, so that
+# the record holds about 1000 points whatever the largest step; bypass skips the devices whose
+# terminals did not move between iterations.
+STEP = 500e-12
+TIMING_OPTIONS = "klu bypass=1 noinit trtol=0.5"
+# The truth run goes to dynamic gmin stepping at once: from its cold start the plain Newton
+# iteration failed on 17 of the 24 codes at tt and spent 100 iterations on each first.
+TRUTH_OPTIONS = "klu noopiter bypass=1 noinit"
+
+SETTLE = 2e-9          # the static deck's transient, after whose first point .ic lets go
 
 RECORD = "strip_timing.txt"
 INDEX = re.compile(r"\[([0-9]+)\]")
 VALUE_LINE = re.compile(r"v\(([a-z0-9_.]+)\)(?:\[0\])?\s*=\s*(\S+)", re.I)
+STATIC_LINE = re.compile(r"(supply_start|supply_end|clock_pin|register[0-9]+)\s*=\s*(\S+)")
 ELAPSED_LINE = re.compile(r"Total elapsed time \(seconds\) = (\S+)")
 FINISHED = "strip timing finished"
 CALIBRATION = "strip clock calibration"
@@ -79,11 +86,12 @@ def rising_edge(k):
     return FIRST_EDGE + (k + 1) * PERIOD
 
 
-def schedule(setup, hold):
-    """D changes across the major carry, in seconds: two at setup before their capturing edges 1 and
-    2, then two at hold after edges 2 and 3, captured by edges 3 and 4. D holds BEFORE from the
-    start, and edge 0 loads it."""
-    codes = (BEFORE, AFTER, BEFORE, AFTER, BEFORE)
+def schedule(setup, hold, codes=CARRY):
+    """D changes, in seconds: two at setup before their capturing edges 1 and 2, then two at hold
+    after edges 2 and 3, captured by edges 3 and 4. D holds codes[0] from the start, and edge 0 loads
+    it; the codes default to the major carry and back."""
+    if len(codes) != 5:
+        raise Failure(f"the schedule takes five codes, not {len(codes)}")
     times = (rising_edge(1) - setup, rising_edge(2) - setup, rising_edge(2) + hold, rising_edge(3) + hold)
     kinds = ("setup", "setup", "hold", "hold")
     return [Change(moment, codes[k], codes[k + 1], k + 1, kind)
@@ -255,22 +263,39 @@ def print_lines(names, width=16):
 
 # DECKS
 
+def holder_lines(registers, vdd, code=0):
+    """Ideal sources on the register's nodes (output and slave of each bit), set to code."""
+    lines = []
+    for bit, (output, slave) in enumerate(registers):
+        on = (code >> bit) & 1
+        lines += [f"Vq{bit} x1.{output} 0 {vdd * on:g}", f"Vs{bit} x1.{slave} 0 {vdd * (1 - on):g}"]
+    return lines
+
+
+def holder_alters(registers, vdd, code):
+    lines = []
+    for bit in range(len(registers)):
+        on = (code >> bit) & 1
+        lines += [f"alter vq{bit} dc={vdd * on:g}", f"alter vs{bit} dc={vdd * (1 - on):g}"]
+    return lines
+
+
 def truth_deck(header, netlist, ports, vdd, codes, registers):
-    """One load for all codes: alterparam and reset set the D sources and the register's .ic for each
-    code. The operating point is the first point of a transient of one step, as .ic holds the register
-    throughout it, whereas .nodeset with op loses the register state whenever ngspice falls back on
-    gmin stepping (code 144 at ss, 1.08 V, -40 C with a register in front of the strip)."""
+    """One load and one operating point per code. Ideal sources on the register's nodes hold the code
+    while ngspice solves, gmin stepping included, as .ic did: for a node without a branch current
+    ngspice replaces the node's equation by v = value during the operating point, and a source on the
+    node gives the same node voltages. Unlike .ic, whose values changed only through alterparam and a
+    reset of about 2 s per code, the sources take alter."""
     lines = circuit(f"{CELL} truth table, CLK low", header, netlist, ports, vdd)
-    lines.append(".param " + " ".join(f"b{k}=0" for k in range(BITS)))
-    lines += ["Vclk clk 0 0"] + [f"Vd{k} d{k} 0 {{b{k}*{vdd:g}}}" for k in range(BITS)]
-    lines += register_lines(".ic", registers, vdd)
-    lines.append(".option noinit")
+    lines += ["Vclk clk 0 0"] + [f"Vd{k} d{k} 0 0" for k in range(BITS)]
+    lines += holder_lines(registers, vdd)
+    lines.append(f".option {TRUTH_OPTIONS}")
     lines += [".control", "set numdgt=8", f"echo {ELAPSED} loaded", "rusage"]
-    names = [f"v({node})[0]" for node in output_nodes()] + [f"v(x1.{output})[0]" for output, _ in registers]
+    names = [f"v({node})" for node in output_nodes()] + [f"v(x1.{output})" for output, _ in registers]
     for code in codes:
-        lines += [f"alterparam b{k}={(code >> k) & 1}" for k in range(BITS)]
-        lines += ["reset", f"tran {nanoseconds(TRUTH_STEP)} {nanoseconds(TRUTH_STEP)}",
-                  f"echo run code{code} $curplot"] + print_lines(names)
+        lines += [f"alter vd{k} dc={vdd * ((code >> k) & 1):g}" for k in range(BITS)]
+        lines += holder_alters(registers, vdd, code)
+        lines += ["op", f"echo run code{code} $curplot"] + print_lines(names)
     lines += [f"echo {ELAPSED} end", "rusage", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -296,13 +321,13 @@ def record_names(probes=()):
             + ["i(vdd)", "i(vpin)"] + list(probes))
 
 
-def timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, driver, record, probes=()):
-    """The transient across the major carry. The ideal clock source drives the CLK pin through the
-    inverter of the clock driver and the ammeter Vpin. A short run through the first rising and
-    falling pin edges, with D held, calibrates the source's delay and width so that the pin rises at
-    the nominal times and stays high for high; the full run is measured at the loading edge and run
-    again after a finer calibration when it misses."""
-    changes = schedule(setup, hold)
+def timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, driver, record, probes=(),
+                codes=CARRY, step=STEP, options=TIMING_OPTIONS):
+    """The transient across the major carry, or through other codes. The ideal clock source drives
+    the CLK pin through the inverter of the clock driver and the ammeter Vpin. A short run through
+    the loading edge, with D held, calibrates the source's delay and width so that the pin rises at
+    the nominal times and stays high for high, and the full run follows once."""
+    changes = schedule(setup, hold, codes)
     lines = circuit(f"{CELL} timing across the major carry", header, netlist, ports, vdd)
     lines += driver
     lines += ["Xdriver clkin clkdrive vdd 0 strip_clock_driver", "Vpin clkdrive clk 0"]
@@ -311,15 +336,15 @@ def timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, drive
     lines.append(f"Vclk clkin 0 pulse({vdd:g} 0 {nanoseconds(delay)} {nanoseconds(EDGE)} {nanoseconds(EDGE)} "
                  f"{nanoseconds(width)} {nanoseconds(PERIOD)})")
     lines += [data_source(bit, changes, vdd) for bit in range(BITS)]
-    lines += register_lines(".nodeset", registers, vdd, BEFORE)
-    lines.append(".option klu noinit")
+    lines += register_lines(".nodeset", registers, vdd, codes[0])
+    lines.append(f".option {options}")
     source = (f"alter @vclk[pulse] = [ {vdd:g} 0 $clock_delay {nanoseconds(EDGE)} {nanoseconds(EDGE)} "
               f"$clock_width {nanoseconds(PERIOD)} ]")
 
     def measured(stop, k):
         # run to stop, then correct the source by the pin's rising edge k and its high time
         nominal, pin_high = nanoseconds(rising_edge(k - 2)), nanoseconds(high)
-        return [source, f"tran {nanoseconds(STEP)} {nanoseconds(stop)}",
+        return [source, f"tran {nanoseconds(step)} {nanoseconds(stop)}",
                 f"meas tran pin_rise when v(clk)={vdd / 2:g} rise={k}",
                 f"meas tran pin_fall when v(clk)={vdd / 2:g} fall={k}",
                 f"let clock_miss = abs({nominal} - pin_rise) + abs({pin_high} - (pin_fall - pin_rise))",
@@ -328,19 +353,45 @@ def timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, drive
                 'set clock_delay = "$&next_delay"', 'set clock_width = "$&next_width"',
                 f"echo {CALIBRATION} $&clock_miss $clock_delay $clock_width"]
 
-    short = rising_edge(0) + high + CALIBRATION_TAIL
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               "save " + " ".join(record_names(probes)[1:]),
               f"set clock_delay = {delay:.6e}", f"set clock_width = {width:.6e}"]
-    lines += measured(rising_edge(-1) + high + CALIBRATION_TAIL, 1)
-    lines += measured(stop_time(changes), 2)
-    # the first edge follows the operating point, not a low phase; when the loading edge misses, short
-    # runs through it with D held correct the source, whose width moves the edge again
-    lines += [f"if clock_miss > {CALIBRATION_MISS * 1e12:g}p", f"repeat {CALIBRATION_RUNS}"]
-    lines += measured(short, 2)
-    lines += [f"if clock_miss < {CALIBRATION_MISS * 1e12:g}p", "break", "end", "end",
-              source, f"tran {nanoseconds(STEP)} {nanoseconds(stop_time(changes))}", "end"]
+    # The first edge follows the operating point, not a low phase, so the calibration measures the
+    # loading edge. Its correction shifts every edge alike and is not run again; a source that still
+    # misses fails in pin_edges, which allows TOLERANCE.
+    lines += measured(rising_edge(0) + high + CALIBRATION_TAIL, 2)
+    lines += [source, f"tran {nanoseconds(step)} {nanoseconds(stop_time(changes))}"]
     lines += [f"wrdata {record} " + " ".join(record_names(probes)[1:]), f"echo {FINISHED}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def static_names(registers):
+    return ["supply_start", "supply_end", "clock_pin"] + [f"register{bit}" for bit in range(len(registers))]
+
+
+def static_deck(header, netlist, ports, vdd, registers, driver, states):
+    """Supply current with CLK held through the clock driver and D and the register at a code, for
+    each (label, clock level 0 or 1, code) of states. alterparam and reset set the clock source, D
+    and the register's .ic for each state. The first point of the transient is the operating point
+    while .ic holds the register, and its last point, SETTLE later, the state that the register then
+    holds by itself."""
+    lines = circuit(f"{CELL} supply current, CLK held", header, netlist, ports, vdd)
+    lines += driver
+    lines += ["Xdriver clkin clkdrive vdd 0 strip_clock_driver", "Vpin clkdrive clk 0"]
+    lines.append(".param clock=0 " + " ".join(f"b{k}=0" for k in range(BITS)))
+    lines += [f"Vclk clkin 0 {{(1-clock)*{vdd:g}}}"] + [f"Vd{k} d{k} 0 {{b{k}*{vdd:g}}}" for k in range(BITS)]
+    lines += register_lines(".ic", registers, vdd)
+    lines.append(".option klu noinit")
+    lines += [".control", "set numdgt=8"]
+    names = static_names(registers)
+    for label, clock, code in states:
+        lines += [f"alterparam clock={int(clock)}"] + [f"alterparam b{k}={(code >> k) & 1}" for k in range(BITS)]
+        lines += ["reset", f"tran {nanoseconds(SETTLE / 100)} {nanoseconds(SETTLE)}", f"echo run {label} $curplot",
+                  "let last = length(time) - 1", "let supply_start = -i(vdd)[0]", "let supply_end = -i(vdd)[$&last]",
+                  "let clock_pin = v(clk)[$&last]"]
+        lines += [f"let register{bit} = v(x1.{output})[$&last]" for bit, (output, _) in enumerate(registers)]
+        lines += print_lines(names)
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -380,6 +431,36 @@ def read_truth(text, codes, registers=(), vdd=None):
                 raise Failure(f"the register output {output} is at {value:g} V at the operating point of code "
                               f"{code}, not at {wanted}")
     return levels
+
+
+def read_static(text, states, registers, vdd):
+    """Supply current (A, out of VDD) at the start and the end of each state of static_deck, by label.
+    The CLK pin and the register must hold the levels of the state at the end."""
+    found = {}
+    for label, lines in split_runs(text).items():
+        if label is None:
+            continue
+        values = {}
+        for line in lines:
+            match = STATIC_LINE.fullmatch(line)
+            if match:
+                values[match.group(1)] = number(match.group(2), line, match.group(1))
+        found[label] = values
+    currents = {}
+    for label, clock, code in states:
+        values = found.get(label)
+        if values is None:
+            raise Failure(f"ngspice output holds no state {label}")
+        missing = [name for name in static_names(registers) if name not in values]
+        if missing:
+            raise Failure(f"state {label} has no {missing[0]} ({len(missing)} values missing)")
+        levels = [("CLK", values["clock_pin"], clock)]
+        levels += [(registers[bit][0], values[f"register{bit}"], (code >> bit) & 1) for bit in range(len(registers))]
+        for node, value, wanted in levels:
+            if not (value > HIGH * vdd if wanted else value < LOW * vdd):
+                raise Failure(f"{node} is at {value:g} V at the end of state {label}, not at {wanted}")
+        currents[label] = (values["supply_start"], values["supply_end"])
+    return currents
 
 
 def seconds_per_code(text, count):
@@ -461,9 +542,9 @@ def read_record(path, names, minimum):
     return columns
 
 
-def read_timing_record(path, setup, hold, probes=()):
+def read_timing_record(path, setup, hold, probes=(), step=STEP):
     stop = stop_time(schedule(setup, hold))
-    columns = read_record(path, record_names(probes), int(stop / STEP))
+    columns = read_record(path, record_names(probes), int(stop / step))
     if columns["time"][-1] < stop * (1 - 1e-9):
         raise Failure(f"the record ends at {columns['time'][-1] * 1e9:g} ns, before {stop * 1e9:g} ns")
     return columns
@@ -576,9 +657,29 @@ def crossings(time, swp, swn, start, stop):
     for i in range(len(t) - 1):
         a, b = difference[i], difference[i + 1]
         if (a < 0 <= b) or (a >= 0 > b):
-            fraction = a / (a - b)
-            found.append((t[i] + fraction * (t[i + 1] - t[i]), p[i] + fraction * (p[i + 1] - p[i])))
+            found.append(cubic_crossing(t, p, n, i))
     return found
+
+
+def cubic_crossing(t, p, n, i):
+    """(time, level) where SWP and SWN cross between samples i and i + 1. Cubics through the two
+    samples on either side follow the curved edges, where a straight line between the samples puts
+    the level 0.0045 of VDD low at a largest step of 200 ps."""
+    lo = max(0, min(i - 1, len(t) - 4))
+    hi = min(len(t), lo + 4)
+    if hi - lo < 4:
+        fraction = (p[i] - n[i]) / ((p[i] - n[i]) - (p[i + 1] - n[i + 1]))
+        return t[i] + fraction * (t[i + 1] - t[i]), p[i] + fraction * (p[i + 1] - p[i])
+    origin, scale = t[i], t[i + 1] - t[i]
+    x = (t[lo:hi] - origin) / scale
+    rising = np.polyfit(x, p[lo:hi], 3)
+    falling = np.polyfit(x, n[lo:hi], 3)
+    roots = np.roots(rising - falling)
+    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
+    if not inside:
+        raise Failure(f"the pair's cubics do not cross between {t[i] * 1e9:.4f} and {t[i + 1] * 1e9:.4f} ns")
+    root = min(inside, key=lambda value: abs(value - 0.5))
+    return origin + root * scale, float(np.polyval(rising, root))
 
 
 def charge(time, current, start, stop):
@@ -591,13 +692,41 @@ def charge(time, current, start, stop):
     return float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
 
 
-def mean_current(time, current, start):
-    """Mean of a current over the whole clock periods of the record from start."""
+def whole_periods(time, start):
+    """End of the whole clock periods of a record from start."""
     periods = math.floor((time[-1] - start) / PERIOD + 1e-9)
     if periods < 1 or start < time[0]:
         raise Failure("the record holds no whole clock period for the mean current")
-    stop = start + periods * PERIOD
+    return start + periods * PERIOD
+
+
+def mean_current(time, current, start):
+    """Mean of a current over the whole clock periods of the record from start."""
+    stop = whole_periods(time, start)
     return charge(time, current, start, stop) / (stop - start)
+
+
+def current_window(time):
+    """Start and end of the whole clock periods of a record from a quarter period before rising edge 1,
+    over which idd is the mean."""
+    start = rising_edge(1) - CURRENT_LEAD
+    return start, whole_periods(time, start)
+
+
+def supply_current(columns):
+    """Mean current out of VDD over current_window, in A."""
+    return -mean_current(columns["time"], columns["i(vdd)"], current_window(columns["time"])[0])
+
+
+def pair_crossings(columns, vdd, setup, hold, high):
+    """(time, level) of each crossing of each pair in the window of each change, from its capturing
+    rising edge to the next, by (edge, pair)."""
+    time = columns["time"]
+    changes = schedule(setup, hold)
+    rising, _ = pin_edges(time, columns["v(clk)"], vdd, high, changes[-1].edge + 2)
+    return {(change.edge, pair): crossings(time, columns[f"v(swp{pair})"], columns[f"v(swn{pair})"],
+                                           rising[change.edge], rising[change.edge + 1])
+            for change in changes for pair in range(INDICES)}
 
 
 def timing_figures(columns, vdd, setup, hold, high, table):
@@ -610,6 +739,7 @@ def timing_figures(columns, vdd, setup, hold, high, table):
     rising, falling = pin_edges(time, columns["v(clk)"], vdd, high, changes[-1].edge + 2)
     swp = np.array([columns[f"v(swp{i})"] for i in range(INDICES)])
     swn = np.array([columns[f"v(swn{i})"] for i in range(INDICES)])
+    crossed = pair_crossings(columns, vdd, setup, hold, high)
     errors = 0
     delays, skews, levels = [], [], []
     for change in changes:
@@ -620,7 +750,7 @@ def timing_figures(columns, vdd, setup, hold, high, table):
         errors += sum(state != wanted for state, wanted in zip(after, new))
         times = []
         for pair in range(INDICES):
-            found = crossings(time, swp[pair], swn[pair], start, stop)
+            found = crossed[change.edge, pair]
             expected = int(old[pair] != new[pair])
             if len(found) != expected:
                 errors += 1
@@ -637,7 +767,7 @@ def timing_figures(columns, vdd, setup, hold, high, table):
             "clk_to_switch_ns": max(delays) * 1e9 if delays else None,
             "skew_ps": max(skews) * 1e12 if skews else None,
             "crossing": min(levels) if levels else None,
-            "idd_ua": -mean_current(time, columns["i(vdd)"], rising_edge(1) - CURRENT_LEAD) * 1e6,
+            "idd_ua": supply_current(columns) * 1e6,
             "high_ns": float(np.min(falling - rising[:-1])) * 1e9,
             "setup_ns": min(setups) * 1e9,
             "hold_ns": min(holds) * 1e9}
@@ -671,18 +801,26 @@ def truth():
             "truth_seconds_per_code": seconds_per_code(text, len(codes))}
 
 
-def run_timing(folder, header, netlist, ports, registers, vdd, setup, hold, high, table, probes=(),
-               ngspice=run_ngspice):
-    """Figures and record columns of one timing run in folder."""
+def timing_record(folder, header, netlist, ports, registers, vdd, setup, hold, high, probes=(),
+                  ngspice=run_ngspice, codes=CARRY, step=STEP, options=TIMING_OPTIONS):
+    """Record columns of one run of the timing deck in folder."""
     check_times(setup, hold, high)
     driver = read_driver()
     (folder / RECORD).unlink(missing_ok=True)
-    deck = timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, driver, RECORD, probes)
+    deck = timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, driver, RECORD, probes,
+                       codes, step, options)
     (folder / "strip_timing.sp").write_text(deck)
     text = ngspice(folder, "strip_timing.sp")
     check_calibration(text)
     check_finished(text)
-    columns = read_timing_record(folder / RECORD, setup, hold, probes)
+    return read_timing_record(folder / RECORD, setup, hold, probes, step)
+
+
+def run_timing(folder, header, netlist, ports, registers, vdd, setup, hold, high, table, probes=(),
+               ngspice=run_ngspice, step=STEP):
+    """Figures and record columns of one timing run in folder."""
+    columns = timing_record(folder, header, netlist, ports, registers, vdd, setup, hold, high, probes, ngspice,
+                            step=step)
     return timing_figures(columns, vdd, setup, hold, high, table), columns
 
 

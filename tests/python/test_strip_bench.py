@@ -892,6 +892,11 @@ def timing_deck(setup=SETUP, hold=HOLD, high=HIGH_TIME, probes=()):
                              bench.read_driver(), "record.txt", probes)
 
 
+def timing_deck_with(**settings):
+    return bench.timing_deck("header.spice", "strip.spice", PORTS, VDD, SETUP, HOLD, HIGH_TIME, REGISTERS,
+                             bench.read_driver(), "record.txt", **settings)
+
+
 def seconds(word):
     return float(word.rstrip("n")) * (NS if word.endswith("n") else 1)
 
@@ -927,9 +932,7 @@ def test_timing_deck_changes_d_at_setup_and_hold(setup, hold):
         assert [width for _, width, _ in found] == pytest.approx([bench.EDGE] * 4)
         assert [moment for moment, *_ in found] == pytest.approx(wanted, abs=1e-15)
     stop = [seconds(line.split()[2]) for line in deck.splitlines() if line.startswith("tran ")]
-    first = bench.rising_edge(-1) + HIGH_TIME + bench.CALIBRATION_TAIL
-    assert stop == pytest.approx([first, edges[5] + bench.MARGIN, edges[0] + HIGH_TIME + bench.CALIBRATION_TAIL,
-                                  edges[5] + bench.MARGIN])
+    assert stop == pytest.approx([edges[0] + HIGH_TIME + bench.CALIBRATION_TAIL, edges[5] + bench.MARGIN])
 
 
 def test_timing_deck_drives_clk_through_the_driver_and_the_ammeter():
@@ -945,12 +948,13 @@ def test_timing_deck_drives_clk_through_the_driver_and_the_ammeter():
     assert "Vpin clkdrive clk 0" in lines
     # inverted, with its 50 % points at the nominal pin times before calibration
     assert "Vclk clkin 0 pulse(1.2 0 1.9750n 0.0500n 0.0500n 3.9500n 10.0000n)" in lines
-    assert ".option klu noinit" in lines
+    assert f".option {bench.TIMING_OPTIONS}" in lines
+    assert {"klu", "noinit"} <= set(bench.TIMING_OPTIONS.split())
 
 
-def measured(stop, k, nominal):
+def measured(stop, k, nominal, step="0.5000n"):
     return ["alter @vclk[pulse] = [ 1.2 0 $clock_delay 0.0500n 0.0500n $clock_width 10.0000n ]",
-            f"tran 0.0100n {stop}",
+            f"tran {step} {stop}",
             f"meas tran pin_rise when v(clk)=0.6 rise={k}",
             f"meas tran pin_fall when v(clk)=0.6 fall={k}",
             f"let clock_miss = abs({nominal} - pin_rise) + abs(3.5000n - (pin_fall - pin_rise))",
@@ -966,16 +970,23 @@ def test_timing_deck_calibrates_the_clock():
     start = control.index("set clock_delay = 1.975000e-09")
     assert control[start + 1] == "set clock_width = 3.450000e-09"
     steps = control[start + 2:]
-    # the first edges with D held, then the full run, measured at the loading edge after a period
-    assert steps[:10] == measured("5.8000n", 1, "2.0000n")
-    assert steps[10:20] == measured("62.5000n", 2, "12.0000n")
-    # short runs through the loading edge with D held when it misses, then the full run again
-    assert steps[20:22] == ["if clock_miss > 2p", "repeat 4"]
-    assert steps[22:32] == measured("15.8000n", 2, "12.0000n")
-    assert steps[32:39] == ["if clock_miss < 2p", "break", "end", "end", steps[0], "tran 0.0100n 62.5000n", "end"]
-    assert steps[39].startswith("wrdata record.txt v(clk) v(d0) ")
-    assert steps[40] == "echo strip timing finished"
+    # one short run through the loading edge with D held, then the full run once
+    assert bench.STEP == 500 * PS
+    assert steps[:10] == measured("15.8000n", 2, "12.0000n")
+    assert steps[10:12] == [steps[0], "tran 0.5000n 62.5000n"]
+    assert steps[12].startswith("wrdata record.txt v(clk) v(d0) ")
+    assert steps[13:] == ["echo strip timing finished", ".endc", ".end"]
     assert 15.8 * NS < bench.schedule(SETUP, HOLD)[0].time - bench.EDGE / 2
+
+
+def test_timing_deck_takes_a_step():
+    lines = timing_deck_with(step=40 * PS).splitlines()
+    assert [line.split()[1] for line in lines if line.startswith("tran ")] == ["0.0400n", "0.0400n"]
+
+
+def test_timing_deck_takes_options():
+    lines = timing_deck_with(options="klu noinit").splitlines()
+    assert [line for line in lines if line.startswith(".option")] == [".option klu noinit"]
 
 
 def test_timing_deck_records_the_pins_and_the_probes():
@@ -1032,22 +1043,36 @@ def test_truth_deck_sets_every_code_through_the_register():
     deck = bench.truth_deck("header.spice", "strip.spice", PORTS, VDD, codes, REGISTERS)
     lines = deck.splitlines()
     assert "Vclk clk 0 0" in lines
-    assert ".param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0" in lines
-    assert [line for line in lines if re.match(r"Vd[0-9] ", line)] == [f"Vd{k} d{k} 0 {{b{k}*1.2}}" for k in range(8)]
-    settings = " ".join(line for line in lines if line.startswith(".ic "))
+    assert [line for line in lines if re.match(r"Vd[0-9] ", line)] == [f"Vd{k} d{k} 0 0" for k in range(8)]
     for k in range(8):
-        assert f"v(x1.q{k})={{b{k}*1.2}}" in settings
-        assert f"v(x1.xreg{k}_s)={{(1-b{k})*1.2}}" in settings
+        assert f"Vq{k} x1.q{k} 0 0" in lines
+        assert f"Vs{k} x1.xreg{k}_s 0 1.2" in lines
+    assert not [line for line in lines if line.startswith((".ic", ".nodeset", ".param", "reset", "alterparam"))]
+    assert f".option {bench.TRUTH_OPTIONS}" in lines
     control = deck[deck.index(".control"):]
-    blocks = control.split("\ntran 0.0010n 0.0010n\n")
+    blocks = control.split("\nop\n")
     assert len(blocks) == len(codes) + 1
     for code, block, after in zip(codes, blocks, blocks[1:]):
-        assert block.splitlines()[-9:] == [f"alterparam b{k}={(code >> k) & 1}" for k in range(8)] + ["reset"]
-        printed = after.split("alterparam")[0].splitlines()
+        settings = block.splitlines()[-24:]
+        for k in range(8):
+            on = (code >> k) & 1
+            assert f"alter vd{k} dc={1.2 * on:g}" in settings
+            assert f"alter vq{k} dc={1.2 * on:g}" in settings
+            assert f"alter vs{k} dc={1.2 * (1 - on):g}" in settings
+        printed = after.split("alter ")[0].splitlines()
         assert printed[0] == f"echo run code{code} $curplot"
-        assert {"v(swp0)[0]", "v(swn18)[0]", "v(x1.q7)[0]"} <= set(" ".join(printed[1:]).split())
-    assert control.index("echo strip truth elapsed loaded\nrusage\n") < control.index("alterparam")
+        assert {"v(swp0)", "v(swn18)", "v(x1.q7)"} <= set(" ".join(printed[1:]).split())
+    assert control.index("echo strip truth elapsed loaded\nrusage\n") < control.index("alter ")
     assert control.index("echo strip truth elapsed end\nrusage\n") > control.rindex("echo run code")
+
+
+def test_register_holders_of_the_hierarchical_netlist():
+    registers = [(f"q{k}", f"xreg{k}.s") for k in range(8)]
+    lines = bench.holder_lines(registers, 1.08, 0x80)
+    assert lines[:2] == ["Vq0 x1.q0 0 0", "Vs0 x1.xreg0.s 0 1.08"]
+    assert lines[-2:] == ["Vq7 x1.q7 0 1.08", "Vs7 x1.xreg7.s 0 0"]
+    assert bench.holder_alters(registers, 1.08, 0x01)[:4] == ["alter vq0 dc=1.08", "alter vs0 dc=0",
+                                                              "alter vq1 dc=0", "alter vs1 dc=1.08"]
 
 
 def test_truth_values_of_the_operating_point_are_read():
@@ -1147,3 +1172,119 @@ def test_command_with_bad_supply_fails(tmp_path, vdd):
                          SIGNOFF_NETLIST=tmp_path / "none.spice", SIGNOFF_VDD=vdd)
     assert result.returncode != 0
     assert "SIGNOFF_VDD" in result.stderr
+
+
+# HELD CODES AND STATIC SUPPLY CURRENT
+
+STATES = (("low", 0, 0x7F), ("high", 1, 0x7F), ("low_after", 0, 0x80), ("high_after", 1, 0x80))
+
+
+def test_schedule_with_held_codes():
+    changes = bench.schedule(SETUP, HOLD, (0x7F,) * 5)
+    assert [(change.old, change.new) for change in changes] == [(0x7F, 0x7F)] * 4
+    assert [change.time for change in changes] == [change.time for change in bench.schedule(SETUP, HOLD)]
+
+
+def test_schedule_of_other_than_five_codes_fails():
+    with pytest.raises(Failure, match="five codes, not 4"):
+        bench.schedule(SETUP, HOLD, (0x7F, 0x80, 0x7F, 0x80))
+
+
+def test_timing_deck_with_d_held():
+    deck = timing_deck_with(codes=(0x7F,) * 5)
+    for bit in range(8):
+        start, found = data_edges(deck, bit)
+        assert start == pytest.approx(VDD * ((0x7F >> bit) & 1))
+        assert found == []
+    assert [line for line in deck.splitlines() if line.startswith(".nodeset")] == bench.register_lines(
+        ".nodeset", REGISTERS, VDD, 0x7F)
+
+
+def test_timing_deck_starts_the_register_at_the_first_of_other_codes():
+    lines = timing_deck_with(codes=(0x80,) * 5).splitlines()
+    wanted = bench.register_lines(".nodeset", REGISTERS, VDD, 0x80)
+    assert [line for line in lines if line.startswith(".nodeset")] == wanted
+
+
+def test_static_deck_holds_clk_d_and_the_register():
+    deck = bench.static_deck("header.spice", "strip.spice", PORTS, 1.32, REGISTERS, bench.read_driver(), STATES)
+    lines = deck.splitlines()
+    assert "Xdriver clkin clkdrive vdd 0 strip_clock_driver" in lines and "Vpin clkdrive clk 0" in lines
+    # the driver inverts
+    assert "Vclk clkin 0 {(1-clock)*1.32}" in lines
+    assert [line for line in lines if line.startswith(".ic")] == bench.register_lines(".ic", REGISTERS, 1.32)
+    control = deck[deck.index(".control"):]
+    blocks = control.split("\nreset\n")
+    assert len(blocks) == len(STATES) + 1
+    for (label, clock, code), block, after in zip(STATES, blocks, blocks[1:]):
+        settings = block.splitlines()[-9:]
+        assert settings == [f"alterparam clock={clock}"] + [f"alterparam b{k}={(code >> k) & 1}" for k in range(8)]
+        assert after.splitlines()[:2] == ["tran 0.0200n 2.0000n", f"echo run {label} $curplot"]
+        assert "let supply_end = -i(vdd)[$&last]" in after.splitlines()
+
+
+def test_static_output_is_read():
+    text = (CASES / "strip_static.out").read_text()
+    currents = bench.read_static(text, STATES, REGISTERS, 1.32)
+    assert currents["low"] == pytest.approx((266.65e-6, 266.65e-6 * 0.9999))
+    assert currents["high_after"][0] == pytest.approx(371.20e-6)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("register7 = 3.60000000e-03\nReset", "register7 = 1.00000000e+00\nReset", "q7 is at 1 V at the end of state low"),
+    ("clock_pin = 2.20000000e-03", "clock_pin = 6.60000000e-01", "CLK is at 0.66 V at the end of state low"),
+    ("run high_after tran4", "run other tran4", "no state high_after"),
+    ("supply_end = 2.66623335e-04\n", "", "state low has no supply_end"),
+    ("supply_start = 2.66650000e-04", "supply_start = 2.6665000x-04", "garbled")])
+def test_bad_static_output_fails(old, new, message):
+    # the first occurrence is in state low
+    text = (CASES / "strip_static.out").read_text()
+    assert old in text
+    with pytest.raises(Failure, match=message):
+        bench.read_static(text.replace(old, new, 1), STATES, REGISTERS, 1.32)
+
+
+def test_current_window_is_the_whole_periods_from_before_edge_1():
+    time = np.arange(0.0, 62.5 * NS, 10 * PS)
+    start, stop = bench.current_window(time)
+    assert (start, stop) == (pytest.approx(19.5 * NS), pytest.approx(59.5 * NS))
+
+
+# CROSSING BETWEEN SPARSE SAMPLES
+
+def tanh_pair(time, rise, fall, width=150 * PS, vdd=1.2):
+    return vdd / 2 * (1 + np.tanh((time - rise) / width)), vdd / 2 * (1 - np.tanh((time - fall) / width))
+
+
+def test_crossing_between_sparse_samples_follows_the_curved_edges():
+    # the pair crosses at 1.0 ns and 0.79 of VDD; samples every 50 ps straddle it
+    rise, fall = 0.9 * NS, 1.1 * NS
+    level = 0.6 * (1 + np.tanh(100 / 150))
+    time = np.arange(13 * PS, 2.5 * NS, 50 * PS)
+    swp, swn = tanh_pair(time, rise, fall)
+    found = bench.crossings(time, swp, swn, 0.0, 2.5 * NS)
+    assert len(found) == 1
+    moment, value = found[0]
+    assert moment == pytest.approx(1.0 * NS, abs=0.5 * PS)
+    assert value == pytest.approx(level, abs=0.0005 * 1.2)
+    # a straight line between the samples misses the level by more than the step study allows
+    i = np.flatnonzero(time < 1.0 * NS)[-1]
+    fraction = (swp[i] - swn[i]) / ((swp[i] - swn[i]) - (swp[i + 1] - swn[i + 1]))
+    assert abs(swp[i] + fraction * (swp[i + 1] - swp[i]) - level) > 0.002 * 1.2
+
+
+def test_crossing_in_a_window_of_three_samples_is_a_straight_line():
+    time = np.array([0.0, 1.0, 2.0]) * NS
+    swp, swn = np.array([0.0, 0.4, 1.2]), np.array([1.2, 0.8, 0.0])
+    (moment, value), = bench.crossings(time, swp, swn, 0.0, 2.0 * NS)
+    assert moment == pytest.approx(1.25 * NS)
+    assert value == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("order", ["rising first", "falling first"])
+def test_crossing_at_the_ends_of_the_record_uses_the_samples_there(order):
+    rise, fall = (0.3 * NS, 0.4 * NS) if order == "rising first" else (0.4 * NS, 0.3 * NS)
+    time = np.arange(0.0, 2.0 * NS, 100 * PS)
+    swp, swn = tanh_pair(time, rise, fall)
+    (moment, _), = bench.crossings(time, swp, swn, 0.0, 2.0 * NS)
+    assert moment == pytest.approx(0.35 * NS, abs=1 * PS)
