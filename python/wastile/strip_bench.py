@@ -49,12 +49,10 @@ CURRENT_LEAD = PERIOD / 4
 # Largest time step of the timing runs, checked by `make strip-step-study` against 10 ps. The
 # truncation error tolerance trtol of 1 (default 7) keeps the steps short on every edge, so that
 # the record holds about 900 points whatever the largest step; bypass skips the devices whose
-# terminals did not move between iterations. The clock calibration only needs the pin's edges, and
-# at trtol 2 it moved the source by less than 1 ps against 0.5 at ss, 1.08 V, -40 C.
+# terminals did not move between iterations. The clock calibration runs at the same tolerance: at
+# trtol 2 its loading edge came 5.3 ps off the full run's at ss, 1.08 V, -40 C with CLK high 1 ns.
 STEP = 500e-12
 TIMING_OPTIONS = "klu bypass=1 noinit trtol=1"
-CALIBRATION_TRTOL = 2
-DEFAULT_TRTOL = 7       # ngspice's
 # The truth run goes to dynamic gmin stepping at once: from its cold start the plain Newton
 # iteration failed on 17 of the 24 codes at tt and spent 100 iterations on each first.
 TRUTH_OPTIONS = "klu noopiter bypass=1 noinit"
@@ -325,10 +323,10 @@ def record_names(probes=()):
 
 
 def timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, driver, record, probes=(),
-                codes=CARRY, step=STEP, options=TIMING_OPTIONS, calibration_trtol=CALIBRATION_TRTOL):
+                codes=CARRY, step=STEP, options=TIMING_OPTIONS):
     """The transient across the major carry, or through other codes. The ideal clock source drives
-    the CLK pin through the inverter of the clock driver and the ammeter Vpin. A short run through
-    the loading edge, with D held, calibrates the source's delay and width so that the pin rises at
+    the CLK pin through the inverter of the clock driver and the ammeter Vpin. Two short runs through
+    the loading edge, with D held, calibrate the source's delay and width so that the pin rises at
     the nominal times and stays high for high, and the full run follows once."""
     changes = schedule(setup, hold, codes)
     lines = circuit(f"{CELL} timing across the major carry", header, netlist, ports, vdd)
@@ -347,7 +345,7 @@ def timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, drive
     def measured(stop, k):
         # run to stop, then correct the source by the pin's rising edge k and its high time
         nominal, pin_high = nanoseconds(rising_edge(k - 2)), nanoseconds(high)
-        return [source, f"option trtol={calibration_trtol:g}", f"tran {nanoseconds(step)} {nanoseconds(stop)}",
+        return [source, f"tran {nanoseconds(step)} {nanoseconds(stop)}",
                 f"meas tran pin_rise when v(clk)={vdd / 2:g} rise={k}",
                 f"meas tran pin_fall when v(clk)={vdd / 2:g} fall={k}",
                 f"let clock_miss = abs({nominal} - pin_rise) + abs({pin_high} - (pin_fall - pin_rise))",
@@ -360,26 +358,14 @@ def timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, drive
               "save " + " ".join(record_names(probes)[1:]),
               f"set clock_delay = {delay:.6e}", f"set clock_width = {width:.6e}"]
     # The first edge follows the operating point, not a low phase, so the calibration measures the
-    # loading edge. Its correction shifts every edge alike and is not run again; a source that still
-    # misses fails in pin_edges, which allows TOLERANCE.
+    # loading edge. It runs twice: the first pass moves the source by about 350 ps, and at ss,
+    # 1.08 V, -40 C with CLK high 1 ns it left the high time 4 ps off, which the second removes. A
+    # source that still misses fails in pin_edges, which allows TOLERANCE.
     lines += measured(rising_edge(0) + high + CALIBRATION_TAIL, 2)
-    lines += [source, f"option trtol={trtol_of(options):g}", f"tran {nanoseconds(step)} {nanoseconds(stop_time(changes))}"]
+    lines += measured(rising_edge(0) + high + CALIBRATION_TAIL, 2)
+    lines += [source, f"tran {nanoseconds(step)} {nanoseconds(stop_time(changes))}"]
     lines += [f"wrdata {record} " + " ".join(record_names(probes)[1:]), f"echo {FINISHED}", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def trtol_of(options):
-    """The truncation error tolerance that an option line sets, or ngspice's default."""
-    found = re.findall(r"(?:^|\s)trtol=(\S+)", options)
-    if not found:
-        return DEFAULT_TRTOL
-    try:
-        value = float(found[-1])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value) or value <= 0:
-        raise Failure(f"the option line '{options}' sets no usable trtol")
-    return value
 
 
 def static_names(registers):
@@ -819,14 +805,13 @@ def truth():
 
 
 def timing_record(folder, header, netlist, ports, registers, vdd, setup, hold, high, probes=(),
-                  ngspice=run_ngspice, codes=CARRY, step=STEP, options=TIMING_OPTIONS,
-                  calibration_trtol=CALIBRATION_TRTOL):
+                  ngspice=run_ngspice, codes=CARRY, step=STEP, options=TIMING_OPTIONS):
     """Record columns of one run of the timing deck in folder."""
     check_times(setup, hold, high)
     driver = read_driver()
     (folder / RECORD).unlink(missing_ok=True)
     deck = timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, driver, RECORD, probes,
-                       codes, step, options, calibration_trtol)
+                       codes, step, options)
     (folder / "strip_timing.sp").write_text(deck)
     text = ngspice(folder, "strip_timing.sp")
     check_calibration(text)

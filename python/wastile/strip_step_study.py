@@ -180,7 +180,7 @@ def timed(folder, deck):
     return text, time.monotonic() - start
 
 
-def timing_task(folder, netlist, ports, registers, stated, table, step, options, calibration_trtol):
+def timing_task(folder, netlist, ports, registers, stated, table, step, options):
     def task():
         folder.mkdir(parents=True, exist_ok=True)
         header = header_file(folder, POINT)
@@ -192,7 +192,7 @@ def timing_task(folder, netlist, ports, registers, stated, table, step, options,
 
         setup, hold, high = stated
         bench.timing_record(folder, header, netlist, ports, registers, POINT[1], setup, hold, high,
-                            ngspice=ngspice, step=step, options=options, calibration_trtol=calibration_trtol)
+                            ngspice=ngspice, step=step, options=options)
         result = timing_result(folder / bench.RECORD, POINT[1], stated, table, step)
         result["seconds"] = spent["seconds"]
         return result
@@ -229,9 +229,9 @@ def study(folder, netlist, config, step, jobs):
     stated = tuple(times[name] * NS for name in ("setup", "hold", "high"))
     table = simulate_table()
     tasks = {"timing reference": timing_task(folder / "timing_reference", copy, ports, registers, stated, table,
-                                             REFERENCE_STEP, REFERENCE_OPTIONS, bench.DEFAULT_TRTOL),
+                                             REFERENCE_STEP, REFERENCE_OPTIONS),
              "timing chosen": timing_task(folder / "timing_chosen", copy, ports, registers, stated, table, step,
-                                          bench.TIMING_OPTIONS, bench.CALIBRATION_TRTOL),
+                                          bench.TIMING_OPTIONS),
              "truth reference": truth_task(folder / "truth_reference", copy, ports, registers, table,
                                            reference_truth_deck),
              "truth chosen": truth_task(folder / "truth_chosen", copy, ports, registers, table, bench.truth_deck)}
@@ -270,7 +270,7 @@ def document(result, command):
         f"reference settings and with the chosen ones, {result['jobs']} ngspice runs at a time with one thread each.",
         f"The timing bench runs at the stated times of signoff/strip.toml ({kept}), once with a largest step of",
         f"{REFERENCE_STEP / PS:g} ps and the options {REFERENCE_OPTIONS} that it had before this study, and once",
-        f"with the chosen {step:g} ps and the options {bench.TIMING_OPTIONS} (trtol {bench.CALIBRATION_TRTOL:g} in the calibration run). Both calibrate the clock source in",
+        f"with the chosen {step:g} ps and the options {bench.TIMING_OPTIONS}. Both calibrate the clock source in",
         "one short run and then run the full transient once. The reference truth deck sets each code through",
         "alterparam, reset and .ic and takes the first point of a one-step transient. The chosen deck holds the",
         "register with sources that alter sets and solves one operating point per code.",

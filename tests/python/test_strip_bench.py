@@ -932,7 +932,8 @@ def test_timing_deck_changes_d_at_setup_and_hold(setup, hold):
         assert [width for _, width, _ in found] == pytest.approx([bench.EDGE] * 4)
         assert [moment for moment, *_ in found] == pytest.approx(wanted, abs=1e-15)
     stop = [seconds(line.split()[2]) for line in deck.splitlines() if line.startswith("tran ")]
-    assert stop == pytest.approx([edges[0] + HIGH_TIME + bench.CALIBRATION_TAIL, edges[5] + bench.MARGIN])
+    calibration = edges[0] + HIGH_TIME + bench.CALIBRATION_TAIL
+    assert stop == pytest.approx([calibration, calibration, edges[5] + bench.MARGIN])
 
 
 def test_timing_deck_drives_clk_through_the_driver_and_the_ammeter():
@@ -952,9 +953,9 @@ def test_timing_deck_drives_clk_through_the_driver_and_the_ammeter():
     assert {"klu", "noinit"} <= set(bench.TIMING_OPTIONS.split())
 
 
-def measured(stop, k, nominal, step="0.5000n", trtol="2"):
+def measured(stop, k, nominal, step="0.5000n"):
     return ["alter @vclk[pulse] = [ 1.2 0 $clock_delay 0.0500n 0.0500n $clock_width 10.0000n ]",
-            f"option trtol={trtol}", f"tran {step} {stop}",
+            f"tran {step} {stop}",
             f"meas tran pin_rise when v(clk)=0.6 rise={k}",
             f"meas tran pin_fall when v(clk)=0.6 fall={k}",
             f"let clock_miss = abs({nominal} - pin_rise) + abs(3.5000n - (pin_fall - pin_rise))",
@@ -970,18 +971,19 @@ def test_timing_deck_calibrates_the_clock():
     start = control.index("set clock_delay = 1.975000e-09")
     assert control[start + 1] == "set clock_width = 3.450000e-09"
     steps = control[start + 2:]
-    # one short run through the loading edge with D held, then the full run once
+    # two short runs through the loading edge with D held, then the full run once
     assert bench.STEP == 500 * PS
-    assert steps[:11] == measured("15.8000n", 2, "12.0000n")
-    assert steps[11:14] == [steps[0], "option trtol=1", "tran 0.5000n 62.5000n"]
-    assert steps[14].startswith("wrdata record.txt v(clk) v(d0) ")
-    assert steps[15:] == ["echo strip timing finished", ".endc", ".end"]
+    assert steps[:10] == measured("15.8000n", 2, "12.0000n")
+    assert steps[10:20] == measured("15.8000n", 2, "12.0000n")
+    assert steps[20:22] == [steps[0], "tran 0.5000n 62.5000n"]
+    assert steps[22].startswith("wrdata record.txt v(clk) v(d0) ")
+    assert steps[23:] == ["echo strip timing finished", ".endc", ".end"]
     assert 15.8 * NS < bench.schedule(SETUP, HOLD)[0].time - bench.EDGE / 2
 
 
 def test_timing_deck_takes_a_step():
     lines = timing_deck_with(step=40 * PS).splitlines()
-    assert [line.split()[1] for line in lines if line.startswith("tran ")] == ["0.0400n", "0.0400n"]
+    assert [line.split()[1] for line in lines if line.startswith("tran ")] == ["0.0400n", "0.0400n", "0.0400n"]
 
 
 def test_timing_deck_takes_options():
@@ -1288,14 +1290,3 @@ def test_crossing_at_the_ends_of_the_record_uses_the_samples_there(order):
     swp, swn = tanh_pair(time, rise, fall)
     (moment, _), = bench.crossings(time, swp, swn, 0.0, 2.0 * NS)
     assert moment == pytest.approx(0.35 * NS, abs=1 * PS)
-
-
-@pytest.mark.parametrize("options, trtol", [("klu noinit", 7), ("klu trtol=1 noinit", 1), ("trtol=3 trtol=0.5", 0.5)])
-def test_truncation_tolerance_of_an_option_line(options, trtol):
-    assert bench.trtol_of(options) == trtol
-
-
-@pytest.mark.parametrize("options", ["klu trtol=fast", "trtol=0", "trtol=-1", "trtol=nan"])
-def test_garbled_truncation_tolerance_fails(options):
-    with pytest.raises(Failure):
-        bench.trtol_of(options)
