@@ -325,9 +325,10 @@ def record_names(probes=()):
 def timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, driver, record, probes=(),
                 codes=CARRY, step=STEP, options=TIMING_OPTIONS):
     """The transient across the major carry, or through other codes. The ideal clock source drives
-    the CLK pin through the inverter of the clock driver and the ammeter Vpin. Two short runs through
-    the loading edge, with D held, calibrate the source's delay and width so that the pin rises at
-    the nominal times and stays high for high, and the full run follows once."""
+    the CLK pin through the inverter of the clock driver and the ammeter Vpin. Two short runs, through
+    the first edge and through the loading edge, with D held, calibrate the source's delay and width
+    so that the pin rises at the nominal times and stays high for high, and the full run follows
+    once."""
     changes = schedule(setup, hold, codes)
     lines = circuit(f"{CELL} timing across the major carry", header, netlist, ports, vdd)
     lines += driver
@@ -357,11 +358,11 @@ def timing_deck(header, netlist, ports, vdd, setup, hold, high, registers, drive
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               "save " + " ".join(record_names(probes)[1:]),
               f"set clock_delay = {delay:.6e}", f"set clock_width = {width:.6e}"]
-    # The first edge follows the operating point, not a low phase, so the calibration measures the
-    # loading edge. It runs twice: the first pass moves the source by about 350 ps, and at ss,
-    # 1.08 V, -40 C with CLK high 1 ns it left the high time 4 ps off, which the second removes. A
-    # source that still misses fails in pin_edges, which allows TOLERANCE.
-    lines += measured(rising_edge(0) + high + CALIBRATION_TAIL, 2)
+    # The first pass measures the first edge, which moves the source by about 350 ps. That edge
+    # follows the operating point, not a low phase, so the second pass measures the loading edge:
+    # corrected once from a start 350 ps off, it left the high time 4 ps off at ss, 1.08 V, -40 C
+    # with CLK high 1 ns. A source that still misses fails in pin_edges, which allows TOLERANCE.
+    lines += measured(rising_edge(-1) + high + CALIBRATION_TAIL, 1)
     lines += measured(rising_edge(0) + high + CALIBRATION_TAIL, 2)
     lines += [source, f"tran {nanoseconds(step)} {nanoseconds(stop_time(changes))}"]
     lines += [f"wrdata {record} " + " ".join(record_names(probes)[1:]), f"echo {FINISHED}", ".endc", ".end", ""]

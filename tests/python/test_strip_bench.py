@@ -932,8 +932,9 @@ def test_timing_deck_changes_d_at_setup_and_hold(setup, hold):
         assert [width for _, width, _ in found] == pytest.approx([bench.EDGE] * 4)
         assert [moment for moment, *_ in found] == pytest.approx(wanted, abs=1e-15)
     stop = [seconds(line.split()[2]) for line in deck.splitlines() if line.startswith("tran ")]
-    calibration = edges[0] + HIGH_TIME + bench.CALIBRATION_TAIL
-    assert stop == pytest.approx([calibration, calibration, edges[5] + bench.MARGIN])
+    calibration = HIGH_TIME + bench.CALIBRATION_TAIL
+    assert stop == pytest.approx([bench.rising_edge(-1) + calibration, edges[0] + calibration,
+                                  edges[5] + bench.MARGIN])
 
 
 def test_timing_deck_drives_clk_through_the_driver_and_the_ammeter():
@@ -971,9 +972,9 @@ def test_timing_deck_calibrates_the_clock():
     start = control.index("set clock_delay = 1.975000e-09")
     assert control[start + 1] == "set clock_width = 3.450000e-09"
     steps = control[start + 2:]
-    # two short runs through the loading edge with D held, then the full run once
+    # short runs through the first and the loading edge with D held, then the full run once
     assert bench.STEP == 500 * PS
-    assert steps[:10] == measured("15.8000n", 2, "12.0000n")
+    assert steps[:10] == measured("5.8000n", 1, "2.0000n")
     assert steps[10:20] == measured("15.8000n", 2, "12.0000n")
     assert steps[20:22] == [steps[0], "tran 0.5000n 62.5000n"]
     assert steps[22].startswith("wrdata record.txt v(clk) v(d0) ")
