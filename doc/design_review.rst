@@ -215,10 +215,12 @@ missed (signoff/pending).
      - high
      - With a register, no DC operating point is combinational from D to the switches, so a plain
        operating point reads a register state that Newton's method picked, possibly mid-supply.
-     - The static benches set the register through ``.ic`` on its outputs and slave nodes, one
-       ngspice load for all codes (``alterparam`` and ``reset`` for each code), and read the
-       operating point as the first point of a one-step transient. ``.nodeset`` with ``op`` was
-       tried first and lost the state whenever ngspice fell back on gmin stepping.
+     - The static benches hold the register's outputs and slave nodes with ideal sources, one
+       ngspice load for all codes, with ``alter`` and one operating point for each code. The first
+       method set the same nodes through ``.ic`` with ``alterparam`` and ``reset`` and read the
+       first point of a one-step transient; it gives the same levels (`make strip-step-study`)
+       at about six times the cost. ``.nodeset`` with ``op`` was tried before both and lost the
+       state whenever ngspice fell back on gmin stepping.
      - The truth row at the 20 points (signoff/strip.toml), which compares every switch state and
        every register output with the Verilog table. The method's cost is in doc/converter.md.
    * - R9

@@ -103,13 +103,18 @@ edge of CLK, and a code held from the setup time before rising edge k to the hol
 switched at falling edge k. verilog/dac8_strip.v is the behavioural model with that latency, and
 `python3 python/wastile/strip_table.py` prints its table of 256 codes, made by clocking the model.
 signoff/strip.toml runs two benches (python/wastile/strip_bench.py) on the extracted strip: a static
-truth table against the Verilog model, which sets the register through `.ic`, and a transient across
+truth table against the Verilog model, which holds the register's nodes with sources, and a transient across
 the major carry with D at the stated setup and hold and CLK, driven through the inverter of
 benches/strip_clock_driver.spice, high for the least stated time. doc/strip.md describes the
 circuits, the pins and the measured figures, and says which targets of the strip are not met yet.
 `make characterise-strip` bisects setup, hold and the least CLK high time at three corner points,
 reports the hold margin at the fast point and the CLK pin's capacitance, and writes
-doc/strip_timing.md.
+doc/strip_timing.md. `make strip-power` splits the strip's supply current at fs, 1.32 V, 125 C into
+leakage, clock and data switching (doc/strip_power.md), `make strip-attempts` splits it by leaf
+group for the cells as drawn and for each design attempt in benches/strip_attempts
+(doc/strip_attempts.md), and `make strip-step-study` compares the benches' step and operating-point
+settings with those before (doc/strip_step.md). `make device-figures` writes doc/device_figures.md,
+the on- and off-current per micron of the 1.8 V fets and the gate charge of a steering switch.
 
 ## The bias block
 
@@ -133,8 +138,8 @@ mirror variants tried, and `make bias-loop` writes doc/bias_loop.md, the amplifi
 | tcl/wastile | the Tcl package: leaf cells, tiler with site lists, order maps, netlist writer, row-cell generator, strip, bias mirror and bias block |
 | cells | leaf netlists |
 | verilog | behavioural model of the strip and its testbench |
-| python/wastile | the ring and order checks, the gradient bench and its study, the sizing study, the strip's benches, table and characterisation, the bias benches and studies |
-| benches | ngspice decks (benches/review holds the cases of the design review) |
+| python/wastile | the ring and order checks, the gradient bench and its study, the sizing study, the strip's benches, table, characterisation and supply-current studies, the device figures, the bias benches and studies |
+| benches | ngspice decks (benches/review holds the cases of the design review, benches/device_figures the device decks) and the strip's design attempts as patches (benches/strip_attempts) |
 | signoff | sign-off configuration, locked limits and the list of open items |
 | doc | design notes and the design review table |
 | tests | Tcl and Python tests, tests/cases (inputs written here), tests/faults (planted faults), tests/known_misses (failing cases kept in) |

@@ -52,19 +52,19 @@ the stated setup and hold, and pair each change with the falling edge after its 
 ## Codes of the static benches
 
 With the register, no operating point is combinational from D to the switches. The linearity
-bench and the DC points of the step bench will set each code as the strip's truth bench does: the
-register's outputs and slave nodes (q<k> and xreg<k>_s in the extracted netlist) carry `.ic` values
-given by parameters, one ngspice load holds every code, and `alterparam` with `reset` sets the next
-code before a one-step transient whose first point is the operating point. `.nodeset` with `op`
-is not used, because it lost the register state at code 144 at ss, 1.08 V, -40 C whenever ngspice
-fell back on gmin stepping.
+bench and the DC points of the step bench will set each code as the strip's truth bench does: ideal
+sources hold the register's outputs and slave nodes (q<k> and xreg<k>_s in the extracted netlist),
+one ngspice load holds every code, and `alter` sets the D sources and the holding sources before
+one operating point per code. `.nodeset` with `op` is not used, because it lost the register state
+at code 144 at ss, 1.08 V, -40 C whenever ngspice fell back on gmin stepping.
 
-The method's cost is the `reset`, which loads the netlist again. On the extracted strip it takes
-4.1 to 7.7 s a code (truth_seconds_per_code of the truth bench, 24 codes a run, in the CI run of
-0d97a15 with eight runs at once on 8 cores). The linearity bench needs about 25 codes at transistor
-level (0, 1, 2, 4, 8, every multiple of 16, 255 and the codes on both sides of each major carry), so
-it will spend about 100 to 190 s a run on the codes alone, against its budget of 10 s a run. That budget cannot hold with this method, and issue 16 must
-either accept the cost in CI time or find a cheaper way to set the register.
+On the extracted strip this takes about 1.1 s a code at tt, 1.2 V, 27 C, against 6.2 s with the
+first method of `.ic` and `reset` (doc/strip_step.md, two runs at a time on a shared machine). The
+linearity bench needs about 25 codes at transistor level (0, 1, 2, 4, 8, every multiple of 16, 255
+and the codes on both sides of each major carry), so on the strip alone it would spend about 27 s a
+run on the codes, plus the loading, against its budget of 10 s a run. The converter is larger than
+the strip, so issue 16 must either accept the cost in CI time or find a cheaper way to set the
+register.
 
 ## Dynamic figures
 
