@@ -189,10 +189,10 @@ cell reaches (doc/device_figures.md).
   between them, about 900 points a record. Each pair crossing is found on cubics through the two
   samples on either side, as a straight line between samples put the crossing level up to 0.0045
   of VDD low at a largest step of 200 ps. `make strip-step-study` compares this with the 10 ps
-  step of the first bench at tt, 1.2 V, 27 C (doc/strip_step.md): every pair crossing moves by at
-  most STEPPAIR ps, clk_to_switch by STEPCLK ps, the crossing level by STEPLEVEL of VDD and idd by
-  STEPIDD, and the truth bench's levels agree within 1e-12 of VDD. A timing run took STEPT1 s
-  against STEPT0 s and a truth run STEPR1 s against STEPR0 s there, with other runs sharing the
+  step of the first bench at tt, 1.2 V, 27 C (doc/strip_step.md, generated at commit 1d12272): every pair crossing moves by at
+  most 1.29 ps, clk_to_switch by 0.73 ps, the crossing level by 0.00058 of VDD and idd by
+  0.115 %, and the truth bench's levels agree within 1e-12 of VDD. A timing run took 43 s
+  against 199 s and a truth run 36 s against 119 s there, with other runs sharing the
   machine. Alone on the machine, a timing run at ss, 1.08 V, -40 C, the slowest point, took 42.6 s
   from the deck's start to ngspice's end (`signoff sim signoff/strip.toml timing --corner ss --at
   vdd=1.08 --at temp=-40 -j 1` at commit 1d12272), above the 40 s aimed at. With a single
