@@ -779,6 +779,21 @@ def timing_figures(columns, vdd, setup, hold, high, table):
 
 # BENCH
 
+def netlist_copy(folder, netlist):
+    """(copy, text, ports, registers) of the strip's netlist, copied into folder, as the extraction
+    may be written again while the runs go on."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise Failure(f"netlist {netlist}: {error.strerror or error}")
+    ports = strip_ports(text)
+    registers = register_nodes(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / Path(netlist).name
+    copy.write_text(text)
+    return copy, text, ports, registers
+
+
 def setting():
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")

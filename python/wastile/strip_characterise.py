@@ -682,16 +682,7 @@ def document(result):
 def characterise(folder, netlist, cells, config, limits_path, jobs):
     folder = Path(folder).resolve()
     commit = commit_line()
-    # a copy, as the extraction may be written again while the runs go on
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise Failure(f"netlist {netlist}: {error.strerror or error}")
-    ports = bench.strip_ports(text)
-    registers = bench.register_nodes(text)
-    folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / Path(netlist).name
-    copy.write_text(text)
+    copy, _, ports, registers = bench.netlist_copy(folder, netlist)
     buffer_path = Path(cells) / "wastile_clock_buffer.spice"
     rows, count = clock_stages(buffer_path, Path(cells) / "wastile_latch.spice")
     finger = clock_finger(buffer_path)

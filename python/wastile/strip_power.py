@@ -235,19 +235,11 @@ def timing_run(runner, folder, netlist, ports, registers, stated, probes, codes)
 def measure(folder, netlist, schematic, config, jobs):
     folder = Path(folder).resolve()
     commit = commit_line()
-    texts = {}
-    for name, path in (("extracted", netlist), ("schematic", schematic)):
-        try:
-            texts[name] = Path(path).read_text()
-        except OSError as error:
-            raise Failure(f"netlist {path}: {error.strerror or error}")
-    text = texts["extracted"]
-    ports = bench.strip_ports(text)
-    registers = bench.register_nodes(text)
-    folder.mkdir(parents=True, exist_ok=True)
-    # a copy, as the extraction may be written again while the runs go on
-    copy = folder / Path(netlist).name
-    copy.write_text(text)
+    try:
+        schematic_text = Path(schematic).read_text()
+    except OSError as error:
+        raise Failure(f"netlist {schematic}: {error.strerror or error}")
+    copy, text, ports, registers = bench.netlist_copy(folder, netlist)
     found = capacitors(text)
     transistors = devices(text)
     loads = net_loads(found, transistors)
@@ -272,7 +264,7 @@ def measure(folder, netlist, schematic, config, jobs):
     start, stop = bench.current_window(runs["carry"]["time"])
     shift = code_share(stated[0], stated[1], bench.AFTER, start, stop) * (after - static)
     wiring = net_capacitance(found, CLOCK_NETS)
-    area = gate_area(texts["schematic"], CLOCK_NETS)
+    area = gate_area(schematic_text, CLOCK_NETS)
     capacitance, estimate = clock_estimate(wiring, area, vdd)
     ratio, agrees = agreement(parts["clock"], estimate)
     extracted_area = sum(size for gate, size in transistors if gate in {net.lower() for net in CLOCK_NETS})

@@ -215,16 +215,7 @@ def truth_task(folder, netlist, ports, registers, table, builder):
 def study(folder, netlist, config, step, jobs):
     folder = Path(folder).resolve()
     commit = commit_line()
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise Failure(f"netlist {netlist}: {error.strerror or error}")
-    ports = bench.strip_ports(text)
-    registers = bench.register_nodes(text)
-    folder.mkdir(parents=True, exist_ok=True)
-    # a copy, as the extraction may be written again while the runs go on
-    copy = folder / Path(netlist).name
-    copy.write_text(text)
+    copy, _, ports, registers = bench.netlist_copy(folder, netlist)
     times = stated_times(config)
     stated = tuple(times[name] * NS for name in ("setup", "hold", "high"))
     table = simulate_table()

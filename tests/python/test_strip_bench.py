@@ -1291,3 +1291,20 @@ def test_crossing_at_the_ends_of_the_record_uses_the_samples_there(order):
     swp, swn = tanh_pair(time, rise, fall)
     (moment, _), = bench.crossings(time, swp, swn, 0.0, 2.0 * NS)
     assert moment == pytest.approx(0.35 * NS, abs=1 * PS)
+
+
+# NETLIST COPY
+
+def test_netlist_copy_reads_the_strip_and_keeps_a_copy(tmp_path):
+    source = tmp_path / "strip.spice"
+    source.write_text(FLAT)
+    copy, text, ports, registers = bench.netlist_copy(tmp_path / "runs", source)
+    assert copy == tmp_path / "runs" / "strip.spice"
+    assert copy.read_text() == text == FLAT
+    assert ports == bench.strip_ports(FLAT)
+    assert registers == REGISTERS
+
+
+def test_netlist_copy_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(Failure, match="netlist"):
+        bench.netlist_copy(tmp_path, tmp_path / "none.spice")
