@@ -217,7 +217,7 @@ temp=-40` on the same work trees, with D at 0.5 ns setup and hold.
 | 34 fingers, seven pull-up fingers, driver 16/0.35 and 8/0.15, bench at high 4 ns | 0.994 ns |
 | 40 fingers and eight pull-up fingers, bench at high 4 ns | 0.996 ns, so it was taken out |
 | 34 fingers, seven pull-up fingers, bench at high 4.5 ns (commit 86020c5) | 0.983 ns |
-| as drawn: CKB gates side by side in each leaf, standard pfets in the register's feedback paths and the binary buffers, condition gates at L = 0.45 um (commit 981c856, CI run below) | see the table below |
+| as drawn: CKB gates side by side in each leaf, standard pfets in the register's feedback paths and the binary buffers, condition gates at L = 0.45 um (cells of commit c5efe5c) | see the table below |
 
 The path has four stages, and at 1.08 V and -40 C every stage switches late in its input's swing.
 CKB reaches half the supply about 240 ps after CLK, S falls about 220 ps later, SWP rises through
@@ -225,44 +225,48 @@ its seven pfets, and SWN starts to fall only once SWP is at about 0.55 VDD, the 
 nfet, so the pair crosses near 0.9 VDD. In the one-off decks, the extracted strip of an earlier
 variant was about 230 ps slower than its schematic with lumped loads. CKB carried 390 fF of
 extracted wiring at commit 86020c5, 150 fF of it to VSS and the rest to the lines it crosses; with
-the clock gates side by side in each leaf it carries 304 fF, and the delay at ss, 1.08 V, -40 C fell
-by about 35 ps.
+the clock gates side by side in each leaf it carries 304 fF. With the other changes of the supply
+repair, the delay at ss, 1.08 V, -40 C went from 0.983 to 0.949 ns.
 
 ## Measured figures
 
-The figures of both benches at the 20 points come from the CI run of commit 0d97a15 (`CI=true bash
-.ci/run` on a clean clone, 8 cores, 1692 s in all, with `make characterise-strip` running beside it
-for its first twelve minutes). signoff/strip.toml ended SIGNOFF OPEN: drc, lvs and pex passed on the
-7 cells, and the spec rows truth, code, crossing, clk_to_switch and skew were met at every point,
-while idd and idd_budget were missed at every point and are on signoff/pending. A truth run took
-103 to 190 s (4 to 8 s a code) and a timing run 182 to 206 s, from the file times of their folders,
-with eight runs at once on 8 cores.
+The figures of both benches at the 20 points come from the CI run of commit aec86bc (`CI=true bash
+.ci/run` on a clean clone, pinned to 6 cores with `taskset -c 2-7`, 1152 s in all, with a second
+clean clone running the same command pinned to the other 2 cores). signoff/strip.toml ended
+SIGNOFF OPEN: drc, lvs and pex passed on the 7 cells, and the spec rows truth, code, crossing,
+clk_to_switch and skew were met at every point, while idd and idd_budget were missed at every point
+and are on signoff/pending. The spec check took 261 s, against 885 s at commit 86020c5 on 8 cores. The clean clone pinned to 2
+cores (`taskset -c 0,1`) took 2186 s in all, against 4378 s at commit 0176896, and its strip spec
+check 782 s, against 2968 s.
+A truth run took 22 to 34 s (0.76 to 1.29 s a code) and a timing run 34 to 53 s, from the file
+times of their folders, with six runs at once.
 
 | Process | VDD (V) | T (C) | truth_errors | code_errors | clk_to_switch_ns | skew_ps | crossing | idd_ua |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.08 | -40 | 0 | 0 | 0.742 | 20.3 | 0.889 | 317 |
-| tt | 1.08 | 125 | 0 | 0 | 0.785 | 21.6 | 0.869 | 399 |
-| tt | 1.32 | -40 | 0 | 0 | 0.447 | 10.3 | 0.863 | 402 |
-| tt | 1.32 | 125 | 0 | 0 | 0.532 | 12.3 | 0.843 | 499 |
-| ss | 1.08 | -40 | 0 | 0 | 0.983 | 29.9 | 0.901 | 308 |
-| ss | 1.08 | 125 | 0 | 0 | 0.974 | 30.1 | 0.886 | 354 |
-| ss | 1.32 | -40 | 0 | 0 | 0.546 | 13.0 | 0.874 | 392 |
-| ss | 1.32 | 125 | 0 | 0 | 0.631 | 15.8 | 0.858 | 444 |
-| ff | 1.08 | -40 | 0 | 0 | 0.582 | 14.8 | 0.872 | 327 |
-| ff | 1.08 | 125 | 0 | 0 | 0.640 | 15.7 | 0.848 | 538 |
-| ff | 1.32 | -40 | 0 | 0 | 0.371 | 8.2 | 0.847 | 415 |
-| ff | 1.32 | 125 | 0 | 0 | 0.450 | 9.9 | 0.824 | 660 |
-| sf | 1.08 | -40 | 0 | 0 | 0.878 | 20.8 | 0.843 | 301 |
-| sf | 1.08 | 125 | 0 | 0 | 0.814 | 21.6 | 0.844 | 343 |
-| sf | 1.32 | -40 | 0 | 0 | 0.493 | 10.7 | 0.831 | 384 |
-| sf | 1.32 | 125 | 0 | 0 | 0.550 | 12.6 | 0.822 | 434 |
-| fs | 1.08 | -40 | 0 | 0 | 0.733 | 22.2 | 0.915 | 335 |
-| fs | 1.08 | 125 | 0 | 0 | 0.795 | 22.0 | 0.889 | 656 |
-| fs | 1.32 | -40 | 0 | 0 | 0.436 | 10.5 | 0.883 | 422 |
-| fs | 1.32 | 125 | 0 | 0 | 0.531 | 12.3 | 0.860 | 791 |
+| tt | 1.08 | -40 | 0 | 0 | 0.704 | 8.3 | 0.883 | 303 |
+| tt | 1.08 | 125 | 0 | 0 | 0.747 | 8.0 | 0.863 | 376 |
+| tt | 1.32 | -40 | 0 | 0 | 0.426 | 4.4 | 0.856 | 385 |
+| tt | 1.32 | 125 | 0 | 0 | 0.507 | 4.8 | 0.836 | 472 |
+| ss | 1.08 | -40 | 0 | 0 | 0.949 | 22.0 | 0.894 | 295 |
+| ss | 1.08 | 125 | 0 | 0 | 0.930 | 12.1 | 0.881 | 338 |
+| ss | 1.32 | -40 | 0 | 0 | 0.520 | 5.7 | 0.866 | 375 |
+| ss | 1.32 | 125 | 0 | 0 | 0.602 | 6.1 | 0.851 | 426 |
+| ff | 1.08 | -40 | 0 | 0 | 0.554 | 6.1 | 0.865 | 313 |
+| ff | 1.08 | 125 | 0 | 0 | 0.610 | 6.0 | 0.842 | 485 |
+| ff | 1.32 | -40 | 0 | 0 | 0.355 | 3.4 | 0.841 | 398 |
+| ff | 1.32 | 125 | 0 | 0 | 0.430 | 3.9 | 0.818 | 599 |
+| sf | 1.08 | -40 | 0 | 0 | 0.834 | 9.6 | 0.833 | 287 |
+| sf | 1.08 | 125 | 0 | 0 | 0.775 | 8.5 | 0.837 | 330 |
+| sf | 1.32 | -40 | 0 | 0 | 0.470 | 5.4 | 0.822 | 368 |
+| sf | 1.32 | 125 | 0 | 0 | 0.525 | 5.3 | 0.814 | 418 |
+| fs | 1.08 | -40 | 0 | 0 | 0.696 | 7.6 | 0.909 | 320 |
+| fs | 1.08 | 125 | 0 | 0 | 0.755 | 8.1 | 0.884 | 580 |
+| fs | 1.32 | -40 | 0 | 0 | 0.416 | 4.1 | 0.877 | 405 |
+| fs | 1.32 | 125 | 0 | 0 | 0.506 | 4.8 | 0.854 | 702 |
 
-The delay is worst at ss, 1.08 V, -40 C (0.983 ns, 17 ps inside the row) and the skew at ss, 1.08 V,
-125 C (30.1 ps). The supply current is worst at fs, 1.32 V, 125 C (791 uA).
+The delay is worst at ss, 1.08 V, -40 C (0.949 ns, 51 ps inside the row) and the skew there too
+(22.0 ps). The lowest crossing is 0.814 of VDD at sf, 1.32 V, 125 C. The supply current is worst at
+fs, 1.32 V, 125 C (702 uA, from 791 uA at commit 86020c5).
 
 ## Supply current
 
@@ -336,5 +340,5 @@ that.
 
 The strip's supply current meets neither its target of 150 uA nor the 242 uA that the converter's
 supply row leaves it, at any of the 20 points. Both rows stay on signoff/pending with their worst
-figure (WORST uA at fs, 1.32 V, 125 C in the CI run of COMMIT). The analysis and the five attempts
+figure (702.4 uA at fs, 1.32 V, 125 C in the CI run of aec86bc). The analysis and the five attempts
 above show the budget out of reach in the present floorplan.
