@@ -779,15 +779,19 @@ def timing_figures(columns, vdd, setup, hold, high, table):
 
 # BENCH
 
-def netlist_copy(folder, netlist):
-    """(copy, text, ports, registers) of the strip's netlist, copied into folder, as the extraction
-    may be written again while the runs go on."""
+def read_strip(netlist):
+    """(text, ports, registers) of the strip's netlist."""
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise Failure(f"netlist {netlist}: {error.strerror or error}")
-    ports = strip_ports(text)
-    registers = register_nodes(text)
+    return text, strip_ports(text), register_nodes(text)
+
+
+def netlist_copy(folder, netlist):
+    """(copy, text, ports, registers) of the strip's netlist, copied into folder, as the extraction
+    may be written again while the runs go on."""
+    text, ports, registers = read_strip(netlist)
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / Path(netlist).name
     copy.write_text(text)
@@ -799,12 +803,7 @@ def setting():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     vdd = supply_voltage()
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise Failure(f"netlist {netlist}: {error.strerror or error}")
-    ports = strip_ports(text)
-    registers = register_nodes(text)
+    _, ports, registers = read_strip(netlist)
     folder.mkdir(parents=True, exist_ok=True)
     return folder, header, netlist, ports, registers, vdd
 
