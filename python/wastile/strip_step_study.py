@@ -3,15 +3,13 @@ import argparse
 import math
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import strip_bench as bench  # noqa: E402
-from wastile.ngspice import run_ngspice  # noqa: E402
-from wastile.strip_characterise import commit_line, header_file, label, stated_times  # noqa: E402
+from wastile.strip_characterise import Runner, commit_line, header_file, label, stated_times  # noqa: E402
 from wastile.strip_table import simulate_table  # noqa: E402
 from wastile.switch_order import Failure  # noqa: E402
 
@@ -158,36 +156,20 @@ def truth_rows(reference, chosen, vdd):
 
 # RUNS
 
-def run_all(tasks, jobs):
-    """Results of tasks (name: function of no arguments), at most jobs at a time; every one must
-    succeed."""
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(task) for name, task in tasks.items()}
-        results, errors = {}, []
-        for name, future in futures.items():
-            try:
-                results[name] = future.result()
-            except Failure as error:
-                errors.append(f"{name}: {error}")
-    if errors:
-        raise Failure("; ".join(errors))
-    return results
-
-
-def timed(folder, deck):
+def timed(runner, folder, deck):
     start = time.monotonic()
-    text = run_ngspice(folder, deck)
+    text = runner.ngspice(folder, deck)
     return text, time.monotonic() - start
 
 
-def timing_task(folder, netlist, ports, registers, stated, table, step, options):
+def timing_task(runner, folder, netlist, ports, registers, stated, table, step, options):
     def task():
         folder.mkdir(parents=True, exist_ok=True)
         header = header_file(folder, POINT)
         spent = {}
 
         def ngspice(where, deck):
-            text, spent["seconds"] = timed(where, deck)
+            text, spent["seconds"] = timed(runner, where, deck)
             return text
 
         setup, hold, high = stated
@@ -199,13 +181,13 @@ def timing_task(folder, netlist, ports, registers, stated, table, step, options)
     return task
 
 
-def truth_task(folder, netlist, ports, registers, table, builder):
+def truth_task(runner, folder, netlist, ports, registers, table, builder):
     def task():
         folder.mkdir(parents=True, exist_ok=True)
         header = header_file(folder, POINT)
         codes = bench.truth_codes()
         (folder / "strip_truth.sp").write_text(builder(header, netlist, ports, POINT[1], codes, registers))
-        text, seconds = timed(folder, "strip_truth.sp")
+        text, seconds = timed(runner, folder, "strip_truth.sp")
         result = truth_result(text, codes, registers, POINT[1], table)
         result["seconds"] = seconds
         return result
@@ -219,14 +201,15 @@ def study(folder, netlist, config, step, jobs):
     times = stated_times(config)
     stated = tuple(times[name] * NS for name in ("setup", "hold", "high"))
     table = simulate_table()
-    tasks = {"timing reference": timing_task(folder / "timing_reference", copy, ports, registers, stated, table,
+    runner = Runner(jobs)
+    tasks = {"timing reference": timing_task(runner, folder / "timing_reference", copy, ports, registers, stated, table,
                                              REFERENCE_STEP, REFERENCE_OPTIONS),
-             "timing chosen": timing_task(folder / "timing_chosen", copy, ports, registers, stated, table, step,
+             "timing chosen": timing_task(runner, folder / "timing_chosen", copy, ports, registers, stated, table, step,
                                           bench.TIMING_OPTIONS),
-             "truth reference": truth_task(folder / "truth_reference", copy, ports, registers, table,
+             "truth reference": truth_task(runner, folder / "truth_reference", copy, ports, registers, table,
                                            reference_truth_deck),
-             "truth chosen": truth_task(folder / "truth_chosen", copy, ports, registers, table, bench.truth_deck)}
-    found = run_all(tasks, jobs)
+             "truth chosen": truth_task(runner, folder / "truth_chosen", copy, ports, registers, table, bench.truth_deck)}
+    found = runner.all(tasks)
     return {"commit": commit, "netlist": str(netlist), "step": step, "jobs": jobs, "times": times,
             "timing": timing_rows(found["timing reference"], found["timing chosen"]),
             "truth": truth_rows(found["truth reference"], found["truth chosen"], POINT[1]),

@@ -21,6 +21,16 @@ def edited_cells(tmp_path):
     return edit
 
 
+@pytest.fixture
+def kit(monkeypatch, tmp_path):
+    """A stand-in for the kit's model library under PDK_ROOT, enough for decks that name it."""
+    library = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return library
+
+
 def python_misses(path=KNOWN_MISSES):
     misses = {}
     for number, row in enumerate(path.read_text(encoding="utf-8").split("\n"), start=1):

@@ -12,15 +12,6 @@ ROOT = Path(__file__).resolve().parents[2]
 POINT = ("tt", 1.2, 27)
 
 
-@pytest.fixture
-def kit(monkeypatch, tmp_path):
-    # the decks name the kit's library; a stand-in path is enough to write them
-    library = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    library.parent.mkdir(parents=True)
-    library.write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-
-
 # Tian's method on a loop whose return ratio is known: a transconductance gm from the load node x
 # into the driving node d, an admittance yo at d and yl at x. Closed, the loop gain is
 # gm / (yo + yl). Broken, a source from x (+) to d (-) and a current into x; each run solves

@@ -15,12 +15,8 @@ def copy_lines(text):
 
 
 @pytest.fixture(autouse=True)
-def kit(monkeypatch, tmp_path):
-    # the decks name the kit's library; a stand-in path is enough to write them
-    library = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    library.parent.mkdir(parents=True)
-    library.write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+def every_test_has_the_kit(kit):
+    return kit
 
 
 def test_the_diode_variant_keeps_the_study_deck():

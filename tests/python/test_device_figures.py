@@ -11,16 +11,6 @@ CASES = ROOT / "tests" / "cases"
 THREE = (CASES / "device_figures_three_probes.spice").read_text()
 
 
-@pytest.fixture
-def kit(monkeypatch, tmp_path):
-    # the decks name the kit's library; a stand-in path is enough to write them
-    library = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    library.parent.mkdir(parents=True)
-    library.write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    return library
-
-
 def values(name):
     return sizing.read_values((CASES / name).read_text(), ["charges", "currents"])
 
