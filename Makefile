@@ -7,6 +7,7 @@ GDS = $(ARRAYS:%=build/gds/%.gds)
 STRIP_LEAVES = wastile_clock_buffer wastile_flop wastile_latch wastile_cell_logic wastile_decoder wastile_delay
 STRIP_GDS = $(STRIP_LEAVES:%=build/gds/%.gds) build/gds/dac8_strip.gds
 BIAS_GDS = build/gds/wastile_stack_tile.gds build/gds/dac8_bias.gds build/gds/bias_check.gds
+DAC8_GDS = build/gds/dac8.gds
 SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 
 # a layout whose build failed half way must not look newer than its sources
@@ -14,7 +15,7 @@ SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 
 .PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures characterise-strip strip-step-study strip-power strip-attempts bias-figures bias-study bias-variants bias-loop device-figures clean
 
-all: $(GDS) $(STRIP_GDS) $(BIAS_GDS)
+all: $(GDS) $(STRIP_GDS) $(BIAS_GDS) $(DAC8_GDS)
 
 build/mag/wastile_unit.mag: $(SOURCES)
 	@mkdir -p build/mag
@@ -40,14 +41,29 @@ $(BIAS_GDS) build/spice/dac8_bias.spice build/spice/bias_check.spice &: $(SOURCE
 	@mkdir -p build/log
 	WASTILE_BIAS="-name bias_check" $(MAGIC) tcl/build.tcl > build/log/bias_check.log 2>&1 || (tail -20 build/log/bias_check.log; false)
 
+# The converter draws the strip and the bias block again in its own run, so it waits for their runs,
+# which write the same cells.
+$(DAC8_GDS) build/spice/dac8.spice build/map/dac8.map build/map/dac8.stacks &: $(SOURCES) $(STRIP_GDS) $(BIAS_GDS)
+	@mkdir -p build/log
+	WASTILE_DAC8="-name dac8" $(MAGIC) tcl/build.tcl > build/log/dac8.log 2>&1 || (tail -20 build/log/dac8.log; false)
+
 test:
 	bash tests/run.sh
 
-check-rings: $(GDS)
-	$(PYTHON_EXE) python/wastile/rings.py $(GDS)
+# plan view of the converter for its design note
+doc/dac8_layout.png: $(DAC8_GDS) python/wastile/layout_picture.py python/wastile/gds.py
+	$(PYTHON_EXE) python/wastile/layout_picture.py --gds $(DAC8_GDS) --cell dac8 --png $@ --title "dac8" \
+		--label dac8_array="source array" --label dac8_bias="bias block" --label dac8_strip="strip"
 
-check-order: $(GDS)
-	$(PYTHON_EXE) python/wastile/switch_order.py $(foreach a,$(ARRAYS),build/gds/$(a).gds build/map/$(a).map)
+check-rings: $(GDS) $(DAC8_GDS)
+	$(PYTHON_EXE) python/wastile/rings.py $(GDS) $(DAC8_GDS)
+
+# both checks run, and the target fails when either does
+check-order: $(GDS) $(DAC8_GDS)
+	status=0; \
+	$(PYTHON_EXE) python/wastile/switch_order.py $(foreach a,$(ARRAYS),build/gds/$(a).gds build/map/$(a).map) || status=1; \
+	$(PYTHON_EXE) python/wastile/dac8_order.py $(DAC8_GDS) build/map/dac8.map build/map/dac8.stacks || status=1; \
+	exit $$status
 
 # cases of the design review that run on their own decks
 review:
@@ -130,10 +146,11 @@ bias-loop:
 device-figures:
 	$(PYTHON_EXE) python/wastile/device_figures.py --folder build/device-figures --doc doc/device_figures.md --jobs 2
 
-signoff: $(GDS) $(STRIP_GDS) $(BIAS_GDS)
+signoff: $(GDS) $(STRIP_GDS) $(BIAS_GDS) $(DAC8_GDS)
 	signoff run signoff/array.toml
 	signoff run signoff/strip.toml
 	signoff run signoff/bias.toml
+	signoff run signoff/dac8.toml
 
 clean:
 	rm -rf build

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.ngspice import logical_lines, number, run_ngspice, split_runs  # noqa: E402
+from wastile import spice  # noqa: E402
 from wastile.signoff_environment import environment, supply_voltage  # noqa: E402
-from wastile.switch_order import Failure  # noqa: E402
+from wastile.spice import Failure, logical_lines, run_ngspice, split_runs  # noqa: E402
 
 CELL = "bias_check"
 DECK = "bias_check.sp"
@@ -27,7 +26,6 @@ OUTPUT_DROP = 0.255      # OUTP and OUTN below the supply, the full-scale swing
 IREF_GUESS = 0.5
 
 PORTS = ["IREF", "VDD", "VSS"] + [f"OUT{side}{depth}" for depth in NOMINAL for side in "PN"]
-VALUE_LINE = re.compile(r"([iv]\([a-z0-9]+\))\s*=\s*(.*)", re.I)
 
 
 # NETLIST
@@ -92,21 +90,7 @@ def read_values(text):
     runs = split_runs(text)
     if RUN not in runs:
         raise Failure("ngspice output holds no operating point")
-    values = {}
-    for line in runs[RUN]:
-        if not line.lower().startswith(("i(", "v(")):
-            continue
-        match = VALUE_LINE.fullmatch(line)
-        if not match:
-            raise Failure(f"ngspice output line is garbled: '{line}'")
-        name = match.group(1).lower()
-        if name in values:
-            raise Failure(f"ngspice output gives {name} twice")
-        values[name] = number(match.group(2), line, "value")
-    missing = [name for name in printed_names() if name not in values]
-    if missing:
-        raise Failure(f"the operating point has no {missing[0]} ({len(missing)} values missing)")
-    return values
+    return spice.read_values("\n".join(runs[RUN]), printed_names())
 
 
 def pin_currents(values):

@@ -18,10 +18,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import bias_variants, sizing  # noqa: E402
-from wastile.ngspice import run_ngspice  # noqa: E402
 from wastile.revision import commit  # noqa: E402
 from wastile.sizing_study import Runner  # noqa: E402
-from wastile.switch_order import Failure  # noqa: E402
+from wastile.spice import Failure, run_ngspice  # noqa: E402
 
 POINTS = bias_variants.POINTS
 CHECK_POINT = bias_variants.CHECK_POINT

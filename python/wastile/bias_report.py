@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile.bias_study import read_figures  # noqa: E402
 from wastile.revision import commit  # noqa: E402
-from wastile.switch_order import Failure  # noqa: E402
+from wastile.spice import Failure  # noqa: E402
 
 FIGURES = ("unary_error_pct", "stack_error_pct", "stack_worst_depth", "fs_error_pct", "idd_bias_ua", "iref_v")
 POINT = re.compile(r"([a-z]+)_temp_(-?[0-9.]+)_vdd_([0-9.]+)")

@@ -8,9 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile.bias_bench import (CELL, NOMINAL, OUTPUT_DROP, REFERENCE, instance_line, netlist_ports,  # noqa: E402
                                 node_of, printout)
-from wastile.ngspice import run_ngspice  # noqa: E402
 from wastile.signoff_environment import environment, supply_voltage  # noqa: E402
-from wastile.switch_order import Failure  # noqa: E402
+from wastile.spice import Failure, run_ngspice  # noqa: E402
 
 DECK = "bias_startup.sp"
 RECORD = "bias_startup.txt"

@@ -7,14 +7,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import bias_bench as bench  # noqa: E402
-from wastile.switch_order import Failure  # noqa: E402
+from wastile.spice import Failure, read_values  # noqa: E402
 
 LIMIT_PCT = 0.5
 CORNER = "tt"
 TEMP = 27.0
 VDD = 1.2
 BENCH_SCRIPT = "bias_bench.py"
-FIGURE_LINE = re.compile(r"([a-z0-9_]+)\s*=\s*(.*)")
 HEADER_LINE = re.compile(r"\*\s+(\S+)((?:\s+[^\s=]+=\S+)*)\s*")
 EXTRACTED_MARK = "extracted by"
 
@@ -23,25 +22,13 @@ EXTRACTED_MARK = "extracted by"
 
 def read_figures(text, where):
     """The figures that a run printed as 'name = value', by name."""
-    figures = {}
     for line in text.splitlines():
-        line = line.strip()
-        if line.startswith("bias_bench:"):
-            raise Failure(f"{where}: the bench failed: {line}")
-        match = FIGURE_LINE.fullmatch(line)
-        if not match:
-            continue
-        name, text_value = match.groups()
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise Failure(f"{where}: figure line is garbled: '{line}'")
-        if not math.isfinite(value):
-            raise Failure(f"{where}: figure {name} is not finite")
-        if name in figures:
-            raise Failure(f"{where}: figure {name} is printed twice")
-        figures[name] = value
-    return figures
+        if line.strip().startswith("bias_bench:"):
+            raise Failure(f"{where}: the bench failed: {line.strip()}")
+    try:
+        return read_values(text)
+    except Failure as error:
+        raise Failure(f"{where}: {error}") from None
 
 
 def currents(figures, where):

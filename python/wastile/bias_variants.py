@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import bias_bench, bias_study, sizing  # noqa: E402
 from wastile.revision import commit  # noqa: E402
 from wastile.sizing_study import Runner  # noqa: E402
-from wastile.switch_order import Failure  # noqa: E402
+from wastile.spice import Failure  # noqa: E402
 
 POINTS = [(c, v, t) for c in ("tt", "ss", "ff", "sf", "fs") for v in (1.08, 1.32) for t in (-40, 125)]
 CHECK_POINT = ("tt", 1.2, 27)

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import sizing  # noqa: E402
 from wastile.revision import commit  # noqa: E402
 from wastile.sizing_study import Runner  # noqa: E402
-from wastile.switch_order import Failure  # noqa: E402
+from wastile.spice import Failure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 DEVICE_DECK = ROOT / "benches" / "device_figures" / "devices.spice"

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.ngspice import logical_lines, number, run_ngspice, split_runs  # noqa: E402
 from wastile.signoff_environment import environment  # noqa: E402
-from wastile.switch_order import ACTIVE_CELLS, Failure, read_layout, read_map  # noqa: E402
+from wastile.spice import Failure, logical_lines, number, run_ngspice, split_runs  # noqa: E402
+from wastile.switch_order import ACTIVE_CELLS, read_layout, read_map  # noqa: E402
 
 SOURCE_MODEL = "sky130_fd_pr__nfet_01v8"
 TAIL_NET = re.compile(r"xr([0-9]+)c([0-9]+)_tail", re.I)

@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import gradient as bench  # noqa: E402
-from wastile.switch_order import Failure, read_map  # noqa: E402
+from wastile.spice import Failure  # noqa: E402
+from wastile.switch_order import read_map  # noqa: E402
 
 SWEEP_ANGLE = 90
 TABLE_HEADER = "run,row,col,index,x_um,y_um,current_a"

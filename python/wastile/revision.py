@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.switch_order import Failure  # noqa: E402
+from wastile.spice import Failure  # noqa: E402
 
 
 def commit():

@@ -7,10 +7,11 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.gds import GdsError, display_names, only_top_cell, placed_boxes, read_gds  # noqa: E402
+from wastile.gds import GdsError, display_names, only_top_cell, read_gds  # noqa: E402
 
-ACTIVE_CELLS = ("wastile_unit", "wastile_unit_cascode")
-DUMMY_CELLS = ("wastile_unit_dummy", "wastile_unit_cascode_dummy")
+# site tiles of the converter's arrays count with the tiler's own
+ACTIVE_CELLS = ("wastile_unit", "wastile_unit_cascode", "wastile_stack_top", "wastile_stack_tile")
+DUMMY_CELLS = ("wastile_unit_dummy", "wastile_unit_cascode_dummy", "wastile_site_dummy")
 TAP = db.LayerInfo(65, 44)
 
 Tile = namedtuple("Tile", "box active name")
@@ -43,6 +44,26 @@ def read_layout(path):
         return layout, only_top_cell(layout), None
     except GdsError as error:
         return None, None, str(error)
+
+
+# Tiles grouped by the placement of the cell that holds them, each group one array, with that
+# cell's name and its box in the top cell.
+def tile_groups(layout, top):
+    groups = {}
+
+    def walk(cell, trans, key):
+        for inst in cell.each_inst():
+            child = layout.cell(inst.cell_index)
+            for inst_trans in inst.cell_inst.each_cplx_trans():
+                full = trans * inst_trans
+                if child.name in ACTIVE_CELLS + DUMMY_CELLS:
+                    groups.setdefault(key, (cell.name, cell.bbox().transformed(trans), []))[2].append(
+                        Tile(child.bbox().transformed(full), child.name in ACTIVE_CELLS, child.name))
+                else:
+                    walk(child, full, key + ((inst.cell_index, str(inst_trans)),))
+
+    walk(top, db.ICplxTrans(), ())
+    return list(groups.values())
 
 
 # TILE CHECKS
@@ -110,15 +131,18 @@ def check_grid(tiles, pitch, units, failures):
 
 # GUARD RING
 
-def ring_region(layout, top, tiles):
+def ring_region(layout, top, tiles, window=None):
     layer = layout.find_layer(TAP)
     if layer is None:
         return None
     tile_area = db.Region()
     for tile in tiles:
         tile_area.insert(tile.box)
+    taps = db.Region(top.begin_shapes_rec(layer))
+    if window is not None:
+        taps &= db.Region(window)
     # shapes that only touch at a corner do not conduct, so they stay apart
-    return (db.Region(top.begin_shapes_rec(layer)) - tile_area).merged(True, 0)
+    return (taps - tile_area).merged(True, 0)
 
 
 def encloses(ring, tiles_box):
@@ -274,8 +298,8 @@ def gap_boxes(ring, tiles_box):
     return sorted(merged, key=lambda box: (box.left, box.bottom))
 
 
-def check_ring(layout, top, tiles, units, failures):
-    ring = ring_region(layout, top, tiles)
+def check_ring(layout, top, tiles, units, failures, window=None):
+    ring = ring_region(layout, top, tiles, window)
     if ring is None:
         failures.append(f"guard ring missing: the file has no tap layer {TAP}")
         return
@@ -308,6 +332,23 @@ def check_ring(layout, top, tiles, units, failures):
 
 # ARRAY
 
+def check_array(layout, top, tiles, units, window=None):
+    failures = []
+    active_count = sum(tile.active for tile in tiles)
+    if not active_count:
+        return ["no active tiles"], 0
+    pitch = pitch_of(tiles, units, failures)
+    if failures:
+        return failures, active_count
+    check_overlaps(tiles, units, failures)
+    check_grid(tiles, pitch, units, failures)
+    check_ring(layout, top, tiles, units, failures, window)
+    return failures, active_count
+
+
+# A file of one array is checked as a whole, wherever its tiles and ring are drawn. In a file of
+# several arrays, each array's ring is looked for within the box of the cell that holds its tiles,
+# and its messages and count are given by that cell's name.
 def check(path):
     name = Path(path).stem
     layout, top, reason = read_layout(path)
@@ -317,23 +358,23 @@ def check(path):
         return name, [f"GDS {path} has the top cell {top.name}, not {name}"], 0
     units = Units(layout.dbu)
 
-    tiles = [Tile(box, name in ACTIVE_CELLS, name)
-             for name, box in placed_boxes(layout, top, ACTIVE_CELLS + DUMMY_CELLS)]
+    groups = tile_groups(layout, top)
+    tiles = [tile for _, _, group in groups for tile in group]
     empty = sorted({tile.name for tile in tiles if tile.box.empty()})
     if empty:
         return name, [f"tile cell {cell} is empty" for cell in empty], 0
-    active_count = sum(tile.active for tile in tiles)
-    if not active_count:
-        return name, ["no active tiles"], 0
-
-    failures = []
-    pitch = pitch_of(tiles, units, failures)
-    if failures:
+    if len(groups) < 2:
+        failures, active_count = check_array(layout, top, tiles, units)
         return name, failures, active_count
-    check_overlaps(tiles, units, failures)
-    check_grid(tiles, pitch, units, failures)
-    check_ring(layout, top, tiles, units, failures)
-    return name, failures, active_count
+
+    holders = Counter(holder for holder, _, _ in groups)
+    failures = []
+    counts = {}
+    for holder, box, group in sorted(groups, key=lambda found: (found[0], found[1].left, found[1].bottom)):
+        array = holder if holders[holder] == 1 else f"{holder} at {units.centre(box)}"
+        found, counts[array] = check_array(layout, top, group, units, box)
+        failures.extend(f"{array}: {failure}" for failure in found)
+    return name, failures, counts
 
 
 def main(argv=None):
@@ -350,6 +391,9 @@ def main(argv=None):
             status = 1
             for failure in failures:
                 print(f"FAIL {name}: {failure}")
+        elif isinstance(active_count, dict):
+            for array, count in active_count.items():
+                print(f"ok   {name}: {array}: {count} active tiles, guard ring closed")
         else:
             print(f"ok   {name}: {active_count} active tiles, guard ring closed")
     return status

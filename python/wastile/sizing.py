@@ -8,8 +8,8 @@ import numpy as np
 from scipy import stats
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.ngspice import number, split_runs  # noqa: E402
-from wastile.switch_order import Failure  # noqa: E402
+from wastile import spice  # noqa: E402
+from wastile.spice import Failure, split_runs  # noqa: E402
 
 BITS = 8
 UNARY_CELLS = 15
@@ -39,7 +39,6 @@ MODELS = {
     "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt",
     "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
 }
-VALUE_LINE = re.compile(r"(\S+)\s*=\s*(\S+)")
 
 
 # MODEL LIBRARY
@@ -82,14 +81,10 @@ def read_values(text, labels):
     for label, lines in split_runs(text).items():
         if label is None:
             continue
-        values[label] = {}
-        for line in lines:
-            if "=" not in line or line.startswith(("Doing analysis", "Reference value")):
-                continue
-            match = VALUE_LINE.fullmatch(line)
-            if not match:
-                raise Failure(f"ngspice output line is garbled: '{line}'")
-            values[label][match.group(1).lower()] = number(match.group(2), line, "value")
+        try:
+            values[label] = spice.read_values("\n".join(lines))
+        except Failure as error:
+            raise Failure(f"run {label}: {error}") from None
     for wanted in labels:
         if wanted not in values:
             raise Failure(f"ngspice output holds no run {wanted}")

@@ -18,8 +18,7 @@ from scipy import stats  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import sizing  # noqa: E402
 from wastile.gradient_study import git  # noqa: E402
-from wastile.ngspice import run_ngspice  # noqa: E402
-from wastile.switch_order import Failure  # noqa: E402
+from wastile.spice import Failure, run_ngspice  # noqa: E402
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 125)

@@ -9,10 +9,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.ngspice import logical_lines, number, run_ngspice, split_runs  # noqa: E402
 from wastile.signoff_environment import environment, supply_voltage  # noqa: E402
+from wastile.spice import Failure, logical_lines, number, read_values, run_ngspice, split_runs  # noqa: E402
 from wastile.strip_table import BINARY, INDICES, simulate_table  # noqa: E402
-from wastile.switch_order import Failure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "dac8_strip"
@@ -62,7 +61,6 @@ SETTLE = 2e-9          # the static deck's transient, after whose first point .i
 RECORD = "strip_timing.txt"
 INDEX = re.compile(r"\[([0-9]+)\]")
 VALUE_LINE = re.compile(r"v\(([a-z0-9_.]+)\)(?:\[0\])?\s*=\s*(\S+)", re.I)
-STATIC_LINE = re.compile(r"(supply_start|supply_end|clock_pin|register[0-9]+)\s*=\s*(\S+)")
 ELAPSED_LINE = re.compile(r"Total elapsed time \(seconds\) = (\S+)")
 FINISHED = "strip timing finished"
 CALIBRATION = "strip clock calibration"
@@ -440,24 +438,15 @@ def read_truth(text, codes, registers=(), vdd=None):
 def read_static(text, states, registers, vdd):
     """Supply current (A, out of VDD) at the start and the end of each state of static_deck, by label.
     The CLK pin and the register must hold the levels of the state at the end."""
-    found = {}
-    for label, lines in split_runs(text).items():
-        if label is None:
-            continue
-        values = {}
-        for line in lines:
-            match = STATIC_LINE.fullmatch(line)
-            if match:
-                values[match.group(1)] = number(match.group(2), line, match.group(1))
-        found[label] = values
+    runs = split_runs(text)
     currents = {}
     for label, clock, code in states:
-        values = found.get(label)
-        if values is None:
+        if label not in runs:
             raise Failure(f"ngspice output holds no state {label}")
-        missing = [name for name in static_names(registers) if name not in values]
-        if missing:
-            raise Failure(f"state {label} has no {missing[0]} ({len(missing)} values missing)")
+        try:
+            values = read_values("\n".join(runs[label]), static_names(registers))
+        except Failure as error:
+            raise Failure(f"state {label}: {error}") from None
         levels = [("CLK", values["clock_pin"], clock)]
         levels += [(registers[bit][0], values[f"register{bit}"], (code >> bit) & 1) for bit in range(len(registers))]
         for node, value, wanted in levels:

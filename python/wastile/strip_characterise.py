@@ -17,9 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import sizing  # noqa: E402
 from wastile import strip_bench as bench  # noqa: E402
 from wastile.gradient_study import git  # noqa: E402
-from wastile.ngspice import logical_lines, number, run_ngspice  # noqa: E402
+from wastile.spice import Failure, logical_lines, number, read_values, run_ngspice  # noqa: E402
 from wastile.strip_table import INDICES, simulate_table  # noqa: E402
-from wastile.switch_order import Failure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = Path(bench.__file__).resolve()
@@ -47,7 +46,6 @@ RAILS = ("VDD", "VSS")
 FANOUT = 4
 RATIO_LIMITS = (0.5, 2.0)
 INVERTER_EDGE = 50e-12
-BENCH_LINE = re.compile(r"([a-z_]+) = (\S+)")
 
 
 class Stopped(Exception):
@@ -470,15 +468,10 @@ def row_limits(path):
 
 def bench_figures(text):
     """Figures that the bench printed, by name."""
-    figures = {}
-    for line in text.splitlines():
-        match = BENCH_LINE.fullmatch(line.strip())
-        if not match:
-            raise Failure(f"strip_bench output line is garbled: '{line}'")
-        figures[match.group(1)] = number(match.group(2), line, match.group(1))
-    for name in ("code_errors", "clk_to_switch_ns"):
-        if name not in figures:
-            raise Failure(f"strip_bench printed no {name}")
+    try:
+        figures = read_values(text, ["code_errors", "clk_to_switch_ns"])
+    except Failure as error:
+        raise Failure(f"strip_bench: {error}") from None
     if figures["code_errors"] != 0:
         raise Failure(f"the reference run has {figures['code_errors']:g} code errors")
     return figures

@@ -10,11 +10,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import strip_bench as bench  # noqa: E402
-from wastile.ngspice import logical_lines, run_ngspice  # noqa: E402
+from wastile.spice import Failure, logical_lines, run_ngspice  # noqa: E402
 from wastile.strip_characterise import Runner, header_file, label, stated_times  # noqa: E402
 from wastile.strip_netlist import capacitors  # noqa: E402
 from wastile.strip_table import simulate_table  # noqa: E402
-from wastile.switch_order import Failure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "strip.toml"

@@ -9,9 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import strip_bench as bench  # noqa: E402
+from wastile.spice import Failure  # noqa: E402
 from wastile.strip_characterise import Runner, commit_line, header_file, label, stated_times  # noqa: E402
 from wastile.strip_table import simulate_table  # noqa: E402
-from wastile.switch_order import Failure  # noqa: E402
 
 NS = 1e-9
 PS = 1e-12

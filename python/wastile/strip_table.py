@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.switch_order import Failure  # noqa: E402
+from wastile.spice import Failure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ("verilog/dac8_strip.v", "verilog/dac8_strip_tb.v")

@@ -10,26 +10,24 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile.gds import (GdsError, display_names, only_top_cell, placed_boxes, placements,  # noqa: E402
                          read_gds)
+from wastile.spice import Failure  # noqa: E402
 
 ACTIVE_CELLS = ("wastile_unit", "wastile_unit_cascode")
 MAP_HEADER = "# index row col"
-MAP_LINE = re.compile(r"([0-9]+)[ \t]+([0-9]+)[ \t]+([0-9]+)")
-MAP_STRAY_BYTE = re.compile(rb"[^\t\n\r\x20-\x7e]")
+TABLE_LINE = re.compile(r"[0-9]+(?:[ \t]+[0-9]+)*")
+TABLE_STRAY_BYTE = re.compile(rb"[^\t\n\r\x20-\x7e]")
 SWITCH_LABEL = re.compile(r"SW([PN])\[(0|[1-9][0-9]*)\]")
 
 # conductors, lowest first, with the via above each
 CONDUCTORS = (("li1", (67, 20)), ("mcon", (67, 44)), ("met1", (68, 20)), ("via1", (68, 44)),
               ("met2", (69, 20)), ("via2", (69, 44)), ("met3", (70, 20)), ("via3", (70, 44)),
-              ("met4", (71, 20)))
-LABEL_LAYERS = {(67, 5): "li1", (68, 5): "met1", (69, 5): "met2", (70, 5): "met3", (71, 5): "met4"}
+              ("met4", (71, 20)), ("via4", (71, 44)), ("met5", (72, 20)))
+LABEL_LAYERS = {(67, 5): "li1", (68, 5): "met1", (69, 5): "met2", (70, 5): "met3", (71, 5): "met4",
+                (72, 5): "met5"}
 DIFF = (65, 20)
 POLY = (66, 20)
 LICON = (66, 44)
 OUTPUT_OF = {"P": "OUTP", "N": "OUTN"}
-
-
-class Failure(Exception):
-    pass
 
 
 def microns(value):
@@ -49,30 +47,37 @@ def pin_name(side, index):
 
 # The map format, shared with wastile::read_map in tcl/wastile/order.tcl (doc/array.md, Map
 # files): ASCII, lines split on LF only, CRs at a line's end dropped, line 1 the header, then one
-# "index row col" line per tile with no blank or comment line between.
-def read_map(path):
+# line of decimal fields per entry with no blank or comment line between. The converter's stacks
+# file is written to the same rules.
+def read_rows(path, kind, header, width):
     try:
         data = Path(path).read_bytes()
     except OSError as error:
-        raise Failure(f"map {path}: {error.strerror or error}")
-    stray = MAP_STRAY_BYTE.search(data)
+        raise Failure(f"{kind} {path}: {error.strerror or error}")
+    stray = TABLE_STRAY_BYTE.search(data)
     if stray:
-        raise Failure(f"map {path} holds the byte 0x{stray.group()[0]:02x} at offset {stray.start()}, "
+        raise Failure(f"{kind} {path} holds the byte 0x{stray.group()[0]:02x} at offset {stray.start()}, "
                       "which is not printable ASCII, tab, CR or LF")
     lines = data.decode("ascii").split("\n")
     if lines[-1] == "":
         lines.pop()
     if not lines:
-        raise Failure(f"map {path} is empty")
-    if lines[0].rstrip("\r") != MAP_HEADER:
-        raise Failure(f"map {path} line 1 is '{lines[0]}', not '{MAP_HEADER}'")
+        raise Failure(f"{kind} {path} is empty")
+    if lines[0].rstrip("\r") != header:
+        raise Failure(f"{kind} {path} line 1 is '{lines[0]}', not '{header}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.strip(" \t\r")
+        if not TABLE_LINE.fullmatch(fields) or len(fields.split()) != width:
+            raise Failure(f"{kind} {path} line {number} is garbled: '{line}'")
+        rows.append((number, tuple(int(field) for field in fields.split())))
+    return rows
+
+
+def read_map(path):
     entries = {}
     seen_tiles = {}
-    for number, line in enumerate(lines[1:], start=2):
-        match = MAP_LINE.fullmatch(line.strip(" \t\r"))
-        if not match:
-            raise Failure(f"map {path} line {number} is garbled: '{line}'")
-        index, row, col = (int(field) for field in match.groups())
+    for number, (index, row, col) in read_rows(path, "map", MAP_HEADER, 3):
         if index in entries:
             raise Failure(f"map {path} line {number} repeats index {index}")
         if (row, col) in seen_tiles:
@@ -102,27 +107,27 @@ def read_layout(path):
 
 # TILE GRID
 
+# Rows and columns count from first, so that a grid with a ring of dummies can number its interior
+# from 0.
 class Grid:
-    def __init__(self, layout, top):
-        boxes = [box for _, box in placed_boxes(layout, top, ACTIVE_CELLS)]
-        if not boxes:
-            raise Failure(f"no instance of {' or '.join(ACTIVE_CELLS)} under the top cell {top.name}")
+    def __init__(self, boxes, kind="active tile", first=0):
+        self.first = first
         self.lefts = sorted({box.left for box in boxes})
         self.bottoms = sorted({box.bottom for box in boxes})
         self.tiles = {}
         for box in boxes:
-            place = (self.bottoms.index(box.bottom), self.lefts.index(box.left))
+            place = (self.bottoms.index(box.bottom) + first, self.lefts.index(box.left) + first)
             if place in self.tiles:
-                raise Failure(f"two active tiles start at ({microns(box.left)}, {microns(box.bottom)} um)")
+                raise Failure(f"two {kind}s start at ({microns(box.left)}, {microns(box.bottom)} um)")
             self.tiles[place] = box
-        rows, cols = len(self.bottoms), len(self.lefts)
-        if len(self.tiles) != rows * cols:
-            raise Failure(f"the {len(self.tiles)} active tiles do not fill a grid of "
-                          f"{rows} rows and {cols} columns")
+        self.rows, self.cols = len(self.bottoms), len(self.lefts)
+        if len(self.tiles) != self.rows * self.cols:
+            raise Failure(f"the {len(self.tiles)} {kind}s do not fill a grid of "
+                          f"{self.rows} rows and {self.cols} columns")
 
     def locate(self, box):
-        row = bisect_right(self.bottoms, box.bottom) - 1
-        col = bisect_right(self.lefts, box.left) - 1
+        row = bisect_right(self.bottoms, box.bottom) - 1 + self.first
+        col = bisect_right(self.lefts, box.left) - 1 + self.first
         tile = self.tiles.get((row, col))
         if tile is not None and box.inside(tile):
             return row, col
@@ -162,13 +167,16 @@ class Nets:
         self.conductors = conductors
         self.labels = self.read_labels(layout, top)
 
-    def read_labels(self, layout, top):
+    # every label at any depth, or the cell's own only
+    def read_labels(self, layout, top, recursive=True):
         labels = defaultdict(list)
         for spec, conductor in LABEL_LAYERS.items():
             index = layout.find_layer(*spec)
             if index is None:
                 continue
             shapes = top.begin_shapes_rec(index)
+            if not recursive:
+                shapes.max_depth = 0
             while not shapes.at_end():
                 shape = shapes.shape()
                 if shape.is_text():
@@ -210,20 +218,22 @@ class Nets:
 
 # TRACING
 
-def output_nets(nets):
-    found = {}
-    for name in OUTPUT_OF.values():
-        entries = nets.labels.get(name, [])
-        ids = {net.cluster_id for _, _, net in entries if net is not None}
-        if not entries:
-            raise Failure(f"label {name} is missing")
-        for point, conductor, net in entries:
-            if net is None:
-                raise Failure(f"label {name} at ({microns(point.x)}, {microns(point.y)} um) "
-                              f"touches no {conductor}")
-        if len(ids) != 1:
-            raise Failure(f"labels {name} sit on {len(ids)} separate nets")
-        found[name] = ids.pop()
+def label_net(labels, name):
+    entries = labels.get(name, [])
+    if not entries:
+        raise Failure(f"label {name} is missing")
+    for point, conductor, net in entries:
+        if net is None:
+            raise Failure(f"label {name} at ({microns(point.x)}, {microns(point.y)} um) "
+                          f"touches no {conductor}")
+    ids = {net.cluster_id for _, _, net in entries}
+    if len(ids) != 1:
+        raise Failure(f"labels {name} sit on {len(ids)} separate nets")
+    return ids.pop()
+
+
+def output_nets(labels):
+    found = {name: label_net(labels, name) for name in OUTPUT_OF.values()}
     if found["OUTP"] == found["OUTN"]:
         raise Failure("OUTP and OUTN are one net")
     return found
@@ -333,9 +343,12 @@ def check_steering(index, traces, outputs, failures):
 def check(gds, map_path):
     entries = read_map(map_path)
     layout, top = read_layout(gds)
-    grid = Grid(layout, top)
+    boxes = [box for _, box in placed_boxes(layout, top, ACTIVE_CELLS)]
+    if not boxes:
+        raise Failure(f"no instance of {' or '.join(ACTIVE_CELLS)} under the top cell {top.name}")
+    grid = Grid(boxes)
     nets = Nets(layout, top)
-    outputs = output_nets(nets)
+    outputs = output_nets(nets.labels)
     failures = []
     pins = switch_labels(nets, entries, failures)
     shorted = set()

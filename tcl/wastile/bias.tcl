@@ -172,11 +172,13 @@ proc wastile::bias {args} {
 
     variable port_count 0
     set pins [dict create]
+    variable bias_pins [dict create]
     foreach net $gates k {0 1 2 3 4} {
         set yc [gate_bus_y $frame $k]
-        pin $net m3 [expr {$bus_right - 1000}] [expr {$yc - $bus_width / 2}] $bus_right [expr {$yc + $bus_width / 2}]
+        set rectangle [list m3 [expr {$bus_right - 1000}] [expr {$yc - $bus_width / 2}] $bus_right [expr {$yc + $bus_width / 2}]]
+        pin $net {*}$rectangle
+        dict set bias_pins $net $rectangle
     }
-    variable bias_pins [dict create]
     foreach net {IREF VDD VSS} {
         lassign [dict get $mirror_pins $net] layer x0 y0 x1 y1
         set rectangle [list $layer [expr {$mx + $x0}] [expr {$my + $y0}] [expr {$mx + $x1}] [expr {$my + $y1}]]

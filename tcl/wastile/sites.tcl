@@ -6,6 +6,11 @@ namespace eval wastile {
     variable max_gates 5
     variable bus_pitch 1000
     variable bus_width 500
+    # routed chain joins: heights in the tile, and metal-4 tracks over the switch channel
+    variable link_y0 3000
+    variable link_pitch 800
+    variable link_x0 15200
+    variable link_track_pitch 900
     # pins and frame of each site array built, for the assemblies above it
     variable site_pins [dict create]
     variable site_frames [dict create]
@@ -81,24 +86,55 @@ proc wastile::check_sites {rows cols sites gates} {
     }
 
     # stack chains
+    set drivers [dict create]
+    set takers [dict create]
     dict for {place entry} $table {
-        lassign [split $place ,] row col
         lassign $entry kind nets
-        set source [dict get $nets S]
-        if {$source ne "VSS"} {
-            set below [expr {$row - 1}],$col
-            if {![dict exists $table $below] || [lindex [dict get $table $below] 0] ne "stack_tile"
-                || [dict get [lindex [dict get $table $below] 1] D] ne $source} {
-                error "site $row,$col takes its source $source from below, but no stack_tile there drives it"
-            }
-        }
         if {$kind eq "stack_tile"} {
             set drain [dict get $nets D]
-            set above [expr {$row + 1}],$col
-            if {$drain in {VSS} || ![dict exists $table $above]
-                || [dict get [lindex [dict get $table $above] 1] S] ne $drain} {
-                error "site $row,$col drives $drain upwards, but the site above does not take it"
+            if {$drain eq "VSS" || $drain in $gates} {
+                error "site $place drives $drain, which is no chain net"
             }
+            if {[dict exists $drivers $drain]} {
+                error "chain net $drain is driven by sites [dict get $drivers $drain] and $place"
+            }
+            dict set drivers $drain $place
+        }
+        set source [dict get $nets S]
+        if {$source ne "VSS"} {
+            if {[dict exists $takers $source]} {
+                error "chain net $source is taken by sites [dict get $takers $source] and $place"
+            }
+            dict set takers $source $place
+        }
+    }
+    dict for {place entry} $table {
+        lassign $entry kind nets
+        set source [dict get $nets S]
+        if {$source ne "VSS" && ![dict exists $drivers $source]} {
+            error "site $place takes its source $source, but no stack_tile drives it"
+        }
+        if {$kind eq "stack_tile" && ![dict exists $takers [dict get $nets D]]} {
+            error "site $place drives [dict get $nets D], but no site takes it"
+        }
+    }
+    # every stack_tile lies on a chain from VSS to a stack_top
+    set reached [dict create]
+    dict for {place entry} $table {
+        lassign $entry kind nets
+        if {$kind ne "stack_top"} {
+            continue
+        }
+        set source [dict get $nets S]
+        while {$source ne "VSS"} {
+            set below [dict get $drivers $source]
+            dict set reached $below 1
+            set source [dict get [lindex [dict get $table $below] 1] S]
+        }
+    }
+    dict for {place entry} $table {
+        if {[lindex $entry 0] eq "stack_tile" && ![dict exists $reached $place]} {
+            error "site $place lies on a chain that ends in no stack_top"
         }
     }
 
@@ -122,6 +158,31 @@ proc wastile::check_sites {rows cols sites gates} {
         }
     }
     return $table
+}
+
+# Chain joins whose source site is not directly above the driving tile, as
+# {net driver taker} sorted by driver; these are routed in the array.
+proc wastile::chain_links {table} {
+    set drivers [dict create]
+    dict for {place entry} $table {
+        lassign $entry kind nets
+        if {$kind eq "stack_tile"} {
+            dict set drivers [dict get $nets D] $place
+        }
+    }
+    set links {}
+    dict for {place entry} $table {
+        set source [dict get [lindex $entry 1] S]
+        if {$source eq "VSS"} {
+            continue
+        }
+        set driver [dict get $drivers $source]
+        lassign [split $driver ,] row col
+        if {$place ne "[expr {$row + 1}],$col"} {
+            lappend links [list $source $driver $place]
+        }
+    }
+    return [lsort -dictionary -index 1 $links]
 }
 
 # Output nets that are no gate line leave at the bottom edge on their strap.
@@ -217,6 +278,9 @@ proc wastile::site_array {options} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "name $name is not a cell name (letters, digits and underscores)"
     }
+    if {${-route} ni {split down}} {
+        error "route [_shown ${-route}] is unknown; use split or down"
+    }
     set table [check_sites $rows $cols ${-sites} $gates]
     set exits [output_exits $rows $cols $table $gates]
 
@@ -263,8 +327,8 @@ proc wastile::site_array {options} {
             set other [lindex [dict get $table $right] 1]
             foreach side {OUTP OUTN} rail {outp outn} {
                 if {[dict get $other $side] eq [dict get $nets $side]} {
-                    rect m3 [expr {$x0 + $W - $gap - 100}] [dict get $g ${rail}_y0] \
-                        [expr {$x0 + $W + $gap + 100}] [dict get $g ${rail}_y1]
+                    rect m3 [expr {$x0 + $W - $gap - 100}] [expr {$y0 + [dict get $g ${rail}_y0]}] \
+                        [expr {$x0 + $W + $gap + 100}] [expr {$y0 + [dict get $g ${rail}_y1]}]
                 }
             }
         }
@@ -278,7 +342,7 @@ proc wastile::site_array {options} {
                         [expr {$xc + $strap_half}] [expr {$y0 + $H + $gap + 100}]
                 }
             }
-            if {$kind eq "stack_tile"} {
+            if {$kind eq "stack_tile" && [dict get $other S] eq [dict get $nets D]} {
                 rect m2 [expr {$x0 + $chain_x - 150}] [expr {$y0 + $H - $gap - 100}] \
                     [expr {$x0 + $chain_x + 150}] [expr {$y0 + $H + $gap + 100}]
             }
@@ -302,6 +366,12 @@ proc wastile::site_array {options} {
         }
     }
 
+    set k 0
+    foreach link [chain_links $table] {
+        chain_route $g $link $k
+        incr k
+    }
+
     # guard ring
     ring_around $g $grid_rows $GW $GH
     variable port_count 0
@@ -313,7 +383,7 @@ proc wastile::site_array {options} {
     set bottom [expr {-$ring_clearance - $ring_width - $pin_reach}]
     set top [expr {$GH + $ring_clearance + $ring_width + $pin_reach}]
     set routes [dict create]
-    foreach route [switch_route $rows] {
+    foreach route [site_routes $g $rows ${-route}] {
         lassign $route row direction pair
         dict set routes $row [list $direction $pair]
     }
@@ -424,4 +494,68 @@ proc wastile::write_site_netlist {path name rows cols table gates exits root} {
     }
     puts $handle ".ends"
     close $handle
+}
+
+# Switch tracks of each row: split (the lower half down, the upper half up)
+# or all down, one pair of channel tracks a row.
+proc wastile::site_routes {g rows route} {
+    if {$route eq "split"} {
+        return [switch_route $rows]
+    }
+    if {2 * $rows > [dict get $g tracks]} {
+        error "route down needs [expr {2 * $rows}] channel tracks; a tile has [dict get $g tracks]"
+    }
+    set routes {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend routes [list $r down $r]
+    }
+    return $routes
+}
+
+# ROUTED CHAIN JOINS
+# Join k leaves the driving tile's drain strap on metal 3 at its own height
+# in the tile's free band between the gate rail and the output rails, rises
+# or falls on metal 4 over the driving column's switch channel, and comes
+# back on metal 3 at the same height to the taking tile's source strap.
+proc wastile::chain_route {g link k} {
+    variable link_y0
+    variable link_pitch
+    variable link_x0
+    variable link_track_pitch
+    lassign $link net driver taker
+    lassign [split $driver ,] ra ca
+    lassign [split $taker ,] rb cb
+    set W [dict get $g width]
+    set H [dict get $g height]
+    set chain_x [dict get $g chain_x]
+    set y [expr {$link_y0 + $k * $link_pitch}]
+    set xv [expr {$link_x0 + $k * $link_track_pitch}]
+    set tail [expr {([dict get $g tail_y0] + [dict get $g tail_y1]) / 2}]
+    if {$y + 400 > [dict get $g tail_y0] || $xv + 250 > [dict get $g track_last] - 150} {
+        error "chain join $k ($net) has no room in the tile; a site array holds at most $k routed joins"
+    }
+    set xa [expr {($ca + 1) * $W + $chain_x}]
+    set ya [expr {($ra + 1) * $H + $y}]
+    set xb [expr {($cb + 1) * $W + $chain_x}]
+    set yb [expr {($rb + 1) * $H + $y}]
+
+    # drain strap down, source strap up
+    rect m2 [expr {$xa - 150}] [expr {$ya - 200}] [expr {$xa + 150}] [expr {($ra + 1) * $H + $tail}]
+    rect m2 [expr {$xb - 150}] [expr {($rb + 1) * $H + [dict get $g source_bar_y1] - 200}] [expr {$xb + 150}] [expr {$yb + 200}]
+    foreach {x yc} [list $xa $ya $xb $yb] {
+        rect via2 [expr {$x - 140}] [expr {$yc - 140}] [expr {$x + 140}] [expr {$yc + 140}]
+        rect m3 [expr {$x - 250}] [expr {$yc - 250}] [expr {$x + 250}] [expr {$yc + 250}]
+    }
+    if {$ra == $rb} {
+        rect m3 [expr {min($xa, $xb)}] [expr {$ya - 200}] [expr {max($xa, $xb)}] [expr {$ya + 200}]
+        return
+    }
+    set x [expr {($ca + 1) * $W + $xv}]
+    rect m3 $xa [expr {$ya - 200}] $x [expr {$ya + 200}]
+    rect m3 [expr {min($x, $xb)}] [expr {$yb - 200}] [expr {max($x, $xb)}] [expr {$yb + 200}]
+    foreach yc [list $ya $yb] {
+        rect m3 [expr {$x - 250}] [expr {$yc - 250}] [expr {$x + 250}] [expr {$yc + 250}]
+        via3_at $x $yc
+    }
+    rect m4 [expr {$x - 250}] [expr {min($ya, $yb) - 250}] [expr {$x + 250}] [expr {max($ya, $yb) + 250}]
 }

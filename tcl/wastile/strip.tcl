@@ -235,16 +235,19 @@ proc wastile::strip {args} {
 
     # ports
     variable port_count 0
+    variable strip_pins [dict create]
     foreach port $ports {
         if {$port eq "VDD"} {
-            pin VDD m1 -3000 [expr {$H - $rail}] -2600 $H
+            set shape [list m1 -3000 [expr {$H - $rail}] -2600 $H]
         } elseif {$port eq "VSS"} {
-            pin VSS m1 -3000 0 -2600 $rail
+            set shape [list m1 -3000 0 -2600 $rail]
         } else {
             lassign [lindex [dict get $nets $port] 0] px py
             riser $px $py $top
-            pin $port m3 [expr {$px - 150}] [expr {$top - 400}] [expr {$px + 150}] $top
+            set shape [list m3 [expr {$px - 150}] [expr {$top - 400}] [expr {$px + 150}] $top]
         }
+        pin $port {*}$shape
+        dict set strip_pins $port $shape
     }
 
     select top cell

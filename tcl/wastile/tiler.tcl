@@ -43,8 +43,8 @@ proc wastile::place {cellname x y} {
 }
 
 proc wastile::parse_options {arguments} {
-    set options [dict create -order centroid -variant unit -kit sky130 -build build -root . -sites {} -gates {}]
-    set keys {-rows -cols -order -variant -name -kit -build -root -sites -gates}
+    set options [dict create -order centroid -variant unit -kit sky130 -build build -root . -sites {} -gates {} -route split]
+    set keys {-rows -cols -order -variant -name -kit -build -root -sites -gates -route}
     foreach {key value} $arguments {
         if {$key ni $keys} {
             error "option $key is unknown; use [join $keys { }]"

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from wastile import bias_bench as bench
-from wastile.switch_order import Failure
+from wastile.spice import Failure
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -204,7 +204,7 @@ def test_pin_currents_turn_the_branch_currents_round():
 @pytest.mark.parametrize("name", ["i(voutn8)", "i(vdd)", "v(iref)", "i(voutp1)"])
 def test_missing_value_fails(name):
     text = re.sub(rf"^{re.escape(name)} = .*\n", "", output(), flags=re.M)
-    with pytest.raises(Failure, match=re.escape(f"the operating point has no {name} (1 values missing)")):
+    with pytest.raises(Failure, match=re.escape(f"gives no {name} (1 values missing)")):
         bench.read_values(text)
 
 
@@ -220,7 +220,7 @@ def test_bad_value_fails(value, message):
 
 def test_garbled_value_name_fails():
     text = output().replace("i(voutp2) = ", "i(voutp2 = ")
-    with pytest.raises(Failure, match="garbled"):
+    with pytest.raises(Failure, match="gives no i\\(voutp2\\)"):
         bench.read_values(text)
 
 
@@ -241,7 +241,7 @@ def test_values_before_the_run_line_do_not_count():
     start = text.index("run bias op1\n")
     end = text.index("Note: Simulation executed")
     text = text[:start] + text[start + len("run bias op1\n"):end] + "run bias op1\n" + text[end:]
-    with pytest.raises(Failure, match="has no i\\(vdd\\)"):
+    with pytest.raises(Failure, match="gives no i\\(vdd\\)"):
         bench.read_values(text)
 
 

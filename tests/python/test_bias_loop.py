@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from wastile import bias_loop
-from wastile.switch_order import Failure
+from wastile.spice import Failure
 
 ROOT = Path(__file__).resolve().parents[2]
 POINT = ("tt", 1.2, 27)

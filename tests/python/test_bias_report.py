@@ -1,7 +1,7 @@
 import pytest
 
 from wastile import bias_report
-from wastile.switch_order import Failure
+from wastile.spice import Failure
 
 GOOD = {"unary_error_pct": -0.5, "stack_error_pct": -0.9, "stack_worst_depth": 16, "fs_error_pct": -0.5,
         "idd_bias_ua": 135.0, "iref_v": 0.6}

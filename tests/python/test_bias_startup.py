@@ -5,7 +5,7 @@ import pytest
 
 from wastile import bias_startup
 from wastile.bias_bench import NOMINAL
-from wastile.switch_order import Failure
+from wastile.spice import Failure
 
 STEP = 10e-9
 

@@ -6,7 +6,7 @@ import pytest
 
 from wastile import bias_bench as bench
 from wastile import bias_study as study
-from wastile.switch_order import Failure
+from wastile.spice import Failure
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "python" / "wastile" / "bias_study.py"
@@ -97,7 +97,7 @@ def test_ratio_that_is_not_positive_fails():
 
 @pytest.mark.parametrize("line, message", [
     ("ratio_2 = 2.0x", "garbled"), ("ratio_2 = ", "garbled"), ("ratio_2 = nan", "not finite"),
-    ("ratio_2 = inf", "not finite"), ("unary_error_pct = 0.1", "printed twice"),
+    ("ratio_2 = inf", "not finite"), ("unary_error_pct = 0.2", "gives unary_error_pct twice"),
     ("bias_bench: the operating point has no i(vdd)", "the bench failed"),
 ])
 def test_bad_printout_fails(line, message):

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from wastile import bias_variants
-from wastile.switch_order import Failure
+from wastile.spice import Failure
 
 ROOT = Path(__file__).resolve().parents[2]
 POINT = ("tt", 1.2, 27)

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from wastile import device_figures, sizing
-from wastile.switch_order import Failure
+from wastile.spice import Failure
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"

@@ -8,7 +8,8 @@ import pytest
 
 from wastile import gradient
 from wastile.gradient_study import closed_form_raster, compare_closed_form, read_table
-from wastile.switch_order import Failure, read_map
+from wastile.spice import Failure
+from wastile.switch_order import read_map
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"

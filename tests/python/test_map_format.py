@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from wastile.switch_order import Failure, read_map
+from wastile.spice import Failure
+from wastile.switch_order import read_map
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"

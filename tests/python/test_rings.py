@@ -699,6 +699,95 @@ def test_no_arguments_is_a_usage_error():
     assert result.stdout == ""
 
 
+# SEVERAL ARRAYS
+
+SITES = {"active": "wastile_stack_top", "dummy": "wastile_site_dummy"}
+
+
+class Block(Array):
+    # an array in a cell of its own, drawn into another array's layout and placed in its top
+    def __init__(self, owner, rows, cols, name, origin):
+        self.rows, self.cols, self.name = rows, cols, name
+        self.layout, self.cells = owner.layout, owner.cells
+        self.top = self.layout.create_cell(name)
+        owner.top.insert(db.CellInstArray(self.top.cell_index(), db.Trans(*origin)))
+
+
+def converter(folder, ring=(True, True), skip=((), ())):
+    owner = Array(folder, 1, 1, "dac8")
+    for (name, rows, cols, origin), has_ring, missing in zip(
+            (("dac8_array", 3, 3, (0, 0)), ("dac8_bias_replicas", 4, 2, (-100000, 0))), ring, skip):
+        block = Block(owner, rows, cols, name, origin).tiles(skip=missing, **SITES)
+        if has_ring:
+            block.ring()
+    return owner
+
+
+def test_site_tiles_count(tmp_path):
+    path = Array(tmp_path, 3, 2).tiles(swap={(2, 1): "wastile_stack_tile"}, **SITES).ring().write()
+    assert rings.check(path) == ("array_3x2", [], 6)
+
+
+def test_two_arrays_in_their_own_cells_pass(tmp_path):
+    path = converter(tmp_path).write()
+    assert rings.check(path) == ("dac8", [], {"dac8_array": 9, "dac8_bias_replicas": 8})
+    result = run(path)
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == ["ok   dac8: dac8_array: 9 active tiles, guard ring closed",
+                                          "ok   dac8: dac8_bias_replicas: 8 active tiles, guard ring closed"]
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_one_of_two_arrays_without_its_ring_fails(tmp_path, first):
+    path = converter(tmp_path, ring=(not first, first)).write()
+    missing = "dac8_array" if first else "dac8_bias_replicas"
+    assert failures(path) == [f"{missing}: guard ring missing"]
+
+
+def test_ring_of_one_array_cut_is_named_with_its_cell(tmp_path):
+    owner = converter(tmp_path, ring=(True, False))
+    inner, outer = Array(tmp_path, 4, 2).ring_edges()
+    cut = db.Box(outer.left, 20000, inner.left, 21000)
+    replicas = owner.layout.cell("dac8_bias_replicas")
+    owner.boxes([db.Region(outer) - db.Region(inner) - db.Region(cut)], cell=replicas)
+    assert failures(owner.write()) == ["dac8_bias_replicas: guard ring broken at (-112, 20)-(-111, 21) um"]
+
+
+def test_missing_dummy_of_one_array_is_named_with_its_cell(tmp_path):
+    path = converter(tmp_path, skip=((), ((-1, -1),))).write()
+    assert failures(path) == ["dac8_bias_replicas: dummy missing at ring position (-105, -6 um)"]
+
+
+def test_second_ring_around_the_other_array_does_not_count(tmp_path):
+    owner = converter(tmp_path, ring=(True, False))
+    inner, outer = Array(tmp_path, 3, 3).ring_edges(clearance=3000)
+    owner.boxes([db.Region(outer) - db.Region(inner)], cell=owner.layout.cell("dac8_array"))
+    assert failures(owner.write()) == ["dac8_bias_replicas: guard ring missing"]
+
+
+def test_ring_drawn_outside_the_cell_of_its_tiles_is_not_seen(tmp_path):
+    owner = converter(tmp_path, ring=(True, False))
+    inner, outer = Array(tmp_path, 4, 2).ring_edges()
+    owner.boxes([(db.Region(outer) - db.Region(inner)).moved(-100000, 0)])
+    assert failures(owner.write()) == ["dac8_bias_replicas: guard ring missing"]
+
+
+def test_one_cell_placed_twice_is_named_by_place(tmp_path):
+    owner = converter(tmp_path)
+    replicas = owner.layout.cell("dac8_bias_replicas")
+    owner.top.insert(db.CellInstArray(replicas.cell_index(), db.Trans(-200000, 0)))
+    result = rings.check(owner.write())
+    assert result[1] == []
+    assert sorted(result[2]) == ["dac8_array", "dac8_bias_replicas at (-190, 24 um)",
+                                 "dac8_bias_replicas at (-90, 24 um)"]
+
+
+def test_array_without_active_tiles_among_several_fails(tmp_path):
+    owner = converter(tmp_path)
+    Block(owner, 1, 1, "dac8_spare", (200000, 0)).tiles(active="wastile_site_dummy").ring()
+    assert failures(owner.write()) == ["dac8_spare: no active tiles"]
+
+
 # BUILT ARRAYS
 @pytest.mark.parametrize("name", ["array_2x2", "array_3x3", "array_4x4_cascode"])
 def test_built_array_passes(name, tmp_path):
@@ -741,3 +830,15 @@ def test_walk_returns_the_open_ends():
 
 def test_walk_of_an_empty_leg_leaves_it_open():
     assert rings.walk([], 0, 10) == ([], (0, 10), None, None, None)
+
+
+def test_built_converter_passes(tmp_path):
+    root = Path(__file__).resolve().parents[2]
+    gds = root / "build" / "gds" / "dac8.gds"
+    subprocess.run(["make", "-s", "build/gds/dac8.gds"], cwd=root, check=True, stdout=subprocess.DEVNULL)
+    copy = tmp_path / gds.name
+    shutil.copyfile(gds, copy)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(copy)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines() == ["ok   dac8: dac8_array: 45 active tiles, guard ring closed",
+                                          "ok   dac8: dac8_bias_replicas: 31 active tiles, guard ring closed"]

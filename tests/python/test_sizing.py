@@ -6,7 +6,7 @@ import pytest
 
 from wastile import sizing
 from wastile import sizing_study
-from wastile.switch_order import Failure
+from wastile.spice import Failure
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 UNIT = Path(__file__).resolve().parents[2] / "cells" / "wastile_unit.spice"

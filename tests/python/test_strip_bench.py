@@ -7,9 +7,8 @@ import numpy as np
 import pytest
 
 from wastile import strip_bench as bench
-from wastile.ngspice import run_ngspice
+from wastile.spice import Failure, run_ngspice
 from wastile.strip_table import CODES, INDICES, closed_form
-from wastile.switch_order import Failure
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -1237,7 +1236,7 @@ def test_static_output_is_read():
     ("register7 = 3.60000000e-03\nReset", "register7 = 1.00000000e+00\nReset", "q7 is at 1 V at the end of state low"),
     ("clock_pin = 2.20000000e-03", "clock_pin = 6.60000000e-01", "CLK is at 0.66 V at the end of state low"),
     ("run high_after tran4", "run other tran4", "no state high_after"),
-    ("supply_end = 2.66623335e-04\n", "", "state low has no supply_end"),
+    ("supply_end = 2.66623335e-04\n", "", "state low: the output gives no supply_end"),
     ("supply_start = 2.66650000e-04", "supply_start = 2.6665000x-04", "garbled")])
 def test_bad_static_output_fails(old, new, message):
     # the first occurrence is in state low

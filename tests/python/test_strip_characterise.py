@@ -7,7 +7,7 @@ import pytest
 from test_strip_bench import PORTS, REGISTERS, SWITCHING, TABLE, VDD, ModelStrip, clock_wave, write_record
 from wastile import strip_bench as bench
 from wastile import strip_characterise as characterise
-from wastile.switch_order import Failure
+from wastile.spice import Failure
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "cells"
@@ -560,9 +560,9 @@ def test_bench_figures():
 
 
 @pytest.mark.parametrize("text, message", [
-    (GOOD_BENCH.replace("clk_to_switch_ns = 1.00389\n", ""), "printed no clk_to_switch_ns"),
+    (GOOD_BENCH.replace("clk_to_switch_ns = 1.00389\n", ""), "gives no clk_to_switch_ns"),
     (GOOD_BENCH.replace("1.00389", "1.003.89"), "garbled"),
-    (GOOD_BENCH.replace("clk_to_switch_ns = 1.00389", "clk_to_switch_ns: 1.00389"), "garbled"),
+    (GOOD_BENCH.replace("clk_to_switch_ns = 1.00389", "clk_to_switch_ns: 1.00389"), "gives no clk_to_switch_ns"),
     (GOOD_BENCH.replace("code_errors = 0", "code_errors = 3"), "3 code errors"),
 ])
 def test_missing_or_garbled_bench_figure_fails(text, message):

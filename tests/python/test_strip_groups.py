@@ -5,8 +5,7 @@ import pytest
 
 from wastile import strip_bench as bench
 from wastile import strip_groups as groups
-from wastile.ngspice import run_ngspice
-from wastile.switch_order import Failure
+from wastile.spice import Failure, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"

@@ -8,8 +8,8 @@ import pytest
 from test_strip_bench import SETUP, HOLD, HIGH_TIME, ModelStrip, write_record
 from wastile import strip_bench as bench
 from wastile import strip_power as power
+from wastile.spice import Failure
 from wastile.strip_table import simulate_table
-from wastile.switch_order import Failure
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"

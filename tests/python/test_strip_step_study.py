@@ -7,8 +7,8 @@ import pytest
 from test_strip_bench import HIGH_TIME, HOLD, PORTS, REGISTERS, SETUP, TABLE, ModelStrip, write_record
 from wastile import strip_bench as bench
 from wastile import strip_step_study as study
+from wastile.spice import Failure
 from wastile.strip_table import INDICES
-from wastile.switch_order import Failure
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"

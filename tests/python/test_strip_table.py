@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from wastile.spice import Failure
 from wastile.strip_table import CODES, SOURCES, bits, closed_form, parse_table, run, simulate_table
-from wastile.switch_order import Failure
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL, BENCH = SOURCES

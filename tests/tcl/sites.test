@@ -72,15 +72,15 @@ test sites-1.6 {a gate that is no gate line is refused} {
 
 test sites-1.7 {a source that no tile below drives is refused} {
     error_of {wastile::check_sites 2 2 [list [top_site 1 0 VB2 n0]] $gates}
-} {site 1,0 takes its source n0 from below, but no stack_tile there drives it}
+} {site 1,0 takes its source n0, but no stack_tile drives it}
 
-test sites-1.8 {a drain that the site above does not take is refused} {
+test sites-1.8 {a drain that no site takes is refused} {
     error_of {wastile::check_sites 2 2 [list [middle_site 0 0 VB2 VSS n0] [top_site 1 0 VB2 n1]] $gates}
-} {site 0,0 drives n0 upwards, but the site above does not take it}
+} {site 0,0 drives n0, but no site takes it}
 
 test sites-1.9 {a drain with nothing above is refused} {
     error_of {wastile::check_sites 2 2 [list [middle_site 1 0 VB2 VSS n0]] $gates}
-} {site 1,0 drives n0 upwards, but the site above does not take it}
+} {site 1,0 drives n0, but no site takes it}
 
 test sites-1.10 {a switch net used twice is refused} {
     set a [list 0 0 stack_top {OUTP P OUTN N VB VB1 S VSS SWP SW SWN SN0}]
@@ -104,6 +104,36 @@ test sites-1.13 {an empty site list is refused} {
 test sites-1.14 {a net name with a space is refused} {
     error_of {wastile::check_sites 2 2 [list {0 0 stack_top {OUTP {P 1} OUTN N VB VB1 S VSS SWP A SWN B}}] $gates}
 } {site 0,0: OUTP net P 1 is not a net name}
+
+test sites-1.15 {a chain may join sites that are not stacked, and the join is routed} {
+    set sites [list [middle_site 0 0 VB2 VSS n0] [top_site 1 1 VB2 n0]]
+    set table [wastile::check_sites 2 2 $sites $gates]
+    wastile::chain_links $table
+} {{n0 0,0 1,1}}
+
+test sites-1.16 {a join to the site above is not routed} {
+    set sites [list [middle_site 0 1 VB2 VSS n0] [top_site 1 1 VB2 n0]]
+    wastile::chain_links [wastile::check_sites 2 2 $sites $gates]
+} {}
+
+test sites-1.17 {a chain net driven by two tiles is refused} {
+    set sites [list [middle_site 0 0 VB2 VSS n0] [middle_site 0 1 VB2 VSS n0] [top_site 1 1 VB2 n0]]
+    error_of {wastile::check_sites 2 2 $sites $gates}
+} {chain net n0 is driven by sites 0,0 and 0,1}
+
+test sites-1.18 {a chain net taken by two sites is refused} {
+    set sites [list [middle_site 0 0 VB2 VSS n0] [top_site 1 0 VB2 n0] [top_site 1 1 VB2 n0]]
+    error_of {wastile::check_sites 2 2 $sites $gates}
+} {chain net n0 is taken by sites 1,0 and 1,1}
+
+test sites-1.19 {tiles that drive each other in a loop are refused} {
+    set sites [list [middle_site 0 0 VB2 n1 n0] [middle_site 1 0 VB2 n0 n1] [top_site 1 1 VB1 VSS]]
+    error_of {wastile::check_sites 2 2 $sites $gates}
+} {site 0,0 lies on a chain that ends in no stack_top}
+
+test sites-1.20 {a drain on a gate line is refused} {
+    error_of {wastile::check_sites 2 2 [list [middle_site 0 0 VB2 VSS VB4] [top_site 1 0 VB2 VB4]] $gates}
+} {site 0,0 drives VB4, which is no chain net}
 
 # OUTPUT EXITS
 test sites-2.1 {each column's outputs leave from its lowest site} {
@@ -222,6 +252,18 @@ test sites-5.4 {the bias block refuses a kit that is not on this machine} {
     error_of {wastile::bias -kit nokit}
 } {kit nokit is not supported; only sky130}
 
+test sites-5.5 {an unknown route of the switch tracks is refused} {
+    error_of {wastile::array -rows 2 -cols 2 -name a -gates {VB1} -route up -sites [list [top_site 0 0 VB1 VSS]]}
+} {route up is unknown; use split or down}
+
+test sites-5.6 {nine rows cannot all route down in a tile's 16 tracks} {
+    error_of {wastile::site_routes [wastile::geometry unit] 9 down}
+} {route down needs 18 channel tracks; a tile has 16}
+
+test sites-5.7 {eight rows all route down, row r on tracks 2r and 2r + 1} {
+    lrange [wastile::site_routes [wastile::geometry unit] 8 down] 6 7
+} {{6 down 6} {7 down 7}}
+
 # DRAWN TILES
 proc shapes_of {site} {
     set ::painted {}
@@ -269,5 +311,59 @@ test sites-6.4 {site rails stop short of both edges} {
 test sites-6.5 {an unknown site tile is refused} {
     error_of {wastile::draw_tile t unit 0 cascode}
 } {site tile cascode is unknown; use stack_top, stack_tile or dummy}
+
+# DRAWN ARRAYS
+proc drawn_array {rows cols sites} {
+    set ::painted {}
+    set build [makeDirectory sites_build]
+    rename wastile::save_cell saved_save_cell
+    proc wastile::save_cell {cell folder} {}
+    set failed [catch {wastile::array -rows $rows -cols $cols -name drawn -gates $::gates -sites $sites \
+        -build $build -root $::repo} message]
+    rename wastile::save_cell {}
+    rename saved_save_cell wastile::save_cell
+    if {$failed} {
+        error $message
+    }
+    return $::painted
+}
+
+test sites-7.1 {neighbours in a row above the first share their output rail in that row} {
+    set g [wastile::geometry unit]
+    set shapes [drawn_array 2 2 [list \
+        [list 1 0 stack_top {OUTP P OUTN N VB VB1 S VSS SWP SP0 SWN SN0}] \
+        [list 1 1 stack_top {OUTP P OUTN N VB VB1 S VSS SWP SP1 SWN SN1}]]]
+    set x [expr {2 * [dict get $g width]}]
+    set y [expr {([dict get $g outp_y0] + [dict get $g outp_y1]) / 2}]
+    list [touching $shapes m3 $x [expr {2 * [dict get $g height] + $y}]] \
+        [touching $shapes m3 $x [expr {[dict get $g height] + $y}]] [touching $shapes m3 $x $y]
+} {1 0 0}
+
+test sites-7.2 {a routed join rises on metal 4 over the driving column's channel between its two heights} {
+    set g [wastile::geometry unit]
+    set shapes [drawn_array 2 2 [list [middle_site 0 0 VB2 VSS n0] [top_site 1 1 VB2 n0]]]
+    set x [expr {[dict get $g width] + $wastile::link_x0}]
+    set y0 [expr {[dict get $g height] + $wastile::link_y0}]
+    set y1 [expr {2 * [dict get $g height] + $wastile::link_y0}]
+    list [touching $shapes m4 $x $y0] [touching $shapes m4 $x $y1] \
+        [touching $shapes via3 $x $y0] [touching $shapes via3 $x $y1]
+} {1 1 1 1}
+
+test sites-7.3 {a routed join within one row stays on metal 3 between the chain straps} {
+    set g [wastile::geometry unit]
+    set shapes [drawn_array 2 3 [list [middle_site 0 0 VB2 VSS n0] [top_site 0 2 VB2 n0]]]
+    set W [dict get $g width]
+    set y [expr {[dict get $g height] + $wastile::link_y0}]
+    set x [expr {2 * $W + [dict get $g chain_x]}]
+    list [touching $shapes m3 $x $y] [touching $shapes m4 [expr {$W + $wastile::link_x0}] $y] \
+        [touching $shapes via2 [expr {$W + [dict get $g chain_x]}] $y] [touching $shapes via2 [expr {3 * $W + [dict get $g chain_x]}] $y]
+} {1 0 1 1}
+
+test sites-7.4 {no join is drawn to the site above when it does not take the drain} {
+    set g [wastile::geometry unit]
+    set shapes [drawn_array 2 2 [list [middle_site 0 0 VB2 VSS n0] [top_site 1 0 VB1 VSS] [top_site 1 1 VB2 n0]]]
+    set x [expr {[dict get $g width] + [dict get $g chain_x]}]
+    touching $shapes m2 $x [expr {2 * [dict get $g height]}]
+} 0
 
 cleanupTests

@@ -2,24 +2,17 @@ import math
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wastile.switch_order import Failure  # noqa: E402
-
 RUN_LINE = re.compile(r"run ([A-Za-z0-9_]+) (\S+)")
+VALUE_LINE = re.compile(r"([^\s=]+)\s*=\s*(.*)")
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+class Failure(Exception):
+    pass
 
+
+# RUNNING
 
 def run_ngspice(folder, deck_name, behaviour="hs"):
     # The kit's bin models load about three times faster in ngspice's hs mode (36 s against
@@ -41,6 +34,18 @@ def run_ngspice(folder, deck_name, behaviour="hs"):
         if re.match(r"\s*error\b", line, re.I) or "simulation(s) aborted" in line:
             raise Failure(f"ngspice on {deck_name}: {line.strip()}")
     return text
+
+
+# READING
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
 
 
 def split_runs(text):
@@ -74,3 +79,28 @@ def number(text, line, what):
     if not math.isfinite(value):
         raise Failure(f"ngspice output gives a {what} that is not finite: '{line}'")
     return value
+
+
+def read_values(text, names=None):
+    """Values of the 'name = value' lines of text, by lower-case name. Lines of another shape (notes,
+    'Doing analysis at TEMP = 27') are skipped. rusage prints 'Stack = 0 bytes.', which fails as
+    garbled, so pass the lines of one run rather than an output that holds rusage."""
+    values = {}
+    for line in text.splitlines():
+        line = line.strip()
+        match = VALUE_LINE.fullmatch(line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        value = number(match.group(2), line, "value")
+        # Two print lines that name one vector print it twice with one value. Two values mean two
+        # figures share a name.
+        if values.get(name, value) != value:
+            raise Failure(f"the output gives {name} twice, as {values[name]} and {value}")
+        values[name] = value
+    missing = [name for name in names or () if name.lower() not in values]
+    if missing:
+        raise Failure(f"the output gives no {missing[0]} ({len(missing)} values missing)")
+    if not values:
+        raise Failure("the output holds no 'name = value' line")
+    return values

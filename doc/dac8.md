@@ -1,0 +1,91 @@
+# The 8-bit converter dac8
+
+`wastile::dac8` (tcl/wastile/dac8.tcl) builds the converter in one Magic run from the same leaf cells
+as the arrays, the strip and the bias block: `make build/gds/dac8.gds` writes build/gds/dac8.gds, the
+schematic netlist build/spice/dac8.spice (hierarchical, from the leaf netlists, dummies included),
+the unary map build/map/dac8.map and the stack list build/map/dac8.stacks. signoff/dac8.toml signs
+it off with the locked limits of signoff/dac8.limits.toml.
+
+![dac8 as built](dac8_layout.png)
+
+The picture is drawn from build/gds/dac8.gds by python/wastile/layout_picture.py (`make
+doc/dac8_layout.png`).
+
+## Floorplan
+
+| Part | Cell | Place | Size |
+|---|---|---|---|
+| digital strip | dac8_strip | along the bottom edge | 854.5 x 23.4 um |
+| switch channel | top cell | above the strip, under the array | 38 lines |
+| source array | dac8_array | above the channel, over the middle of the latches | 222.1 x 171.9 um with its gate buses |
+| bias block | dac8_bias | left, above the channel | 171.4 x 418.5 um |
+| supply trunks | top cell | left edge, metal 5 | 4 um each |
+
+The strip runs along the bottom because it is the longest part and every latch must reach the array
+with a wire of similar length. Its latches span 694 um, so the array is placed over their middle,
+which keeps the longest switch line to about 340 um of channel plus the climb through the array's
+column channel. The bias block sits on the left, where its five gate buses leave at its right edge
+and jog on metal 4 down to the array's buses. The outputs leave the array's bottom on the metal-4
+straps of the exit tile and run right to the edge at the OUTP and OUTN pins. VDD and VSS come in on
+two metal-5 trunks at the left edge. VSS reaches the strip's rail, the bias block and a metal-5 frame
+over the array's guard ring, which takes the array's source current through via stacks at every
+row on both sides and at every column on the top side.
+
+The strip's length sets the converter's outline, so the floorplan leaves a large empty area above
+the strip's right half. The layout is 870.9 x 464.1 um (404,210 um2 from signoff's LVS figure),
+against the specification's stretch row of 50,000 um2, which the bias block alone (71,738 um2)
+already exceeds. Folding the strip and turning the bias block on its side are the two moves that
+would shrink it.
+
+## Source array
+
+The array is a site array of the tiler (`wastile::array` with a site list and `-route down`), a
+7 x 7 interior inside the dummy ring and the guard ring, 9 x 9 tiles in all.
+
+| Sites | Count | Gate line | Place |
+|---|---|---|---|
+| unary sources (stack_top on VSS) | 15 | VB1 | unary cell i at the centroid map's place of switching index i (i = 4r + c of the logic matrix) |
+| 16-deep stack, cell 15 (1 LSB) | 16 | VB16 | point-symmetric about the centre |
+| 8-deep stack, cell 16 (2 LSB) | 8 | VB8 | point-symmetric about the centre |
+| 4-deep stack, cell 17 (4 LSB) | 4 | VB4 | point-symmetric about the centre |
+| 2-deep stack, cell 18 (8 LSB) | 2 | VB2 | point-symmetric about the centre |
+| dummies | 4 | | the centre and three places left over |
+
+```
+row 6    16  dd  16  U9  dd  16   8
+row 5    16  U3  16   4  U1  U5   8
+row 4    U7 U13  16   4  16 U11   8
+row 3     8   2  16  dd  16   2   8
+row 2     8 U10  16   4  16 U12  U6
+row 1     8  U4  U0   4  16  U2  16
+row 0     8  16 U14  U8  16  dd  16
+col       0   1   2   3   4   5   6
+```
+
+(U*i* is unary cell *i*, a number is the depth of the stack that holds the tile, dd a dummy.)
+
+A stack's tile takes its source from the tile below it where the two are stacked. A point-symmetric
+stack cannot be one column, because no tile is its own mirror image except the centre, so the tiler
+now routes a chain join between any two sites: the driving tile's drain strap comes down on metal 2
+to a height of its own in the free band between the gate rail and the output rails, crosses on
+metal 3, rises or falls on metal 4 over the driving column's switch channel and returns on metal 3
+to the taking tile's source strap. dac8 has eight such joins. Every switch track leaves at the bottom
+edge (row r on channel tracks 2r and 2r + 1), so the channel under the array holds all 38 lines.
+
+## Switch channel
+
+Each switch line rises from its strip pin on metal 3, turns to metal 2 at the channel's foot, runs
+along its own metal-3 track and falls on metal 2 to the array's pin, whose track then climbs the
+column channel to the tile. Tracks are assigned by the left-edge method from the bottom. Where a
+strip pin lies within 1 um of another line's array pin, the strip line's track is placed lower, so
+that the two metal-2 risers never overlap; a cycle of such constraints is refused.
+
+## Pins
+
+| Pin | Layer | Place | Function |
+|---|---|---|---|
+| D[7:0] | met3 | the strip's top edge | code, sampled on the rising CLK edge |
+| CLK | met3 | the strip's top edge | 100 MHz clock; the latches are transparent while CLK is low |
+| IREF | met3 | the bias block's mirror | the user sinks 10 uA out of this pin (doc/converter.md) |
+| OUTP, OUTN | met4 | right edge | outputs, each to a 250 ohm load at the supply |
+| VDD, VSS | met5 | bottom of the left trunks | supply and ground |
