@@ -13,6 +13,7 @@ namespace eval wastile {
     # least distance between a strip pin and an array pin of the switch channel
     variable dac8_pin_clearance 1000
     variable dac8_supply_width 4000
+    variable rail_stack_pitch 20000
 }
 
 # SITE LIST
@@ -97,6 +98,7 @@ proc wastile::dac8 {args} {
     # parts
     lassign [strip -name dac8_strip -build $build -root ${-root} -kit ${-kit}] strip strip_width strip_top
     variable strip_pins
+    variable strip_rails
     set strip_pin_shapes $strip_pins
     bias -name dac8_bias -build $build -root ${-root} -kit ${-kit}
     variable bias_pins
@@ -113,8 +115,8 @@ proc wastile::dac8 {args} {
 
     # floorplan: the supply trunks on the left, the strip along the bottom,
     # the switch channel above it, the bias block and the array above that
-    set vdd_trunk {4000 8000}
-    set vss_trunk {11000 15000}
+    set vss_trunk {4000 8000}
+    set vdd_pin {11000 15000}
     set strip_x 20000
     set channel_y0 [expr {$strip_top + 500}]
     set nets {}
@@ -142,8 +144,8 @@ proc wastile::dac8 {args} {
     dac8_gate_jog $bias_x $bias_y $bias_pin_shapes $array_x $array_y $frame $gates
     set right [expr {$strip_x + $strip_width}]
     set outputs [dac8_outputs $array_x $array_y $frame $array_pins $right]
-    dac8_supplies $strip_x $strip_pin_shapes $bias_x $bias_y $bias_pin_shapes $bias_frame \
-        $array_x $array_y $frame $vdd_trunk $vss_trunk
+    dac8_supplies $strip_x $strip_width $bias_x $bias_y $bias_pin_shapes $bias_frame \
+        $array_x $array_y $frame $vss_trunk $vdd_pin
 
     # pins
     variable port_count 0
@@ -153,9 +155,13 @@ proc wastile::dac8 {args} {
         } elseif {$port eq "IREF"} {
             lassign [dict get $bias_pin_shapes IREF] layer x0 y0 x1 y1
             set shape [list $layer [expr {$bias_x + $x0}] [expr {$bias_y + $y0}] [expr {$bias_x + $x1}] [expr {$bias_y + $y1}]]
-        } elseif {$port in {VDD VSS}} {
-            lassign [expr {$port eq "VDD" ? $vdd_trunk : $vss_trunk}] x0 x1
-            set shape [list m5 $x0 0 $x1 2000]
+        } elseif {$port eq "VSS"} {
+            lassign $vss_trunk x0 x1
+            set shape [list m5 $x0 -1000 $x1 1000]
+        } elseif {$port eq "VDD"} {
+            lassign $vdd_pin x0 x1
+            lassign [dict get $strip_rails VDD] y0 y1
+            set shape [list m5 $x0 [expr {($y0 + $y1) / 2 - 1000}] $x1 [expr {($y0 + $y1) / 2 + 1000}]]
         } else {
             lassign [dict get $strip_pin_shapes $port] layer x0 y0 x1 y1
             set shape [list $layer [expr {$strip_x + $x0}] $y0 [expr {$strip_x + $x1}] $y1]
@@ -265,7 +271,7 @@ proc wastile::dac8_channel {strip_x array_x array_y channel_y0 strip_pins array_
     variable dac8_channel_pitch
     dict for {net k} $tracks {
         regexp {^(SW[PN])\[([0-9]+)\]$} $net -> side i
-        lassign [dict get $strip_pins $net] layer x0 y0 x1 y1
+        lassign [dict get $strip_pins $net] layer x0 y0 x1 strip_top
         set xs [expr {$strip_x + ($x0 + $x1) / 2}]
         lassign [dict get $array_pins ${side}_$i] layer x0 y0 x1 y1
         set xa [expr {$array_x + ($x0 + $x1) / 2}]
@@ -273,7 +279,7 @@ proc wastile::dac8_channel {strip_x array_x array_y channel_y0 strip_pins array_
         set yt [expr {$channel_y0 + 1000 + $k * $dac8_channel_pitch}]
         set foot [expr {$channel_y0 + 250}]
 
-        rect m3 [expr {$xs - 150}] $y1 [expr {$xs + 150}] [expr {$foot + 185}]
+        rect m3 [expr {$xs - 150}] $strip_top [expr {$xs + 150}] [expr {$foot + 185}]
         foreach {x y} [list $xs $foot $xs $yt $xa $yt] {
             rect via2 [expr {$x - 140}] [expr {$y - 140}] [expr {$x + 140}] [expr {$y + 140}]
             rect m2 [expr {$x - 150}] [expr {$y - 250}] [expr {$x + 150}] [expr {$y + 250}]
@@ -337,48 +343,55 @@ proc wastile::dac8_outputs {array_x array_y frame array_pins right} {
 }
 
 # SUPPLIES
-# Two metal-5 trunks on the left feed the strip's rails, the bias block's
-# own trunks, and a metal-5 frame over the array's guard ring, which takes
-# the array's VSS through via stacks on three sides.
-proc wastile::dac8_supplies {strip_x strip_pins bias_x bias_y bias_pins bias_frame array_x array_y frame vdd_trunk vss_trunk} {
+# VSS comes in on a metal-5 trunk at the left edge and VDD on a metal-5 strap
+# along the strip's VDD rail. Each strip rail has a metal-5 strap over it with
+# via stacks every rail_stack_pitch, because the strip's 855 um rails alone
+# drop tens of millivolts from one end to the other. The array's VSS leaves
+# through a metal-5 frame over its guard ring and a metal-5 strap over every
+# column with a via stack on every tile's rail. The bias block takes its VSS
+# from the array's frame on a line of its own, so that the drop from the array
+# to the pin is common to the replicas and the sources.
+proc wastile::dac8_supplies {strip_x strip_width bias_x bias_y bias_pins bias_frame array_x array_y frame vss_trunk vdd_pin} {
+    variable strip_rails
+    variable riser_xs
+    variable rail_stack_pitch
     variable dac8_supply_width
-    lassign $vdd_trunk vdd_x0 vdd_x1
     lassign $vss_trunk vss_x0 vss_x1
-    set vdd_xc [expr {($vdd_x0 + $vdd_x1) / 2}]
-    set vss_xc [expr {($vss_x0 + $vss_x1) / 2}]
+    set strip_right [expr {$strip_x + $strip_width}]
 
     # strip rails
-    lassign [dict get $strip_pins VSS] layer x0 y0 x1 y1
-    rect m1 [expr {$vss_x0 - 500}] $y0 [expr {$strip_x + $x1}] $y1
-    via_stack_m1_m5 $vss_xc [expr {($y0 + $y1) / 2}]
-    lassign [dict get $strip_pins VDD] layer x0 y0 x1 y1
-    rect m1 [expr {$vdd_x0 - 500}] $y0 [expr {$strip_x + $x1}] $y1
-    via_stack_m1_m5 $vdd_xc [expr {($y0 + $y1) / 2}]
+    lassign [dict get $strip_rails VSS] y0 y1
+    set vss_yc [expr {($y0 + $y1) / 2}]
+    set risers [lmap x $riser_xs {expr {$strip_x + $x}}]
+    foreach x [rail_stack_places [expr {$strip_x + 2000}] [expr {$strip_right - 5000}] {}] {
+        rail_stack $x $vss_yc
+    }
+    rect m5 $vss_x0 [expr {$vss_yc - 1500}] $strip_right [expr {$vss_yc + 1500}]
+    lassign [dict get $strip_rails VDD] y0 y1
+    set vdd_yc [expr {($y0 + $y1) / 2}]
+    foreach x [rail_stack_places [expr {$strip_x + 2000}] [expr {$strip_right - 5000}] $risers] {
+        rail_stack $x $vdd_yc
+    }
+    lassign $vdd_pin vdd_x0 vdd_x1
+    rect m5 $vdd_x0 [expr {$vdd_yc - 1500}] $strip_right [expr {$vdd_yc + 1500}]
 
-    # bias block: VDD from its metal-3 trunk, VSS from its metal-4 drop to the ring
+    # bias block's VDD: a metal-5 riser from the strap to the bottom of its metal-3 trunk
     set outer [dict get $bias_frame ring_outer]
-    lassign [dict get $bias_pins VDD] layer x0 y0 x1 y1
-    set vdd_y [expr {$bias_y + $y0 - 20000}]
     set bias_trunk [expr {$bias_x - $outer - 3000}]
-    rect m4 $vdd_x0 [expr {$vdd_y - 700}] [expr {$bias_trunk + 600}] [expr {$vdd_y + 700}]
-    via3_at $bias_trunk $vdd_y
-    via4_at $vdd_xc $vdd_y
-    set vdd_top [expr {$vdd_y + 800}]
-    lassign [dict get $bias_pins VSS] layer x0 y0 x1 y1
-    set ring_y [expr {[dict get $bias_frame height] + $outer - [dict get $bias_frame ring_width] / 2}]
-    set vss_y [expr {$bias_y + ($ring_y + ($y0 + $y1) / 2) / 2}]
-    set drop [expr {$bias_x - $outer - 1000}]
-    via4_at $drop $vss_y
-    rect m5 $vss_x0 [expr {$vss_y - 800}] [expr {$drop + 800}] [expr {$vss_y + 800}]
-    set vss_top [expr {$vss_y + 800}]
+    set tap_y [expr {$bias_y + [vdd_tie_y $bias_frame low] + 1000}]
+    rect m5 [expr {$bias_trunk - 900}] $vdd_yc [expr {$bias_trunk + 900}] [expr {$tap_y + 900}]
+    rect m3 [expr {$bias_trunk - 250}] [expr {$tap_y - 250}] [expr {$bias_trunk + 250}] [expr {$tap_y + 250}]
+    via3_at $bias_trunk $tap_y
+    via4_at $bias_trunk $tap_y
 
-    # array ring
+    # array: frame, column straps and a via stack on every tile's rail
     set W [dict get $frame width]
     set H [dict get $frame height]
     set half [expr {[dict get $frame ring_width] / 2}]
     set g [geometry unit]
     set tile_w [dict get $g width]
     set tile_h [dict get $g height]
+    set rail_y [expr {([dict get $g vss_y0] + [dict get $g vss_y1]) / 2}]
     set left [expr {$array_x - $outer + $half}]
     set right_x [expr {$array_x + $W + $outer - $half}]
     set top_y [expr {$array_y + $H + $outer - $half}]
@@ -390,6 +403,11 @@ proc wastile::dac8_supplies {strip_x strip_pins bias_x bias_y bias_pins bias_fra
     }
     for {set c 0} {$c < $W / $tile_w} {incr c} {
         via_stack_m1_m5 [expr {$array_x + $c * $tile_w + 20000}] $top_y
+        set x [expr {$array_x + $c * $tile_w + [dict get $g tile_stack_x]}]
+        for {set r 0} {$r < $H / $tile_h} {incr r} {
+            rail_stack $x [expr {$array_y + $r * $tile_h + $rail_y}]
+        }
+        rect m5 [expr {$x - 900}] $bottom_y [expr {$x + 900}] $top_y
     }
     set w [expr {$dac8_supply_width / 2}]
     rect m5 [expr {$left - $w}] [expr {$bottom_y - $w}] [expr {$left + $w}] [expr {$top_y + $w}]
@@ -397,11 +415,64 @@ proc wastile::dac8_supplies {strip_x strip_pins bias_x bias_y bias_pins bias_fra
     rect m5 [expr {$left - $w}] [expr {$top_y - $w}] [expr {$right_x + $w}] [expr {$top_y + $w}]
     rect m5 [expr {$left - $w}] [expr {$bottom_y - $w}] [expr {$right_x + $w}] [expr {$bottom_y + $w}]
     set strap_y [expr {$array_y + $H / 2}]
-    rect m5 $vss_x0 [expr {$strap_y - $w}] $left [expr {$strap_y + $w}]
+    rect m5 $vss_x0 [expr {$strap_y - 5000}] $left [expr {$strap_y + 5000}]
+    rect m5 $vss_x0 [expr {$vss_yc - 1500}] $vss_x1 [expr {$strap_y + 5000}]
 
-    # trunks
-    rect m5 $vdd_x0 0 $vdd_x1 $vdd_top
-    rect m5 $vss_x0 0 $vss_x1 [expr {max($vss_top, $strap_y + $w)}]
+    # bias block's VSS: its metal-4 drop, and straps over its replica array like the array's,
+    # to the frame's top-left corner
+    lassign [dict get $bias_pins VSS] layer x0 y0 x1 y1
+    set ring_y [expr {[dict get $bias_frame height] + $outer - [dict get $bias_frame ring_width] / 2}]
+    set vss_y [expr {$bias_y + ($ring_y + ($y0 + $y1) / 2) / 2}]
+    set drop [expr {$bias_x - $outer - 1000}]
+    via4_at $drop $vss_y
+    set replica_top [expr {$bias_y + $ring_y}]
+    for {set c 0} {$c < [dict get $bias_frame width] / $tile_w} {incr c} {
+        set x [expr {$bias_x + $c * $tile_w + [dict get $g tile_stack_x]}]
+        for {set r 0} {$r < [dict get $bias_frame height] / $tile_h} {incr r} {
+            rail_stack $x [expr {$bias_y + $r * $tile_h + $rail_y}]
+        }
+        rect m5 [expr {$x - 900}] [expr {$bias_y + $rail_y - 900}] [expr {$x + 900}] $replica_top
+    }
+    rect m5 [expr {$drop - 900}] [expr {$replica_top - 1500}] [expr {$bias_x + [dict get $bias_frame width]}] [expr {$vss_y + 3000}]
+    rect m5 [expr {$drop - 900}] [expr {$vss_y - 3000}] [expr {$left + 3000}] [expr {$vss_y + 3000}]
+    rect m5 [expr {$left - 3000}] $top_y [expr {$left + 3000}] [expr {$vss_y + 3000}]
+}
+
+# Centres of via stacks along a strip rail, one every rail_stack_pitch where
+# no metal-3 riser lies within the stack's reach.
+proc wastile::rail_stack_places {x0 x1 risers} {
+    variable rail_stack_pitch
+    set places {}
+    set x $x0
+    while {$x <= $x1} {
+        set free 1
+        foreach riser $risers {
+            if {abs($riser - $x) < 1700} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            lappend places $x
+            set x [expr {$x + $rail_stack_pitch}]
+        } else {
+            incr x 100
+        }
+    }
+    return $places
+}
+
+# A via stack from a metal-1 rail to metal 5, 2 um wide so that each via
+# level has several cuts.
+proc wastile::rail_stack {xc yc} {
+    rect via1 [expr {$xc - 1000}] [expr {$yc - 130}] [expr {$xc + 1000}] [expr {$yc + 130}]
+    rect m2 [expr {$xc - 1100}] [expr {$yc - 200}] [expr {$xc + 1100}] [expr {$yc + 200}]
+    rect via2 [expr {$xc - 1000}] [expr {$yc - 140}] [expr {$xc + 1000}] [expr {$yc + 140}]
+    rect m3 [expr {$xc - 1100}] [expr {$yc - 165}] [expr {$xc + 1100}] [expr {$yc + 185}]
+    rect via3 [expr {$xc - 1000}] [expr {$yc - 160}] [expr {$xc + 1000}] [expr {$yc + 160}]
+    rect m4 [expr {$xc - 1100}] [expr {$yc - 700}] [expr {$xc + 1100}] [expr {$yc + 700}]
+    rect via4 [expr {$xc - 590}] [expr {$yc - 590}] [expr {$xc + 590}] [expr {$yc + 590}]
+    rect m5 [expr {$xc - 1100}] [expr {$yc - 900}] [expr {$xc + 1100}] [expr {$yc + 900}]
 }
 
 proc wastile::via_stack_m1_m5 {xc yc} {

@@ -133,6 +133,7 @@ proc wastile::geometry {variant} {
     dict set g gate_lines {10300 11300 12300 13300 14300}
     dict set g gate_line_half 300
     dict set g chain_x 10000
+    dict set g tile_stack_x 4500
     dict set g tap_x 2600
     dict set g source_bar_y0 2000
     dict set g source_bar_y1 2400

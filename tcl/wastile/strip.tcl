@@ -121,6 +121,7 @@ proc wastile::strip {args} {
     set shapes [strip_leaf_cells $build ${-root}]
     set ports [strip_ports]
     set instances [strip_instances]
+    variable riser_xs {}
 
     load $name -silent
     select top cell
@@ -236,6 +237,7 @@ proc wastile::strip {args} {
     # ports
     variable port_count 0
     variable strip_pins [dict create]
+    variable strip_rails [dict create VSS [list 0 $rail] VDD [list [expr {$H - $rail}] $H]]
     foreach port $ports {
         if {$port eq "VDD"} {
             set shape [list m1 -3000 [expr {$H - $rail}] -2600 $H]
@@ -259,6 +261,8 @@ proc wastile::strip {args} {
 
 # A metal-3 riser from a leaf pin (or a rail tie) to a channel track or the top edge.
 proc wastile::riser {px py ty} {
+    variable riser_xs
+    lappend riser_xs $px
     set y0 [expr {min($py, $ty) - 165}]
     set y1 [expr {max($py, $ty) + 165}]
     rect m3 [expr {$px - 150}] $y0 [expr {$px + 150}] $y1

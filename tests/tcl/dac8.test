@@ -8,6 +8,22 @@ foreach part {order leaf tiler sites bias netlist dac8} {
     source [file join $repo tcl wastile $part.tcl]
 }
 
+# MAGIC STUBS
+# Each painted rectangle is recorded as {layer x0 y0 x1 y1} in nm.
+set painted {}
+proc ::box {args} {
+    if {[lindex $args 0] eq "values" && [llength $args] == 5} {
+        set ::box_now [lrange $args 1 end]
+    }
+}
+proc ::paint {layer} {
+    set corners {}
+    foreach value $::box_now {
+        lappend corners [expr {int(round([string trimright $value um] * 1000))}]
+    }
+    lappend ::painted [list $layer {*}$corners]
+}
+
 proc error_of {script} {
     if {[catch {uplevel 1 $script} message]} {
         return $message
@@ -116,6 +132,22 @@ test dac8-2.4 {constraints that form a cycle are refused} {
     set array [dict create SWP_0 [array_pin 20000] SWP_1 [array_pin 0]]
     error_of {wastile::channel_tracks 0 0 $strip $array {SWP 0 SWP 1}}
 } {the switch channel's vertical constraints form a cycle among SWP[0] SWP[1]}
+
+test dac8-2.5 {a switch line's metal 3 starts at its strip pin's top and ends at the channel's foot} {
+    set ::painted {}
+    set strip [dict create SWP\[0\] [strip_pin 0]]
+    set array [dict create SWP_0 [array_pin 20000]]
+    lassign [wastile::channel_tracks 0 0 $strip $array {SWP 0}] tracks count
+    wastile::dac8_channel 0 0 20000 1000 $strip $array $tracks
+    set spans {}
+    foreach shape $::painted {
+        lassign $shape layer x0 y0 x1 y1
+        if {$layer eq "m3" && $x0 < 0 && $x1 > 0} {
+            lappend spans [list $y0 $y1]
+        }
+    }
+    list [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 0}]] [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
+} {400 2185}
 
 test dac8-3.1 {the converter's ports} {
     join [wastile::dac8_ports]

@@ -26,10 +26,31 @@ with a wire of similar length. Its latches span 694 um, so the array is placed o
 which keeps the longest switch line to about 340 um of channel plus the climb through the array's
 column channel. The bias block sits on the left, where its five gate buses leave at its right edge
 and jog on metal 4 down to the array's buses. The outputs leave the array's bottom on the metal-4
-straps of the exit tile and run right to the edge at the OUTP and OUTN pins. VDD and VSS come in on
-two metal-5 trunks at the left edge. VSS reaches the strip's rail, the bias block and a metal-5 frame
-over the array's guard ring, which takes the array's source current through via stacks at every
-row on both sides and at every column on the top side.
+straps of the exit tile and run right to the edge at the OUTP and OUTN pins.
+
+## Supplies
+
+VSS comes in on a metal-5 trunk at the left edge, and VDD on a metal-5 strap along the strip's VDD
+rail. The supply rails of the strip and of the array are metal 1, which is too thin for the
+currents of the converter:
+
+- Each strip rail is 855 um of metal 1, 0.7 um wide (about 150 ohm end to end), fed from its left
+  end only when the strip is signed off on its own. In dac8 a metal-5 strap runs over each rail, with
+  a via stack every 20 um. On the VDD rail the stacks keep 1.7 um clear of every metal-3 riser.
+- Each row of the array carries up to 7 x 64 uA on a 0.6 um metal-1 rail to the guard ring. A
+  metal-5 strap runs over every column of tiles, with a via stack on every tile's rail, and joins a
+  metal-5 frame over the guard ring.
+- The bias block takes its VSS from the top-left corner of that frame on a line of its own, so that
+  the drop from the array to the VSS pin is common to the replicas that set the gate lines and to
+  the sources that copy them.
+
+These straps came from one-off operating points, outside the repository, of the extracted dac8 at
+tt, 27 C, 1.2 V with every source on. On the layout of 4e2f3af, with the array's VSS leaving through
+its guard ring alone and the bias block's VSS tied to the trunk, the sources' VSS terminals sat 2.3
+to 6.3 mV above the pin and the current into OUTP was 1.9 % below the hand sum of the weights. With
+the straps, the bias block's own straps and its line to the frame, they sat 1.1 to 3.5 mV above the
+pin and the current was 0.37 % below the hand sum, on the netlist with the weak resistors left out
+(see Benches).
 
 The strip's length sets the converter's outline, so the floorplan leaves a large empty area above
 the strip's right half. The layout is 870.9 x 464.1 um (404,210 um2 from signoff's LVS figure),
