@@ -13,7 +13,7 @@ SOURCES = $(wildcard tcl/wastile/*.tcl) tcl/build.tcl $(wildcard cells/*.spice)
 # a layout whose build failed half way must not look newer than its sources
 .DELETE_ON_ERROR:
 
-.PHONY: all test check-rings check-order review order-study gradient-study sizing signoff strip-figures characterise-strip strip-step-study strip-power strip-attempts bias-figures bias-study bias-variants bias-loop device-figures clean
+.PHONY: all test check-rings check-order review dac8-study order-study gradient-study sizing signoff strip-figures characterise-strip strip-step-study strip-power strip-attempts bias-figures bias-study bias-variants bias-loop device-figures clean
 
 all: $(GDS) $(STRIP_GDS) $(BIAS_GDS) $(DAC8_GDS)
 
@@ -49,6 +49,14 @@ $(DAC8_GDS) build/spice/dac8.spice build/map/dac8.map build/map/dac8.stacks &: $
 
 test:
 	bash tests/run.sh
+
+# second methods of the step bench at tt, 27 C, 1.2 V: full scale against the hand sum and the bias
+# structure, settle_ns against the latch crossing plus the output time constant
+dac8-study: $(DAC8_GDS) $(BIAS_GDS)
+	signoff sim signoff/dac8.toml step --corner tt --at vdd=1.2 --at temp=27 --out build/dac8-study/step
+	signoff sim signoff/bias.toml currents --corner tt --at vdd=1.2 --at temp=27 --out build/dac8-study/bias
+	$(PYTHON_EXE) python/wastile/dac8_study.py --step build/dac8-study/step --bias build/dac8-study/bias \
+		--doc doc/dac8_methods.md
 
 # plan view of the converter for its design note
 doc/dac8_layout.png: $(DAC8_GDS) python/wastile/layout_picture.py python/wastile/gds.py

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile import bias_bench as bench  # noqa: E402
+from wastile import sim_runs  # noqa: E402
 from wastile.spice import Failure, read_values  # noqa: E402
 
 LIMIT_PCT = 0.5
@@ -14,8 +14,6 @@ CORNER = "tt"
 TEMP = 27.0
 VDD = 1.2
 BENCH_SCRIPT = "bias_bench.py"
-HEADER_LINE = re.compile(r"\*\s+(\S+)((?:\s+[^\s=]+=\S+)*)\s*")
-EXTRACTED_MARK = "extracted by"
 
 
 # FIGURES
@@ -78,63 +76,13 @@ def compare(extracted, schematic):
 
 # SIM FOLDERS
 
-def point_of(header):
-    """Corner and settings of a run from the title line of its header.spice."""
-    try:
-        lines = Path(header).read_text().splitlines()
-    except OSError as error:
-        raise Failure(f"{header}: {error.strerror or error}")
-    match = HEADER_LINE.fullmatch(lines[0]) if lines else None
-    if not match:
-        raise Failure(f"{header} has no title line '* CORNER NAME=VALUE ...'")
-    return match.group(1), dict(item.split("=", 1) for item in match.group(2).split())
-
-
-def at_point(corner, settings):
-    try:
-        temp, vdd = float(settings["temp"]), float(settings["vdd"])
-    except (KeyError, ValueError):
-        return False
-    return corner == CORNER and math.isclose(temp, TEMP) and math.isclose(vdd, VDD)
-
-
 def bench_run(folder):
     """The folder of the bias bench's run at tt, 27 C, 1.2 V in a 'signoff sim --out' folder."""
-    found = []
-    for command in sorted(Path(folder).glob("spec/*/*/command.log.cmd")):
-        if BENCH_SCRIPT in command.read_text() and at_point(*point_of(command.parent / "header.spice")):
-            found.append(command.parent)
-    if not found:
-        raise Failure(f"{folder} holds no run of {BENCH_SCRIPT} at {CORNER}, {TEMP:g} C, {VDD:g} V")
-    if len(found) > 1:
-        raise Failure(f"{folder} holds {len(found)} runs of {BENCH_SCRIPT} at {CORNER}, {TEMP:g} C, {VDD:g} V")
-    return found[0]
-
-
-def extracted(run):
-    """Whether the run simulated an extracted netlist, from the comment lines that open its cells.spice."""
-    path = run / "cells.spice"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise Failure(f"{path}: {error.strerror or error}")
-    opening = []
-    for line in lines:
-        if not line.startswith("*"):
-            break
-        opening.append(line)
-    return any(EXTRACTED_MARK in line for line in opening)
+    return sim_runs.bench_run(folder, BENCH_SCRIPT, (CORNER, TEMP, VDD))
 
 
 def run_figures(folder, kind):
-    run = bench_run(folder)
-    if extracted(run) != (kind == "extracted"):
-        raise Failure(f"{run} is not a run on the {kind} netlist")
-    path = run / "command.log"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise Failure(f"{path}: {error.strerror or error}")
+    path, text = sim_runs.run_output(folder, BENCH_SCRIPT, (CORNER, TEMP, VDD), kind)
     return read_figures(text, str(path))
 
 

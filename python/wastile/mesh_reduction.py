@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -90,6 +91,28 @@ def reduce_resistors(text, ratio=RATIO):
             dropped.add(resistor.index)
     reduced = "\n".join(line for index, line in enumerate(lines) if index not in dropped)
     return reduced, len(resistors), len(resistors) - len(dropped)
+
+
+def collapse_nets(text, nets):
+    """The netlist text with every piece of each net (NET__*) joined to NET and the resistors between
+    its pieces left out, and the number of resistors left out."""
+    pieces = re.compile(r"(?<![^\s=(])(" + "|".join(re.escape(net) for net in nets) + r")__\S+")
+    lines = text.split("\n")
+    if any(line.startswith("+") for line in lines):
+        raise Failure("the netlist continues lines with '+'; the reduction reads one element a line")
+    kept = []
+    dropped = 0
+    for line in lines:
+        if line[:1] in ("R", "r"):
+            fields = line.split()
+            if len(fields) < 4:
+                raise Failure(f"resistor line is garbled: '{line.strip()}'")
+            ends = [pieces.sub(r"\1", node) for node in fields[1:3]]
+            if ends[0] == ends[1] and ends[0] in nets:
+                dropped += 1
+                continue
+        kept.append(pieces.sub(r"\1", line))
+    return "\n".join(kept), dropped
 
 
 def main(argv=None):

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
-from wastile.mesh_reduction import main, reduce_resistors  # noqa: E402
+from wastile.mesh_reduction import collapse_nets, main, reduce_resistors  # noqa: E402
 from wastile.spice import Failure  # noqa: E402
 
 
@@ -113,3 +113,27 @@ def test_the_command_writes_the_reduced_netlist(tmp_path, capsys):
     assert main([str(source), str(tmp_path / "out.spice")]) == 0
     assert names((tmp_path / "out.spice").read_text()) == ["R1", "R2", "R3"]
     assert "resistors = 5 before, 3 after" in capsys.readouterr().out
+
+
+RAILS = "\n".join([
+    "R1 VSS VSS__label1xn2 3",
+    "R2 VSS__label1xn2 VSS__label1xt7 4",
+    "R3 OUTP OUTP__label2xn1 5",
+    "R4 VSSX VSSX__n1 6",
+    "X1 OUTP__label2xn1 g VSS__label1xt7 VSS__label1xn2 model",
+    "C1 VDD__label3xn4 VSS__label1xn2 1f",
+])
+
+
+def test_collapsed_nets_lose_their_pieces_and_inner_resistors_only():
+    text, dropped = collapse_nets(RAILS, ["VSS", "VDD"])
+    assert dropped == 2
+    assert names(text) == ["R3", "R4"]
+    assert "X1 OUTP__label2xn1 g VSS VSS model" in text
+    assert "C1 VDD VSS 1f" in text
+    assert "R4 VSSX VSSX__n1 6" in text
+
+
+def test_collapsing_a_garbled_resistor_fails():
+    with pytest.raises(Failure):
+        collapse_nets("R1 VSS VSS__a", ["VSS"])

@@ -1,7 +1,7 @@
 # Wastile
 
 Wastile is a Tcl library of drawn SKY130 leaf cells and the Magic procedures that tile them into
-current-source arrays and, in later releases, whole current-steering DACs. It is meant for the
+current-source arrays and whole current-steering DACs. It is meant for the
 calibration loops of low-voltage sensor chips, and every block runs from 1.2 V (1.08 V to 1.32 V).
 
 The unit cell is an nfet_01v8 current source (W = 32 um in four fingers, L = 3 um) under an
@@ -29,8 +29,8 @@ rebuilt before it is checked.
 
 The project needs Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice, tclsh,
 Icarus Verilog (iverilog and vvp), the sky130A PDK under `$PDK_ROOT`, and the sign-off tool
-`signoff`. `make signoff` runs `signoff run` on signoff/array.toml, signoff/strip.toml and
-signoff/bias.toml. A block
+`signoff`. `make signoff` runs `signoff run` on signoff/array.toml, signoff/strip.toml,
+signoff/bias.toml and signoff/dac8.toml. A block
 is signed off only when the last line of its run reads SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failure is on the list in
 signoff/pending, which CI prints after every run.
 
@@ -70,7 +70,11 @@ Two checks read every built GDS with KLayout:
   or an active tile lacks a neighbour on one of its four sides.
 - `make check-order` traces each SWP[i] and SWN[i] pin to the gates it drives and fails when the tile
   differs from the map file, P and N are exchanged, a pin drives gates in two tiles, two pins or OUTP
-  and OUTN are one net, or the GDS has more than one top cell.
+  and OUTN are one net, or the GDS has more than one top cell. On dac8 it traces each switch line
+  from its latch's output to the pair it steers and each stack's chain down to VSS, against
+  build/map/dac8.map and build/map/dac8.stacks (python/wastile/dac8_order.py).
+- Both checks also run on dac8, whose layout holds two site arrays (the source array and the bias
+  block's replicas), each checked inside its own rings.
 
 `make order-study` writes doc/order_study.md, the INL of both orders under linear gradients, and
 `make review` runs the decks of the design review's cases.
@@ -131,14 +135,28 @@ extracted and the schematic currents at tt, `make bias-variants` writes doc/bias
 mirror variants tried, and `make bias-loop` writes doc/bias_loop.md, the amplifier's loop gain at the
 20 points. doc/bias.md describes the circuit, the pins and the measured figures.
 
+## The converter
+
+`make` also builds `dac8`, the 8-bit converter (`wastile::dac8`, tcl/wastile/dac8.tcl): the strip
+along the bottom, a switch channel above it, the 7 x 7 source array with its dummy and guard rings
+over the middle of the latches, the bias block on the left, and metal-5 supply straps. It writes
+build/gds/dac8.gds, the hierarchical schematic netlist build/spice/dac8.spice, the unary map
+build/map/dac8.map and the stack list build/map/dac8.stacks. signoff/dac8.toml signs it off with the
+locked limits: DRC, LVS with device sizes, extraction with wire resistance, the fault
+swapped_unary_lines against `make check-order`, and the step bench (python/wastile/dac8_step.py)
+for ifs_ma, settle_ns and glitch_pvs at the 20 points. `make dac8-study` compares full scale and
+settling at tt with their second methods and writes doc/dac8_methods.md, and
+`make doc/dac8_layout.png` draws the layout's picture. doc/dac8.md describes the floorplan, the
+pins and the measured figures.
+
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
-| tcl/wastile | the Tcl package: leaf cells, tiler with site lists, order maps, netlist writer, row-cell generator, strip, bias mirror and bias block |
+| tcl/wastile | the Tcl package: leaf cells, tiler with site lists, order maps, netlist writer, row-cell generator, strip, bias mirror, bias block and converter |
 | cells | leaf netlists |
 | verilog | behavioural model of the strip and its testbench |
-| python/wastile | the ring and order checks, the gradient bench and its study, the sizing study, the strip's benches, table, characterisation and supply-current studies, the device figures, the bias benches and studies |
+| python/wastile | the ring and order checks, the ngspice runner (spice.py), the gradient bench and its study, the sizing study, the strip's benches, table, characterisation and supply-current studies, the device figures, the bias benches and studies, the converter's step bench and study, the layout picture |
 | benches | ngspice decks (benches/review holds the cases of the design review, benches/device_figures the device decks) and the strip's design attempts as patches (benches/strip_attempts) |
 | signoff | sign-off configuration, locked limits and the list of open items |
 | doc | design notes and the design review table |

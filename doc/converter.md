@@ -1,7 +1,8 @@
 # The 8-bit converter: rules for the parts not built yet
 
-The converter dac8 is not drawn yet. These rules come from the second review of the plan (see the
-design review table) and bind the converter's cells, benches and views when they are built.
+These rules come from the second review of the plan (see the design review table) and bind the
+converter's cells, benches and views. The converter dac8 is drawn and described in doc/dac8.md; its
+linearity and dynamic benches are not built yet.
 
 ## Reference input
 
@@ -75,4 +76,8 @@ settled sample a period stays as the static cross-check against the linearity be
 ## Position of the unary sources
 
 A check traces each unary cell's switch from its latch to the source it steers in the built layout
-and compares the position with the centroid map, as `make check-order` does for the arrays.
+and compares the position with the centroid map, as `make check-order` does for the arrays
+(python/wastile/dac8_order.py, run by `make check-order` on dac8). It also follows each stack's
+chain from its top tile down to VSS against build/map/dac8.stacks. The fault swapped_unary_lines of
+signoff/dac8.toml exchanges the switch lines of unary cells 3 and 5 in layout and schematic alike and
+must fail it.
