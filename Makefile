@@ -52,11 +52,17 @@ test:
 
 # second methods of the step bench at tt, 27 C, 1.2 V: full scale against the hand sum and the bias
 # structure, settle_ns against the latch crossing plus the output time constant
+# (about an hour: the step decks also run once on the whole extraction)
+DAC8_STUDY_RUN = build/dac8-study/step/spec/step/tt_temp_27.0_vdd_1.2
 dac8-study: $(DAC8_GDS) $(BIAS_GDS)
 	signoff sim signoff/dac8.toml step --corner tt --at vdd=1.2 --at temp=27 --out build/dac8-study/step
 	signoff sim signoff/bias.toml currents --corner tt --at vdd=1.2 --at temp=27 --out build/dac8-study/bias
+	rm -rf build/dac8-study/whole && mkdir -p build/dac8-study/whole
+	SIGNOFF_DIR=build/dac8-study/whole SIGNOFF_HEADER=$(DAC8_STUDY_RUN)/header.spice \
+		SIGNOFF_NETLIST=$(DAC8_STUDY_RUN)/cells.spice SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 \
+		$(PYTHON_EXE) python/wastile/dac8_step.py --whole > build/dac8-study/figures_whole.txt
 	$(PYTHON_EXE) python/wastile/dac8_study.py --step build/dac8-study/step --bias build/dac8-study/bias \
-		--doc doc/dac8_methods.md
+		--whole build/dac8-study/figures_whole.txt --doc doc/dac8_methods.md
 
 # plan view of the converter for its design note
 doc/dac8_layout.png: $(DAC8_GDS) python/wastile/layout_picture.py python/wastile/gds.py

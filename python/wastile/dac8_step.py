@@ -83,10 +83,10 @@ def falling_edge(k):
 def schedule():
     """The major carry with D at the stated hold after the first rising edge (run 1, switched at falling
     edge 0), back to 0x7F once run 1 has reached its final value, and the carry again with D at the
-    stated setup (run 2, switched at falling edge 7, 20 ns after the return)."""
+    stated setup (run 2, switched at falling edge 6, one period after the return)."""
     return [Change(rising_edge(-1) + HOLD, BEFORE, AFTER, 0, "hold"),
             Change(rising_edge(5) - SETUP, AFTER, BEFORE, 5, "setup"),
-            Change(rising_edge(7) - SETUP, BEFORE, AFTER, 7, "setup")]
+            Change(rising_edge(6) - SETUP, BEFORE, AFTER, 6, "setup")]
 
 
 def steps(changes=None):
@@ -552,8 +552,9 @@ def simulated_netlists(text):
     """The netlists of the operating points and of the transient. An extraction with wire resistance
     loses its weak resistors (wastile.mesh_reduction) for both, and the transient's supply pieces are
     joined to their pins as well: the operating points keep the supplies' drop, which sets the
-    weights, and the transient runs in about a quarter of the time. `make dac8-study` compares both
-    with the whole extraction at tt."""
+    weights, and the transient runs in 37 % of the time. Joining the supplies raised the clock's
+    feedthrough onto Vd at tt from 0.38 to 0.53 LSB, which moves settle_ns to the last clock edge
+    before the final value (doc/dac8.md, Benches)."""
     if not any(line[:1] in ("R", "r") for line in text.splitlines()):
         return text, text
     reduced, _, _ = reduce_resistors(text, DC_RATIO)

@@ -18,6 +18,10 @@ SETTLE_LIMIT = 30.0         # %
 BAND = 0.5                  # LSB
 OUTPUTS = ("OUTP", "OUTN")
 STEP_NAMES = ("ifs_ma", "settle_ns", "crossing_ns", "peak_lsb")
+# figure, unit, limit and whether the limit is relative (%) or in the figure's unit
+SETTING_LIMITS = (("ifs_ma", "mA", 0.1, True), ("crossing_ns", "ns", 0.005, False),
+                  ("glitch_pvs", "pV s", 5.0, True), ("peak_lsb", "LSB", 2.0, True),
+                  ("settle_ns", "ns", 0.1, False))
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 
@@ -110,6 +114,22 @@ def study(step_figures, bias_figures, capacitance):
             "settle_met": abs(difference) <= SETTLE_LIMIT}
 
 
+# BENCH SETTINGS
+
+def setting_rows(bench, whole):
+    """(figure, bench value, whole-extraction value, difference, met) for the figures that both runs
+    printed; the bench drops weak resistors and joins the supplies in its transient."""
+    rows = []
+    for name, unit, limit, relative in SETTING_LIMITS:
+        for figures, which in ((bench, "the step run"), (whole, "the run on the whole extraction")):
+            if name not in figures:
+                raise Failure(f"{which} printed no {name}")
+        first, second = bench[name], whole[name]
+        difference = percent(first, second) if relative else first - second
+        rows.append((name, unit, first, second, difference, abs(difference) <= limit))
+    return rows
+
+
 # REPORT
 
 def report(result, commit, command):
@@ -137,6 +157,18 @@ def report(result, commit, command):
               f"| settle_ns | {result['settle'] * 1e9:.4f} ns |",
               f"| difference | {result['settle_difference']:+.1f} % "
               f"({'within' if result['settle_met'] else 'outside'} 30 %) |", ""]
+    if result.get("settings"):
+        lines += ["## Bench settings", "",
+                  "The step bench runs its operating points on the extraction less its weak resistors and its",
+                  "transient with the supplies' pieces joined as well (python/wastile/dac8_step.py). The same",
+                  "decks on the whole extraction (`dac8_step.py --whole`) give:", "",
+                  "| Figure | Bench | Whole extraction | Difference | Within |", "|---|---|---|---|---|"]
+        for name, unit, first, second, difference, met in result["settings"]:
+            limit = dict((row[0], row) for row in SETTING_LIMITS)[name]
+            shown = f"{difference:+.3f} %" if limit[3] else f"{difference:+.4f} {unit}"
+            bound = f"{limit[2]:g} %" if limit[3] else f"{limit[2]:g} {unit}"
+            lines.append(f"| {name} | {first:.5g} | {second:.5g} | {shown} | {bound}: {'yes' if met else 'no'} |")
+        lines.append("")
     return "\n".join(lines)
 
 
@@ -152,6 +184,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="second methods of dac8's full scale and settling at tt")
     parser.add_argument("--step", required=True, help="a signoff sim --out folder of the step bench")
     parser.add_argument("--bias", required=True, help="a signoff sim --out folder of the bias bench")
+    parser.add_argument("--whole", help="what dac8_step.py --whole printed on the same run's netlist")
     parser.add_argument("--doc", required=True)
     parser.add_argument("--command", default="make dac8-study")
     arguments = parser.parse_args(argv)
@@ -164,6 +197,12 @@ def main(argv=None):
         except OSError as error:
             raise Failure(f"{cells}: {error.strerror or error}")
         result = study(step_figures, bias_figures, output_capacitance(netlist))
+        if arguments.whole:
+            try:
+                whole = read_values(Path(arguments.whole).read_text())
+            except OSError as error:
+                raise Failure(f"{arguments.whole}: {error.strerror or error}")
+            result["settings"] = setting_rows(step_figures, whole)
         text = report(result, commit(), arguments.command)
         Path(arguments.doc).write_text(text)
     except Failure as error:

@@ -157,7 +157,7 @@ def test_d_moves_at_the_stated_hold_then_at_the_stated_setup():
     assert back.time == pytest.approx(bench.rising_edge(back.edge) - bench.SETUP)
     assert second.time == pytest.approx(bench.rising_edge(second.edge) - bench.SETUP)
     assert [(change.old, change.new) for change in changes] == [(0x7F, 0x80), (0x80, 0x7F), (0x7F, 0x80)]
-    assert [change.edge for change in bench.steps()] == [0, 7]
+    assert [change.edge for change in bench.steps()] == [0, 6]
 
 
 def test_d_is_quiet_until_each_final_value():
@@ -167,9 +167,9 @@ def test_d_is_quiet_until_each_final_value():
     assert bench.stop_time() > bench.falling_edge(changes[2].edge) + bench.FINAL
 
 
-def test_second_run_starts_twenty_nanoseconds_after_the_return():
+def test_second_run_starts_one_period_after_the_return():
     changes = bench.schedule()
-    assert bench.falling_edge(changes[2].edge) - bench.falling_edge(changes[1].edge) == pytest.approx(20 * NS)
+    assert bench.falling_edge(changes[2].edge) - bench.falling_edge(changes[1].edge) == pytest.approx(10 * NS)
 
 
 def test_schedule_that_moves_d_inside_a_window_is_refused():

@@ -102,3 +102,27 @@ def test_the_report_names_its_generator_and_commit():
 def test_a_folder_without_runs_fails(tmp_path, capsys):
     assert study.main(["--step", str(tmp_path), "--bias", str(tmp_path), "--doc", str(tmp_path / "d.md")]) == 1
     assert "dac8_study: " in capsys.readouterr().err
+
+
+def whole_figures(**changes):
+    figures = {"ifs_ma": 1.02, "crossing_ns": 0.5, "glitch_pvs": 10.0, "peak_lsb": 12.0, "settle_ns": 2.0}
+    figures.update(changes)
+    return figures
+
+
+@pytest.mark.parametrize("name, inside, past", [("ifs_ma", 1.02 * 1.00099, 1.02 * 1.00101),
+                                                ("crossing_ns", 0.5049, 0.5051),
+                                                ("glitch_pvs", 10.49, 10.51),
+                                                ("settle_ns", 2.099, 2.101)])
+def test_bench_settings_just_inside_and_just_past_their_limits(name, inside, past):
+    rows = {row[0]: row for row in study.setting_rows(whole_figures(**{name: inside}), whole_figures())}
+    assert rows[name][5] is True
+    rows = {row[0]: row for row in study.setting_rows(whole_figures(**{name: past}), whole_figures())}
+    assert rows[name][5] is False
+
+
+def test_a_figure_missing_from_the_whole_run_fails():
+    figures = whole_figures()
+    del figures["glitch_pvs"]
+    with pytest.raises(Failure, match="whole extraction printed no glitch_pvs"):
+        study.setting_rows(whole_figures(), figures)

@@ -110,3 +110,49 @@ that the two metal-2 risers never overlap; a cycle of such constraints is refuse
 | IREF | met3 | the bias block's mirror | the user sinks 10 uA out of this pin (doc/converter.md) |
 | OUTP, OUTN | met4 | right edge | outputs, each to a 250 ohm load at the supply |
 | VDD, VSS | met5 | bottom of the left trunks | supply and ground |
+
+## Benches
+
+The step bench (python/wastile/dac8_step.py, bench `step` of signoff/dac8.toml) runs on the extracted
+dac8 at each point. The loads are 250 ohm from each output to the bench's supply, an ideal 10 uA is
+sunk out of IREF to VSS, and CLK runs at 100 MHz with 50 % duty through the strip benches' clock
+driver (benches/strip_clock_driver.spice). A short first run corrects the clock source so that the
+pin's first edge and high time fall on their nominal values.
+
+- The DC levels at codes 0 and 255 come first, one operating point each, with the register's outputs
+  and slave nodes held by ideal sources (doc/converter.md, Codes of the static benches). ifs_ma is the
+  current into OUTP at code 255, and the LSB is (Vd(255) - Vd(0)) / 255 with Vd = V(OUTN) - V(OUTP).
+- One transient then holds 0x7F and steps to 0x80 twice: once with D changing at the stated hold
+  after the rising edge before its capturing edge (the earliest change), and once at the stated setup
+  before the capturing edge (the latest). Each step is switched at the falling edge after its
+  capturing edge, and Vd is recorded for 40 ns after it.
+- settle_ns is the time from the 50 % point of that falling CLK edge at the pin to the last moment at
+  which Vd is more than 0.5 LSB from its value 40 ns after the edge, and glitch_pvs the area of Vd
+  less that value over the first 8 ns. The bench prints the worse of the two steps, the latest pair
+  crossing of that step (crossing_ns), its peak error (peak_lsb), and the setup and hold that it
+  measured at the pins.
+
+Signoff extracts dac8 with wire resistance (`parasitics = "rc"`). Magic's resistance extraction, as
+signoff runs it, joins every pair of contacts in a wide region, so the netlist holds about 387,000
+resistors, 356,000 of them on VSS, and one ngspice factorisation of it takes about 0.2 s. The bench
+therefore simulates two copies of it (python/wastile/mesh_reduction.py):
+
+- the operating points run on the extraction less its weak resistors: a resistor is left out when
+  its conductance is below 1 % of the total at either of its nodes, and the strongest spanning tree
+  of every net is always kept (about 38,000 resistors remain);
+- the transient runs on that netlist with the pieces of VDD and VSS joined to their pins as well, so
+  the supplies are ideal inside the converter while the steps run. The operating points keep the
+  supplies' drop, which sets the weights.
+
+At tt, 27 C, 1.2 V with every source on, the operating point of the reduced netlist gave V(OUTP)
+within 0.02 mV of the whole extraction's (one-off runs outside the repository, on the extraction of
+593e2f9). Joining the supplies in the transient is not as harmless. In one-off runs of the bench's
+decks at ef0b794 at the same point, the transient with the supplies kept gave settle_ns 1.59 ns,
+crossing_ns 0.819 ns and glitch_pvs 12.24 pV s in 1,173 s, and with them joined 35.35 ns, 0.762 ns and
+12.01 pV s in 438 s (both at trtol 1). The clock's feedthrough onto Vd, which repeats at every CLK
+edge, peaked at 0.38 LSB in the last period with the supplies kept and at 0.53 LSB with them
+joined, on either side of the 0.5 LSB band, so settle_ns jumps from the step itself to the last clock
+edge before the final value. The supplies are joined all the same, because keeping them costs 2.7
+times the time, and twenty such runs would not fit CI on two cores. settle_ns as signed off is
+therefore pessimistic wherever the feedthrough sits near 0.5 LSB. `make dac8-study` runs the bench's
+decks once more on the whole extraction and compares the figures (doc/dac8_methods.md).
