@@ -78,7 +78,12 @@ First review
        cannot be seen against the output time constant alone.
      - SFDR is compared within 1 dB with the same FFT on the record rebuilt from the linearity
        bench's DC levels, and settle_ns with the latch crossing plus the output time constant.
-     - Not built yet (study:dynamic-hand).
+     - Settling: `make dac8-study` compares settle_ns at tt, 27 C, 1.2 V with the latest latch
+       crossing of the same run plus 250 ohm times the larger extracted output capacitance times
+       ln(peak error / 0.5 LSB), within 30 % (doc/dac8_methods.md), and
+       tests/python/test_dac8_step.py holds the settling code to synthetic waveforms with known
+       settling times referenced to each CLK edge, where the other edge must give a different
+       answer. SFDR is not built yet (study:dynamic-hand).
    * - R7
      - high
      - The locked rows imply about 610 ngspice runs, so CI takes about 100 minutes on 2 cores.

@@ -69,8 +69,10 @@ CALIBRATION = "dac8 clock calibration"
 # D moves at the stated hold after the rising edge before its capturing edge, or at the stated setup
 # before the capturing edge; the switches move at the falling edge after the capturing edge.
 Change = namedtuple("Change", "time old new edge kind")
-# peak and tail are the largest error (LSB) over FINAL and over its last clock period
-Step = namedtuple("Step", "run edge settle glitch final peak tail")
+# peak and tail are the largest error (LSB) over FINAL and over its last clock period; early is the
+# settling time of the step itself, up to the next rising CLK edge, where the clock's feedthrough
+# starts to count
+Step = namedtuple("Step", "run edge settle glitch final peak tail early", defaults=(0.0,))
 
 
 # SCHEDULE
@@ -379,17 +381,19 @@ def clock_fall(time, clk, vdd, nominal):
     return float(near[0])
 
 
-def settle_time(time, vd, edge, final, lsb):
-    """Time from edge to the last moment within FINAL at which Vd is more than BAND LSB from final;
+def settle_time(time, vd, edge, final, lsb, span=FINAL):
+    """Time from edge to the last moment within span at which Vd is more than BAND LSB from final;
     zero when it never is. A waveform that is still moving at the end of FINAL reports the last time
     it leaves the band, near FINAL, and fails the settling row with that figure."""
-    t, v = window(time, vd, edge, edge + FINAL)
+    t, v = window(time, vd, edge, edge + span)
     error = v - final
     band = BAND * lsb
     outside = np.flatnonzero(np.abs(error) > band)
     if len(outside) == 0:
         return 0.0
     i = outside[-1]
+    if i == len(t) - 1:
+        return t[i] - edge
     target = band if error[i] > 0 else -band
     moment = t[i] + (target - error[i]) / (error[i + 1] - error[i]) * (t[i + 1] - t[i])
     return moment - edge
@@ -416,7 +420,8 @@ def step_figures(time, vd, clk, vdd, lsb, run, nominal):
     t, v = window(time, vd, edge, edge + FINAL)
     error = np.abs(v - final) / lsb
     return Step(run, edge, settle_time(time, vd, edge, final, lsb), glitch_area(time, vd, edge, final), final,
-                float(np.max(error)), float(np.max(error[t >= edge + FINAL - PERIOD])))
+                float(np.max(error)), float(np.max(error[t >= edge + FINAL - PERIOD])),
+                settle_time(time, vd, edge, final, lsb, PERIOD - HIGH))
 
 
 def record_steps(time, vd, clk, vdd, lsb, changes=None):
@@ -537,6 +542,7 @@ def figures(levels, columns, vdd, changes=None):
             "lsb_mv": dc["lsb"] * 1e3, "vd0_mv": dc["vd0"] * 1e3, "vd255_mv": dc["vd255"] * 1e3,
             "settle_run": settle.run, "glitch_run": glitch.run,
             "crossing_ns": crossings[settle.run - 1] * 1e9, "peak_lsb": settle.peak, "tail_lsb": settle.tail,
+            "step_settle_ns": settle.early * 1e9,
             "setup_ns": setup * 1e9, "hold_ns": hold * 1e9}
 
 

@@ -17,7 +17,7 @@ FULL_SCALE_LIMIT = 0.5      # %
 SETTLE_LIMIT = 30.0         # %
 BAND = 0.5                  # LSB
 OUTPUTS = ("OUTP", "OUTN")
-STEP_NAMES = ("ifs_ma", "settle_ns", "crossing_ns", "peak_lsb")
+STEP_NAMES = ("ifs_ma", "settle_ns", "step_settle_ns", "crossing_ns", "peak_lsb")
 # figure, unit, limit and whether the limit is relative (%) or in the figure's unit
 SETTING_LIMITS = (("ifs_ma", "mA", 0.1, True), ("crossing_ns", "ns", 0.005, False),
                   ("glitch_pvs", "pV s", 5.0, True), ("peak_lsb", "LSB", 2.0, True),
@@ -107,11 +107,14 @@ def study(step_figures, bias_figures, capacitance):
     worst = max(capacitance.values())
     estimate, tau = settle_estimate(step_figures["crossing_ns"] * 1e-9, step_figures["peak_lsb"], worst)
     settle = step_figures["settle_ns"] * 1e-9
+    step_settle = step_figures["step_settle_ns"] * 1e-9
     difference = percent(settle, estimate)
+    step_difference = percent(step_settle, estimate)
     return {"ifs": ifs, "full_scale": full_scale_rows(ifs, bias_full_scale), "capacitance": capacitance,
             "tau": tau, "crossing": step_figures["crossing_ns"] * 1e-9, "peak": step_figures["peak_lsb"],
             "estimate": estimate, "settle": settle, "settle_difference": difference,
-            "settle_met": abs(difference) <= SETTLE_LIMIT}
+            "settle_met": abs(difference) <= SETTLE_LIMIT, "step_settle": step_settle,
+            "step_difference": step_difference, "step_met": abs(step_difference) <= SETTLE_LIMIT}
 
 
 # BENCH SETTINGS
@@ -155,8 +158,12 @@ def report(result, commit, command):
               f"| peak error | {result['peak']:.2f} LSB |",
               f"| estimate | {result['estimate'] * 1e9:.4f} ns |",
               f"| settle_ns | {result['settle'] * 1e9:.4f} ns |",
-              f"| difference | {result['settle_difference']:+.1f} % "
-              f"({'within' if result['settle_met'] else 'outside'} 30 %) |", ""]
+              f"| settle_ns against the estimate | {result['settle_difference']:+.1f} % "
+              f"({'within' if result['settle_met'] else 'outside'} 30 %) |",
+              f"| step_settle_ns (the step alone, up to the next rising CLK edge) | "
+              f"{result['step_settle'] * 1e9:.4f} ns |",
+              f"| step_settle_ns against the estimate | {result['step_difference']:+.1f} % "
+              f"({'within' if result['step_met'] else 'outside'} 30 %) |", ""]
     if result.get("settings"):
         lines += ["## Bench settings", "",
                   "The step bench runs its operating points on the extraction less its weak resistors and its",

@@ -664,3 +664,43 @@ def test_script_outside_signoff_exits_non_zero(tmp_path):
     assert result.returncode == 1
     assert "SIGNOFF_DIR is not set" in result.stderr
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("arguments", [["--schematic"], ["--whole", "--whole"], ["whole"]])
+def test_an_unknown_option_is_refused(arguments, capsys):
+    assert bench.main(arguments) == 2
+    assert "the only option is --whole" in capsys.readouterr().err
+
+
+def test_the_whole_option_reaches_the_run(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run(folder, header, netlist, vdd, whole=False):
+        seen["whole"] = whole
+        return {"ifs_ma": 1.0}
+    monkeypatch.setattr(bench, "run", fake_run)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    assert bench.main(["--whole"]) == 0
+    assert seen["whole"] is True
+
+
+def test_the_step_settles_before_the_next_edge_while_a_later_spike_sets_settle_ns():
+    lsb = 1e-3
+    time = np.linspace(0, 50 * NS, 50001)
+    edge = 5 * NS
+    vd = np.where(time < edge, 0.0, 10 * lsb * np.exp(-(time - edge) / (0.2 * NS)))
+    spike = np.abs(time - (edge + 25 * NS)) < 0.1 * NS
+    vd = vd + np.where(spike, 0.6 * lsb, 0.0)
+    late = bench.settle_time(time, vd, edge, 0.0, lsb)
+    early = bench.settle_time(time, vd, edge, 0.0, lsb, bench.PERIOD - bench.HIGH)
+    assert late == pytest.approx(25.1 * NS, abs=0.01 * NS)
+    assert early == pytest.approx(0.2 * NS * math.log(20), abs=0.01 * NS)
+
+
+def test_a_waveform_outside_the_band_at_the_end_of_the_span_settles_at_its_end():
+    lsb = 1e-3
+    time = np.linspace(0, 10 * NS, 1001)
+    vd = np.where(time < 1 * NS, 0.0, 2 * lsb)
+    assert bench.settle_time(time, vd, 1 * NS, 0.0, lsb, 5 * NS) == pytest.approx(5 * NS)

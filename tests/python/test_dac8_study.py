@@ -68,8 +68,9 @@ def bias_figures(fs_error_pct=0.2):
     return figures
 
 
-def step_figures(settle_ns):
-    return {"ifs_ma": 1.02, "settle_ns": settle_ns, "crossing_ns": 0.5, "peak_lsb": 64.0}
+def step_figures(settle_ns, step_settle_ns=None):
+    return {"ifs_ma": 1.02, "settle_ns": settle_ns, "crossing_ns": 0.5, "peak_lsb": 64.0,
+            "step_settle_ns": settle_ns if step_settle_ns is None else step_settle_ns}
 
 
 @pytest.mark.parametrize("factor, met", [(1.299, True), (1.301, False), (0.701, True), (0.699, False)])
@@ -77,6 +78,12 @@ def test_settle_within_and_just_past_thirty_percent(factor, met):
     estimate = 0.5 + 0.1 * math.log(128)
     result = study.study(step_figures(estimate * factor), bias_figures(), {"OUTP": 400e-15, "OUTN": 390e-15})
     assert result["settle_met"] is met
+
+
+def test_a_late_settle_ns_and_a_step_that_settles_as_estimated_are_told_apart():
+    estimate = 0.5 + 0.1 * math.log(128)
+    result = study.study(step_figures(35.0, estimate * 1.1), bias_figures(), {"OUTP": 400e-15, "OUTN": 390e-15})
+    assert (result["settle_met"], result["step_met"]) == (False, True)
 
 
 def test_the_larger_output_capacitance_sets_the_time_constant_in_either_order():
