@@ -58,6 +58,13 @@ OPTIONS = "klu noopiter bypass=1 noinit reltol=1e-4"
 DC_RATIO = 1e-2
 SUPPLIES = ("VDD", "VSS")
 PARTS = ("dc", "tran")
+# The operating points at codes 0 and 255 found a second state of the bias block, with both outputs
+# sinking 4.6 mA, at ff, 1.32 V, -40 C, and OUTN sinking 3.5 mA at code 0 at tt, 1.32 V, -40 C. They
+# start from the bias voltages of the transient's own operating point, which runs first, and a
+# level whose sum of output currents differs from the other code's voids the run.
+BIAS_NODES = ("vb1", "vb2", "vb4", "vb8", "vb16", "xbias_xmirror_g", "xbias_xmirror_vcas", "xbias_xmirror_tail")
+CONSERVED = 0.02        # of the full-scale sum
+OFF_SHARE = 0.01        # of the full-scale sum, into OUTP at code 0
 DECK = "dac8_step.sp"
 DC_DECK = "dac8_levels.sp"
 DC_NETLIST = "dac8_levels.spice"
@@ -182,6 +189,23 @@ def switch_nets(text):
     return nets
 
 
+def bias_nodes(text):
+    """The bias block's nodes of BIAS_NODES that the converter's netlist holds, lower case."""
+    names = converter_nets(text)
+    return [node for node in BIAS_NODES if node in names]
+
+
+def read_bias(text, nodes):
+    """Voltages of the bias nodes at the transient's operating point, by node."""
+    if not nodes:
+        return {}
+    lines = split_runs(text).get("bias")
+    if lines is None:
+        raise Failure("ngspice output holds no bias voltages of the transient's operating point")
+    values = read_values("\n".join(lines), [f"v(x1.{node})[0]" for node in nodes])
+    return {node: values[f"v(x1.{node})[0]"] for node in nodes}
+
+
 # DECK
 
 def level(code, bit, vdd):
@@ -231,7 +255,8 @@ def record_names():
             + [f"v(swp{i})" for i in range(INDICES)] + [f"v(swn{i})" for i in range(INDICES)])
 
 
-def deck(header, netlist, ports, registers, nets, driver, vdd, step=STEP, options=OPTIONS, parts=PARTS):
+def deck(header, netlist, ports, registers, nets, driver, vdd, step=STEP, options=OPTIONS, parts=PARTS,
+         bias=(), nodesets=None):
     """Operating points at codes 0 and 255 with the register held (part "dc"), then one transient
     from the operating point of 0x7F through both runs of the major carry (part "tran"). A short run
     through the first clock period first corrects the clock source so that the pin rises at its
@@ -252,7 +277,9 @@ def deck(header, netlist, ports, registers, nets, driver, vdd, step=STEP, option
                  f"{nanoseconds(width)} {nanoseconds(PERIOD)})")
     lines += ["* code"] + [data_source(bit, changes, vdd) for bit in range(BITS)]
     lines += holder_lines(registers) + probe_lines(nets)
-    lines += [f".nodeset v(iref)={IREF_GUESS * vdd:.9g}", f".option {options}"]
+    guesses = [f"v(iref)={IREF_GUESS * vdd:.9g}"]
+    guesses += [f"v(x1.{node})={value:.9g}" for node, value in sorted((nodesets or {}).items())]
+    lines += [".nodeset " + " ".join(guesses), f".option {options}"]
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10", "option numdgt=10"]
     if "dc" in parts:
@@ -262,7 +289,7 @@ def deck(header, netlist, ports, registers, nets, driver, vdd, step=STEP, option
     if "tran" not in parts:
         return "\n".join(lines + [f"echo {FINISHED}", ".endc", ".end", ""])
     lines += code_alters(registers, vdd, BEFORE)
-    lines += ["save " + " ".join(record_names()[1:]),
+    lines += ["save " + " ".join(record_names()[1:] + [f"v(x1.{node})" for node in bias]),
               f"set clock_delay = {delay:.6e}", f"set clock_width = {width:.6e}"]
     source = (f"alter @vclk[pulse] = [ {vdd:g} 0 $clock_delay {nanoseconds(EDGE)} {nanoseconds(EDGE)} "
               f"$clock_width {nanoseconds(PERIOD)} ]")
@@ -275,6 +302,8 @@ def deck(header, netlist, ports, registers, nets, driver, vdd, step=STEP, option
               f"let next_width = $clock_width + ({high} - (pin_fall - pin_rise))",
               'set clock_delay = "$&next_delay"', 'set clock_width = "$&next_width"',
               f"echo {CALIBRATION} $&clock_miss $clock_delay $clock_width"]
+    if bias:
+        lines += ["echo run bias $curplot", "print " + " ".join(f"v(x1.{node})[0]" for node in bias)]
     lines += [source, f"tran {nanoseconds(step)} {nanoseconds(stop_time(changes))}",
               f"wrdata {RECORD} " + " ".join(record_names()[1:]), f"echo {FINISHED}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -353,6 +382,13 @@ def dc_figures(levels):
     full_scale = levels[TOP]["i(vmeterp)"]
     if not full_scale > 0:
         raise Failure(f"the current into OUTP at code {TOP} is {full_scale:g} A, not a sink")
+    sums = {code: levels[code]["i(vmeterp)"] + levels[code]["i(vmetern)"] for code in (0, TOP)}
+    if abs(sums[0] - sums[TOP]) > CONSERVED * sums[TOP]:
+        raise Failure(f"the outputs sink {sums[0] * 1e3:.4g} mA at code 0 and {sums[TOP] * 1e3:.4g} mA at code "
+                      f"{TOP}: an operating point found another state of the converter")
+    if levels[0]["i(vmeterp)"] > OFF_SHARE * sums[TOP]:
+        raise Failure(f"OUTP sinks {levels[0]['i(vmeterp)'] * 1e3:.4g} mA at code 0: the operating point found "
+                      "another state of the converter")
     return {"ifs": full_scale, "vd0": vd[0], "vd255": vd[TOP], "lsb": lsb}
 
 
@@ -585,15 +621,16 @@ def run(folder, header, netlist, vdd, step=STEP, options=OPTIONS, ngspice=run_ng
         dc_netlist.write_text(dc_text)
         transient_netlist.write_text(transient_text)
     driver = read_driver()
-    (folder / DC_DECK).write_text(deck(header, dc_netlist.resolve(), ports, registers, nets, driver, vdd, step,
-                                       options, ("dc",)))
+    bias = bias_nodes(Path(netlist).read_text())
     (folder / DECK).write_text(deck(header, transient_netlist.resolve(), ports, registers, nets, driver, vdd,
-                                    step, options, ("tran",)))
-    levels_text = ngspice(folder, DC_DECK)
-    check_finished(levels_text, "the operating points")
+                                    step, options, ("tran",), bias=bias))
     text = ngspice(folder, DECK)
     check_calibration(text)
     check_finished(text)
+    (folder / DC_DECK).write_text(deck(header, dc_netlist.resolve(), ports, registers, nets, driver, vdd, step,
+                                       options, ("dc",), nodesets=read_bias(text, bias)))
+    levels_text = ngspice(folder, DC_DECK)
+    check_finished(levels_text, "the operating points")
     return figures(read_levels(levels_text), read_step_record(folder / RECORD, step), vdd)
 
 

@@ -646,7 +646,7 @@ def test_run_prints_every_figure(tmp_path, sparse):
 
 
 def test_run_with_empty_ngspice_output_fails(tmp_path, sparse):
-    with pytest.raises(Failure, match="stopped before the end of the operating points"):
+    with pytest.raises(Failure, match="calibrations"):
         bench.run(tmp_path, "header.spice", CASES / "dac8_step_flat.spice", VDD,
                   ngspice=fake_ngspice(sparse, "dac8_step_empty.out"))
 
@@ -704,3 +704,59 @@ def test_a_waveform_outside_the_band_at_the_end_of_the_span_settles_at_its_end()
     time = np.linspace(0, 10 * NS, 1001)
     vd = np.where(time < 1 * NS, 0.0, 2 * lsb)
     assert bench.settle_time(time, vd, 1 * NS, 0.0, lsb, 5 * NS) == pytest.approx(5 * NS)
+
+
+def levels_of(code0, code255):
+    """DC levels from (OUTP, OUTN) currents (A) at codes 0 and 255 through 250 ohm loads at 1.2 V."""
+    result = {}
+    for code, (outp, outn) in ((0, code0), (bench.TOP, code255)):
+        result[code] = {"v(outp)": VDD - 250 * outp, "v(outn)": VDD - 250 * outn,
+                        "i(vmeterp)": outp, "i(vmetern)": outn}
+    return result
+
+
+@pytest.mark.parametrize("factor, fails", [(1.0199, False), (1.0201, True), (0.9801, False), (0.9799, True)])
+def test_output_current_sums_just_inside_and_past_their_match(factor, fails):
+    levels = levels_of((0.0, 1.02e-3 * factor), (1.02e-3, 0.0))
+    if fails:
+        with pytest.raises(Failure, match="another state"):
+            bench.dc_figures(levels)
+    else:
+        assert bench.dc_figures(levels)["ifs"] == pytest.approx(1.02e-3)
+
+
+@pytest.mark.parametrize("share, fails", [(0.0099, False), (0.0101, True)])
+def test_outp_at_code_zero_just_inside_and_past_its_share(share, fails):
+    levels = levels_of((share * 1.02e-3, (1 - share) * 1.02e-3), (1.02e-3, 0.0))
+    if fails:
+        with pytest.raises(Failure, match="OUTP sinks"):
+            bench.dc_figures(levels)
+    else:
+        bench.dc_figures(levels)
+
+
+def test_the_second_state_seen_at_ff_is_refused():
+    with pytest.raises(Failure, match="another state"):
+        bench.dc_figures(levels_of((5.0e-11, 1.0151e-3), (4.6380e-3, 4.5950e-3)))
+
+
+def test_bias_voltages_are_read_from_the_transient_output():
+    text = "\n".join(["run bias tran1", "v(x1.vb1)[0] = 6.1e-01", "v(x1.xbias_xmirror_g)[0] = 4.0e-01"])
+    assert bench.read_bias(text, ["vb1", "xbias_xmirror_g"]) == {"vb1": 0.61, "xbias_xmirror_g": 0.4}
+    with pytest.raises(Failure):
+        bench.read_bias(text, ["vb1", "vb2"])
+    with pytest.raises(Failure, match="no bias voltages"):
+        bench.read_bias("run code0 op1", ["vb1"])
+    assert bench.read_bias("", []) == {}
+
+
+def test_the_operating_points_start_from_the_bias_voltages():
+    text = (CASES / "dac8_step_flat.spice").read_text()
+    ports, registers, nets = bench.converter_ports(text), bench.register_nodes(text), bench.switch_nets(text)
+    lines = bench.deck("header.spice", "dac8.spice", ports, registers, nets, ["* driver"], VDD, parts=("dc",),
+                       nodesets={"vb1": 0.61}).splitlines()
+    assert ".nodeset v(iref)=0.6 v(x1.vb1)=0.61" in lines
+    lines = bench.deck("header.spice", "dac8.spice", ports, registers, nets, ["* driver"], VDD, parts=("tran",),
+                       bias=["vb1"]).splitlines()
+    assert "print v(x1.vb1)[0]" in lines
+    assert any(line.startswith("save ") and "v(x1.vb1)" in line for line in lines)
