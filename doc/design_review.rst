@@ -90,7 +90,13 @@ First review
      - No fix inside the specification. Each issue that adds a bench reports its seconds per run.
      - Open (ci:two-core-time). .ci/run prints its wall time and core count. The gradient bench
        took 23 to 134 s a run in three CI runs against the 15 s budgeted (doc/array.md), because the kit expands
-       every source finger of the extracted array into its own bin models.
+       every source finger of the extracted array into its own bin models. On dac8 (`signoff run
+       signoff/dac8.toml`, runs of 593e2f9 to eeb4de7 on 8 cores) DRC took 40 to 47 s, LVS 20 to 27 s and
+       the extraction with wire resistance 150 to 162 s; the extracted netlist holds about 387,000
+       resistors. A step run took 309 to 616 s with seven or eight runs at a time (`--only spec` at
+       eeb4de7), against the 2 minutes budgeted and the 25 s of the plan, because each Newton
+       iteration of the reduced netlist still costs about 30 ms and a run takes about 10,000. On the
+       whole extraction one run took more than 73 minutes (doc/dac8.md, Benches).
 
 Second review
 -------------

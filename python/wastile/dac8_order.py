@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wastile.gds import display_names, placements  # noqa: E402
 from wastile.spice import Failure  # noqa: E402
 from wastile.switch_order import (CONDUCTORS, LABEL_LAYERS, OUTPUT_OF, Grid, Nets, label_net,  # noqa: E402
-                                  microns, one_net_pins, pin_name, read_layout, read_map, read_rows, where)
+                                  microns, one_net_pins, pin_name, read_layout, read_map, read_rows, run_checks,
+                                  where)
 
 LATCH_CELL = "wastile_latch"
 TOP_SITE = "wastile_stack_top"
@@ -369,25 +370,10 @@ def main(arguments):
     if not arguments or len(arguments) % 3:
         print("usage: dac8_order.py GDS MAP STACKS [GDS MAP STACKS ...]", file=sys.stderr)
         return 2
-    status = 0
     layouts = arguments[::3]
-    for gds, map_path, stacks_path, name in zip(layouts, arguments[1::3], arguments[2::3],
-                                                display_names(layouts)):
-        try:
-            count, failures = check(gds, map_path, stacks_path)
-        except Failure as error:
-            failures = [str(error)]
-        except Exception as error:
-            # a crash is a failure of the check, and the other layouts are still checked
-            failures = [f"check crashed: {error!r}"]
-        for failure in failures:
-            print(f"FAIL {name}: {failure}")
-        if failures:
-            status = 1
-        else:
-            print(f"ok   {name}: {count} cells traced from their latches, "
-                  "tiles and stack chains match the map and the stacks file")
-    return status
+    return run_checks(zip(display_names(layouts), zip(layouts, arguments[1::3], arguments[2::3])), check,
+                      lambda count: f"{count} cells traced from their latches, "
+                                    "tiles and stack chains match the map and the stacks file")
 
 
 if __name__ == "__main__":

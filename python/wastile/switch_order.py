@@ -385,22 +385,29 @@ def main(arguments):
     if not arguments or len(arguments) % 2:
         print("usage: switch_order.py GDS MAP [GDS MAP ...]", file=sys.stderr)
         return 2
-    status = 0
     layouts, maps = arguments[::2], arguments[1::2]
-    for gds, map_path, name in zip(layouts, maps, display_names(layouts)):
+    return run_checks(zip(display_names(layouts), zip(layouts, maps)), check,
+                      lambda count: f"{count} indices traced, order matches the map")
+
+
+def run_checks(jobs, check, passed):
+    """Runs check(*arguments) for each (name, arguments), prints a line for each failure or one for
+    a pass, and returns the exit status."""
+    status = 0
+    for name, arguments in jobs:
         try:
-            count, failures = check(gds, map_path)
+            count, failures = check(*arguments)
         except Failure as error:
             failures = [str(error)]
         except Exception as error:
-            # a crash is a failure of the check, and the other arrays are still checked
+            # a crash is a failure of the check, and the other layouts are still checked
             failures = [f"check crashed: {error!r}"]
         for failure in failures:
             print(f"FAIL {name}: {failure}")
         if failures:
             status = 1
         else:
-            print(f"ok   {name}: {count} indices traced, order matches the map")
+            print(f"ok   {name}: {passed(count)}")
     return status
 
 

@@ -119,9 +119,15 @@ sunk out of IREF to VSS, and CLK runs at 100 MHz with 50 % duty through the stri
 driver (benches/strip_clock_driver.spice). A short first run corrects the clock source so that the
 pin's first edge and high time fall on their nominal values.
 
-- The DC levels at codes 0 and 255 come first, one operating point each, with the register's outputs
+- The DC levels at codes 0 and 255 come from one operating point each, with the register's outputs
   and slave nodes held by ideal sources (doc/converter.md, Codes of the static benches). ifs_ma is the
   current into OUTP at code 255, and the LSB is (Vd(255) - Vd(0)) / 255 with Vd = V(OUTN) - V(OUTP).
+  From a cold start these operating points found a second state of the bias block at two of the 20
+  points (both outputs sinking 4.6 mA at code 255 at ff, 1.32 V, -40 C, and OUTN sinking 3.5 mA at
+  code 0 at tt, 1.32 V, -40 C, in the sign-off run of eeb4de7). They now start from the gate lines'
+  and the mirror's voltages at the transient's own operating point, which runs first, and a pair of
+  levels whose output currents do not add up to the same full scale within 2 %, or with more than
+  1 % of it into OUTP at code 0, voids the run.
 - One transient then holds 0x7F and steps to 0x80 twice: once with D changing at the stated hold
   after the rising edge before its capturing edge (the earliest change), and once at the stated setup
   before the capturing edge (the latest). Each step is switched at the falling edge after its
