@@ -63,6 +63,13 @@ PARTS = ("dc", "tran")
 # start from the bias voltages of the transient's own operating point, which runs first, and a
 # level whose sum of output currents differs from the other code's voids the run.
 BIAS_NODES = ("vb1", "vb2", "vb4", "vb8", "vb16", "xbias_xmirror_g", "xbias_xmirror_vcas", "xbias_xmirror_tail")
+# The transient's own operating point found the same second state at ff and fs, 1.32 V, -40 C, with
+# VB1 near 1.1 V and VB16 near 0.3 V, where the five gate lines sit within 50 mV of each other at
+# every other point (0.76 to 0.81 V). The gate lines start from GATE_GUESS of the supply, and a
+# spread above GATE_SPREAD voids the run.
+GATE_LINES = ("vb1", "vb2", "vb4", "vb8", "vb16")
+GATE_GUESS = 0.65
+GATE_SPREAD = 0.15      # V
 CONSERVED = 0.02        # of the full-scale sum
 OFF_SHARE = 0.01        # of the full-scale sum, into OUTP at code 0
 DECK = "dac8_step.sp"
@@ -203,7 +210,12 @@ def read_bias(text, nodes):
     if lines is None:
         raise Failure("ngspice output holds no bias voltages of the transient's operating point")
     values = read_values("\n".join(lines), [f"v(x1.{node})[0]" for node in nodes])
-    return {node: values[f"v(x1.{node})[0]"] for node in nodes}
+    voltages = {node: values[f"v(x1.{node})[0]"] for node in nodes}
+    gates = [voltages[node] for node in nodes if node in GATE_LINES]
+    if gates and max(gates) - min(gates) > GATE_SPREAD:
+        shown = ", ".join(f"{node.upper()} {voltages[node]:.3f} V" for node in nodes if node in GATE_LINES)
+        raise Failure(f"the transient's operating point found another state of the bias block ({shown})")
+    return voltages
 
 
 # DECK
@@ -278,7 +290,9 @@ def deck(header, netlist, ports, registers, nets, driver, vdd, step=STEP, option
     lines += ["* code"] + [data_source(bit, changes, vdd) for bit in range(BITS)]
     lines += holder_lines(registers) + probe_lines(nets)
     guesses = [f"v(iref)={IREF_GUESS * vdd:.9g}"]
-    guesses += [f"v(x1.{node})={value:.9g}" for node, value in sorted((nodesets or {}).items())]
+    if nodesets is None:
+        nodesets = {node: GATE_GUESS * vdd for node in bias if node in GATE_LINES}
+    guesses += [f"v(x1.{node})={value:.9g}" for node, value in sorted(nodesets.items())]
     lines += [".nodeset " + " ".join(guesses), f".option {options}"]
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10", "option numdgt=10"]

@@ -760,3 +760,22 @@ def test_the_operating_points_start_from_the_bias_voltages():
                        bias=["vb1"]).splitlines()
     assert "print v(x1.vb1)[0]" in lines
     assert any(line.startswith("save ") and "v(x1.vb1)" in line for line in lines)
+
+
+@pytest.mark.parametrize("spread, fails", [(0.149, False), (0.151, True)])
+def test_gate_lines_just_inside_and_past_their_spread(spread, fails):
+    text = "\n".join(["run bias tran1", "v(x1.vb1)[0] = 0.78", f"v(x1.vb16)[0] = {0.78 + spread}",
+                      "v(x1.xbias_xmirror_g)[0] = 0.2"])
+    if fails:
+        with pytest.raises(Failure, match="another state of the bias block"):
+            bench.read_bias(text, ["vb1", "vb16", "xbias_xmirror_g"])
+    else:
+        assert bench.read_bias(text, ["vb1", "vb16", "xbias_xmirror_g"])["vb16"] == pytest.approx(0.78 + spread)
+
+
+def test_the_transient_starts_its_gate_lines_from_the_guess():
+    text = (CASES / "dac8_step_flat.spice").read_text()
+    ports, registers, nets = bench.converter_ports(text), bench.register_nodes(text), bench.switch_nets(text)
+    lines = bench.deck("header.spice", "dac8.spice", ports, registers, nets, ["* driver"], VDD, parts=("tran",),
+                       bias=["vb1", "xbias_xmirror_g"]).splitlines()
+    assert f".nodeset v(iref)=0.6 v(x1.vb1)={bench.GATE_GUESS * VDD:.9g}" in lines

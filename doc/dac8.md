@@ -162,3 +162,55 @@ edge before the final value. The supplies are joined all the same, because keepi
 times the time, and twenty such runs would not fit CI on two cores. settle_ns as signed off is
 therefore pessimistic wherever the feedthrough sits near 0.5 LSB. `make dac8-study` runs the bench's
 decks once more on the whole extraction and compares the figures (doc/dac8_methods.md).
+
+## Measured figures
+
+Figures of the step bench at the 20 points, from `signoff run signoff/dac8.toml --only spec` at
+d609d47 (8 cores, seven or eight runs at a time). step_settle_ns and tail_lsb are printed for
+information: the settling of the step alone up to the next rising CLK edge, and the largest error in
+the last clock period before the final value.
+
+| Point | ifs_ma (mA) | settle_ns | step_settle_ns | glitch_pvs (pV s) | crossing_ns | tail_lsb | LSB (mV) |
+|---|---|---|---|---|---|---|---|
+| tt 1.08 V -40 C | 1.0149 | 35.42 | 1.85614 | 13.60 | 0.954 | 0.552 | 1.9899 |
+| tt 1.08 V 125 C | 1.0200 | 1.89 | 1.88552 | 11.14 | 1.005 | 0.447 | 2.0000 |
+| tt 1.32 V -40 C | 1.0149 | 35.30 | 1.41824 | 13.33 | 0.590 | 0.609 | 1.9900 |
+| tt 1.32 V 125 C | 1.0173 | 1.44 | 1.44053 | 10.89 | 0.695 | 0.458 | 1.9948 |
+| ss 1.08 V -40 C | 1.0150 | 35.57 | 2.28523 | 17.35 | 1.228 | 0.615 | 1.9902 |
+| ss 1.08 V 125 C | 1.0207 | 35.60 | 2.28274 | 14.65 | 1.213 | 0.553 | 2.0014 |
+| ss 1.32 V -40 C | 1.0148 | 35.35 | 1.62424 | 15.00 | 0.706 | 0.649 | 1.9898 |
+| ss 1.32 V 125 C | 1.0170 | 35.39 | 1.68434 | 12.53 | 0.815 | 0.535 | 1.9941 |
+| ff 1.08 V -40 C | 1.0148 | 5.30 | 1.53113 | 11.46 | 0.758 | 0.473 | 1.9898 |
+| ff 1.08 V 125 C | 1.0195 | 1.99 | 1.9901 | 9.03 | 0.823 | 0.327 | 1.9991 |
+| ff 1.32 V -40 C | 1.0152 | 34.98 | 5 | 32.87 | 0.502 | 1.283 | 1.9905 |
+| ff 1.32 V 125 C | 1.0182 | 1.26 | 1.26123 | 9.35 | 0.595 | 0.362 | 1.9964 |
+| sf 1.08 V -40 C | 1.0145 | 1.83 | 1.82817 | 12.51 | 1.109 | 0.408 | 1.9892 |
+| sf 1.08 V 125 C | 1.0184 | 1.80 | 1.79778 | 10.36 | 1.028 | 0.367 | 1.9968 |
+| sf 1.32 V -40 C | 1.0150 | 35.23 | 1.35998 | 11.27 | 0.637 | 0.518 | 1.9902 |
+| sf 1.32 V 125 C | 1.0183 | 1.38 | 1.38269 | 9.76 | 0.709 | 0.423 | 1.9966 |
+| fs 1.08 V -40 C | 1.0158 | 35.58 | 2.00601 | 15.77 | 0.955 | 0.697 | 1.9917 |
+| fs 1.08 V 125 C | 1.0224 | 5.59 | 3.01454 | 11.60 | 1.022 | 0.473 | 2.0047 |
+| fs 1.32 V 125 C | 1.0171 | 1.49 | 1.49101 | 11.57 | 0.698 | 0.432 | 1.9943 |
+
+- ifs_ma lies between 1.0145 and 1.0224 mA at the 19 points with a figure, within the row's 0.969 to
+  1.071 mA.
+- settle_ns is above the row's 8 ns at 9 of those points, worst 35.60 ns at ss, 1.08 V, 125 C. At
+  each of them the step itself settles in 1.4 to 2.3 ns (step_settle_ns), and the figure is set by
+  the clock's feedthrough onto Vd, which peaks at 0.52 to 0.70 LSB in the last clock period before
+  the final value. As the Benches section says, the transient joins the supplies, which raises that
+  feedthrough, so these figures are pessimistic.
+- At fs, 1.32 V, -40 C the operating point of code 255 found a second state of the bias block (both
+  outputs sinking 9.2 mA in all), and the bench voided the run. At ff, 1.32 V, -40 C the transient's
+  own operating point found the same state (VB1 at 1.09 V, VB16 at 0.30 V), so that row was
+  simulated in the wrong state and is not a figure of the converter; the bench now starts the gate
+  lines from a guess and voids such a run.
+- glitch_pvs lies between 9.0 and 17.4 pV s at the points in the right state. The glitch row is a
+  stretch row with no limit.
+- A run took 253 to 719 s from its first deck to its figures.
+
+The second methods at tt, 27 C, 1.2 V are in doc/dac8_methods.md. Full scale is 0.41 % below the hand
+sum of the weights (within 0.5 %) and 0.50 % below the bias structure's full scale (just outside
+0.5 %). The step alone settles 44 % later than the latch crossing plus the output time constant
+predict (outside 30 %), because the estimate counts only the extracted wiring on each output (417 fF)
+and leaves out the pairs' drain junctions and the recovery of the switching tails, and settle_ns is
+set by the clock's feedthrough, not by the step.
