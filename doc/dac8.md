@@ -202,8 +202,12 @@ the last clock period before the final value.
 - At fs, 1.32 V, -40 C the operating point of code 255 found a second state of the bias block (both
   outputs sinking 9.2 mA in all), and the bench voided the run. At ff, 1.32 V, -40 C the transient's
   own operating point found the same state (VB1 at 1.09 V, VB16 at 0.30 V), so that row was
-  simulated in the wrong state and is not a figure of the converter; the bench now starts the gate
-  lines from a guess and voids such a run.
+  simulated in the wrong state and is not a figure of the converter. The bench at b30f1f9 starts the
+  transient's gate lines from a guess and voids a run whose gate lines spread by more than 0.15 V.
+  With it (`signoff sim signoff/dac8.toml step --corner fs --at vdd=1.32 --at temp=-40`, and the same
+  at ff), fs, 1.32 V, -40 C gave ifs_ma 1.0149 mA, settle_ns 35.37 ns, step_settle_ns 1.51 ns and
+  glitch_pvs 15.42 pV s, and at ff, 1.32 V, -40 C the transient ran in the right state but the
+  operating point of code 255 still found the second state (9.23 mA in all), so that run stays void.
 - glitch_pvs lies between 9.0 and 17.4 pV s at the points in the right state. The glitch row is a
   stretch row with no limit.
 - A run took 253 to 719 s from its first deck to its figures.
