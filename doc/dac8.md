@@ -23,7 +23,7 @@ doc/dac8_layout.png`).
 
 The strip runs along the bottom because it is the longest part and every latch must reach the array
 with a wire of similar length. Its latches span 694 um, so the array is placed over their middle,
-which keeps the longest switch line to about 340 um of channel plus the climb through the array's
+which keeps the longest switch line to about 320 um of channel plus the climb through the array's
 column channel. The bias block sits on the left, where its five gate buses leave at its right edge
 and jog on metal 4 down to the array's buses. The outputs leave the array's bottom on the metal-4
 straps of the exit tile and run right to the edge at the OUTP and OUTN pins.
@@ -53,7 +53,7 @@ pin and the current was 0.37 % below the hand sum, on the netlist with the weak 
 (see Benches).
 
 The strip's length sets the converter's outline, so the floorplan leaves a large empty area above
-the strip's right half. The layout is 870.9 x 464.1 um (404,210 um2 from signoff's LVS figure),
+the strip's right half. The layout is 870.4 x 460.7 um (400,976 um2, signoff's figure dac8.area_um2),
 against the specification's stretch row of 50,000 um2, which the bias block alone (71,738 um2)
 already exceeds. Folding the strip and turning the bias block on its side are the two moves that
 would shrink it.
