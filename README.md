@@ -60,6 +60,11 @@ The switch tracks of the lower half of the rows leave at the bottom edge and tho
 half at the top edge. Index 0 switches first. In centroid order the tiles with indices 2k and
 2k+1 are point-symmetric about the array centre, and with an odd count the centre tile is last.
 
+Small arrays gain little from the centroid order. With two or three columns it gives no lower INL
+than the raster order under a gradient along the rows (doc/order_study.md gives 1.0 for 2 x 2), and
+at some other directions of the gradient a higher one, as it also does in some arrays of four or
+five columns, 4 x 4 among them.
+
 ## Checks of our own
 
 DRC and LVS cannot see some faults of an array. Dummies are dropped as shorted devices, every tile has

@@ -211,6 +211,11 @@ the last clock period before the final value.
 - glitch_pvs lies between 9.0 and 17.4 pV s at the points in the right state. The glitch row is a
   stretch row with no limit.
 - A run took 253 to 719 s from its first deck to its figures.
+- The supply row is not measured on dac8, because its dynamic bench is not built yet, but the
+  converter as drawn already misses it. The row leaves the strip 242 uA after the steered full scale
+  of about 1.02 mA and the bias block's 136 uA (doc/bias.md), and the strip alone draws up to
+  702.4 uA across the major carry (fs, 1.32 V, 125 C in the CI run of aec86bc, doc/strip.md, Supply
+  current).
 
 The second methods at tt, 27 C, 1.2 V are in doc/dac8_methods.md. Full scale is 0.41 % below the hand
 sum of the weights (within 0.5 %) and 0.50 % below the bias structure's full scale (just outside
