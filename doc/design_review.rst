@@ -204,11 +204,6 @@ Observations from the runs
        source.
      - Mismatch runs use the extracted netlists, where every finger is its own device, and the
        sizing study draws every finger as its own instance.
-   * - B6
-     - At some gradient directions the centroid order gives a higher INL than the raster order in
-       every array of two or three columns and some of four or five (one-off direction sweep at
-       1553649).
-     - Stated in README.
 
 Review of the strip repair
 --------------------------

@@ -61,9 +61,11 @@ half at the top edge. Index 0 switches first. In centroid order the tiles with i
 2k+1 are point-symmetric about the array centre, and with an odd count the centre tile is last.
 
 Small arrays gain little from the centroid order. With two or three columns it gives no lower INL
-than the raster order under a gradient along the rows (doc/order_study.md gives 1.0 for 2 x 2), and
-at some other directions of the gradient a higher one, as it also does in some arrays of four or
-five columns, 4 x 4 among them.
+than the raster order under a gradient along the rows (doc/order_study.md gives 1.0 for 2 x 2). At
+some other gradient directions it gives a higher INL than the raster order in every array of two or
+three columns and in some of four or five, 4 x 4 among them. This comes from a sweep of the
+direction over the order maps, run once at 1553649 and not kept; its script is in the message of
+commit da4f2d7.
 
 ## Checks of our own
 
